@@ -1,0 +1,230 @@
+# Whole-circuit transient runs for the command benches: trip points, the best code,
+# start-up ramps and supply falls. Each run is a fresh ngspice deck in $SIGNOFF_DIR
+# on the header and cell netlist that the sign-off tool gives for the corner.
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval search {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable runs 0
+    variable trips
+    array set trips {}
+
+    # supply ramp from 0 V, then a hold for the reference side to settle
+    variable ramp 1e-3
+    variable hold 2e-3
+
+    # window around a predicted trip, swept at 0.1 mV/us each way
+    variable window 0.025
+    variable rate 100.0
+
+    # first sweep over the whole code range when nothing is known yet
+    variable coarse_low 1.1
+    variable coarse_high 1.98
+    variable coarse_rate 1000.0
+}
+
+proc search::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "search: SIGNOFF_$name is not set; run this bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc search::corner_temp {} {
+    setting TEMP
+}
+
+proc search::code_ties {code} {
+    if {$code < 0 || $code > 15 || ![string is integer -strict $code]} {
+        error "search: code $code lies outside 0 to 15"
+    }
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "vdd" : "0"}]
+        lappend lines "rcode$bit code$bit $level 10k"
+    }
+    join $lines "\n"
+}
+
+# one transient of the whole circuit: supply as PWL pairs, waveform of VDD and RSTN back
+
+proc search::simulate {name code temp points stop {step ""}} {
+    variable root
+    variable runs
+    incr runs
+    set folder [setting DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set data [file join $folder $name.txt]
+    set pwl [join [lmap value $points {format %.9g $value}] " "]
+    if {$step eq ""} {
+        set step [expr {$stop / 4000.0}]
+    }
+
+    set handle [open $deck w]
+    puts $handle "* $name: code $code at $temp C"
+    puts $handle ".include \"[setting HEADER]\""
+    puts $handle ".include \"[setting NETLIST]\""
+    puts $handle ".include \"$root/spice/dewtrip.spice\""
+    puts $handle ".temp $temp"
+    puts $handle "vsupply supply 0 pwl($pwl)"
+    puts $handle "rsupply supply vdd 100"
+    puts $handle "xdut vdd 0 code0 code1 code2 code3 rstn dewtrip"
+    puts $handle [code_ties $code]
+    puts $handle "cload rstn 0 1p"
+    puts $handle ".save v(vdd) v(rstn)"
+    puts $handle ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]"
+    puts $handle ".control"
+    puts $handle "set wr_singlescale"
+    puts $handle "set wr_vecnames"
+    puts $handle "option numdgt=9"
+    puts $handle "run"
+    puts $handle "wrdata $data v(vdd) v(rstn)"
+    puts $handle ".endc"
+    puts $handle ".end"
+    close $handle
+
+    file delete -force $data
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
+        error "search: ngspice failed on $deck ($message); see $log"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
+        if {[regexp $pattern $text found]} {
+            error "search: ngspice reported '$found' on $deck; see $log"
+        }
+    }
+    measure::read_wave $data {v(vdd) v(rstn)}
+}
+
+# trip point of one code: ramp to the window's foot, settle, sweep up and down
+
+proc search::sweep {code temp low high rate} {
+    variable ramp
+    variable hold
+    set start [expr {$ramp + $hold}]
+    set top [expr {$start + ($high - $low) / $rate}]
+    set turn [expr {$top + 50e-6}]
+    set stop [expr {$turn + ($high - $low) / $rate}]
+    set points [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $low]
+    set name [format "trip_c%02d_t%s_%.0f_%.0f" $code $temp [expr {$low * 1e3}] [expr {$high * 1e3}]]
+    measure::trip [simulate $name $code $temp $points $stop] $start
+}
+
+proc search::trip {code temp} {
+    variable trips
+    variable window
+    variable rate
+    variable coarse_low
+    variable coarse_high
+    variable coarse_rate
+    if {[info exists trips($temp,$code)]} {
+        return $trips($temp,$code)
+    }
+
+    set guess [predict $code $temp]
+    if {$guess eq ""} {
+        set found [sweep $code $temp $coarse_low $coarse_high $coarse_rate]
+        if {[dict get $found status] ne "ok"} {
+            error "search: code $code has no trip point between $coarse_low and $coarse_high V at $temp C ([dict get $found status])"
+        }
+        set guess [dict get $found trip]
+    }
+
+    for {set attempt 0} {$attempt < 4} {incr attempt} {
+        set low [expr {$guess - $window}]
+        set high [expr {min($guess + $window, $coarse_high)}]
+        set found [sweep $code $temp $low $high $rate]
+        switch -- [dict get $found status] {
+            ok {
+                set trips($temp,$code) [dict get $found trip]
+                return $trips($temp,$code)
+            }
+            below { set guess [expr {$guess - 1.6 * $window}] }
+            above { set guess [expr {$guess + 1.6 * $window}] }
+        }
+    }
+    error "search: code $code at $temp C left every window around its prediction"
+}
+
+# linear prediction from the codes already measured at this temperature
+
+proc search::predict {code temp} {
+    variable trips
+    set known {}
+    foreach key [array names trips $temp,*] {
+        lappend known [list [lindex [split $key ,] 1] $trips($key)]
+    }
+    if {[llength $known] < 2} {
+        return ""
+    }
+    set known [lsort -integer -index 0 $known]
+    lassign [lindex $known 0] c0 t0
+    lassign [lindex $known end] c1 t1
+    expr {$t0 + ($t1 - $t0) * ($code - $c0) / double($c1 - $c0)}
+}
+
+# the code whose trip lies nearest the target: both end codes, then the pair around
+# the interpolated crossing, stepping on until the pair brackets the target
+
+proc search::best_code {target temp} {
+    set first [trip 0 $temp]
+    set last [trip 15 $temp]
+    if {$target <= $first} {
+        return 0
+    }
+    if {$target >= $last} {
+        return 15
+    }
+    set low [expr {int(floor(15.0 * ($target - $first) / ($last - $first)))}]
+    set low [expr {min(max($low, 0), 14)}]
+    while 1 {
+        set high [expr {$low + 1}]
+        if {[trip $low $temp] > $target && $low > 0} {
+            incr low -1
+        } elseif {[trip $high $temp] < $target && $high < 15} {
+            incr low
+        } else {
+            break
+        }
+    }
+    set pair [list [trip $low $temp] [trip $high $temp]]
+    expr {$low + [measure::best_code $pair $target]}
+}
+
+proc search::target {} {
+    return 1.62
+}
+
+proc search::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# start-up ramp from 0 V to 1.98 V, held at the top
+
+proc search::ramp {code temp seconds} {
+    set stop [expr {$seconds + max(1e-3, 0.5 * $seconds)}]
+    set step [expr {min($seconds / 2000.0, 1e-6)}]
+    simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp [list 0 0 $seconds 1.98 $stop 1.98] $stop $step
+}
+
+# supply fall from 1.8 V to a lower level at 0.1 V/us, after settling at 1.8 V
+
+proc search::fall {code temp bottom} {
+    variable ramp
+    variable hold
+    set start [expr {$ramp + $hold}]
+    set end [expr {$start + (1.8 - $bottom) / 1e5}]
+    set stop [expr {$end + 200e-6}]
+    simulate [format "fall_c%02d_%gv" $code $bottom] $code $temp [list 0 0 $ramp 1.8 $start 1.8 $end $bottom $stop $bottom] $stop 0.2e-6
+}
+
+# fast ramp to a level below the trip point, then a long hold there
+
+proc search::hold {code temp level seconds length} {
+    set stop [expr {$seconds + $length}]
+    simulate [format "hold_c%02d_%gv" $code $level] $code $temp [list 0 0 $seconds $level $stop $level] $stop 1e-6
+}

@@ -1,0 +1,72 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench search.tcl]
+
+# a stand-in for the simulated trip: given trip points a code, and a count of calls
+proc fake_trips {values} {
+    set ::asked {}
+    set ::values $values
+    proc ::search::trip {code temp} {
+        lappend ::asked $code
+        lindex $::values $code
+    }
+}
+
+proc linear {first step} {
+    lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$first + $step * $code}}
+}
+
+test best-linear "nearest code on an even ladder" -setup {
+    fake_trips [linear 1.40 0.03]
+} -body {
+    search::best_code 1.62 27
+} -result 7
+
+test best-upper-neighbour "the upper code when it is nearer" -setup {
+    fake_trips [linear 1.40 0.03]
+} -body {
+    search::best_code 1.634 27
+} -result 8
+
+test best-bent "a bent ladder still brackets the target" -setup {
+    fake_trips {1.40 1.41 1.42 1.43 1.44 1.45 1.46 1.47 1.48 1.49 1.50 1.60 1.61 1.635 1.70 1.80}
+} -body {
+    search::best_code 1.62 27
+} -result 12
+
+test best-below-range "a target under code 0 gives code 0" -setup {
+    fake_trips [linear 1.70 0.03]
+} -body {
+    search::best_code 1.62 27
+} -result 0
+
+test best-above-range "a target over code 15 gives code 15" -setup {
+    fake_trips [linear 1.00 0.03]
+} -body {
+    search::best_code 1.62 27
+} -result 15
+
+test best-few-trips "an even ladder needs four trips" -setup {
+    fake_trips [linear 1.40 0.03]
+} -body {
+    search::best_code 1.62 27
+    llength [lsort -unique $::asked]
+} -result 4
+
+test ties-code-5 "code 5 ties bits 0 and 2 to vdd" -body {
+    search::code_ties 5
+} -result "rcode0 code0 vdd 10k\nrcode1 code1 0 10k\nrcode2 code2 vdd 10k\nrcode3 code3 0 10k"
+
+test ties-out-of-range "code 16 is refused" -body {
+    search::code_ties 16
+} -returnCodes error -match glob -result {*outside*}
+
+test setting-missing "a bench run outside signoff stops" -setup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
+} -body {
+    search::setting DIR
+} -returnCodes error -match glob -result {*not set*}
+
+cleanupTests
