@@ -1,14 +1,19 @@
 * dewtrip: brown-out and power-on reset monitor, top level
 .subckt dewtrip vdd vss code0 code1 code2 code3 rstn
 
-* reference side
-xreference vdd vss vref vrefok dewtrip_reference
-xladder vref vrefbuf vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder
-xduplicator vdd vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefbuf
+* reference side, on held rails so that supply steps do not reach vref or the taps
+* the duplicator's few nA would droop the reference's rail, so it has a rail of its own
+xquiet vdd vss vquiet dewtrip_quiet
+xquietcolumns vdd vss vcolumns dewtrip_quiet
+xreference vquiet vss vref dewtrip_reference
+* the ladder hangs from vrefbuf, the copy that drives its capacitor pairs, so that its dc and its
+* capacitive ratios agree and no column offset is left for the slow ladder to pull out
+xladder vrefbuf vrefbuf vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder
+xduplicator vcolumns vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
 
-* tap selection
-xdecoder vdd vss code0 code1 code2 code3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 dewtrip_decoder
+* tap selection, the decoder on the held rail so that the on switch's gate does not follow a supply step
+xdecoder vquiet vss code0 code1 code2 code3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 dewtrip_decoder
 xselector vdd vss dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15
 + sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vsel dewtrip_selector
 
@@ -17,11 +22,18 @@ xdivider vdd vss vdiv dewtrip_divider
 xbias vdd vss nbias pbias dewtrip_bias
 xcomparator vdd vss vdiv vsel nbias pbias cmp dewtrip_comparator
 xdetector vdd vss gfok dewtrip_detector
+
+* settled flag: a slow copy of vref must pass a copy set just below vref
+xreplica vcolumns vss vrefcopy slow low dewtrip_replica
+xsettled vdd vss slow low nbias pbias vrefok dewtrip_comparator
+
 xoutput vdd vss cmp gfok vrefok rstn dewtrip_output
 
 * estimated wire loads between blocks
 cw_vdiv vdiv vss 2f
 cw_vsel vsel vss 3f
+cw_slow slow vss 2f
+cw_low low vss 2f
 cw_cmp cmp vss 1f
 cw_gfok gfok vss 1f
 cw_vrefok vrefok vss 1f
