@@ -10,7 +10,7 @@ set finger_l 1
 set fingers 1
 
 # the vref column drives the top plates of the ladder's capacitor pairs, and its sixteen gates hang
-# on a one-finger copy, vrefcopy, so that their charge lands on a node that its follower pulls down
+# on a small copy, vrefcopy, so that their charge lands on a node that its follower pulls down
 # hard instead of on vref, which only the reference's pA restore
 set ref_fingers 16
 
@@ -18,6 +18,9 @@ set ref_fingers 16
 # area at the same w/l keeps the charge that vrefcopy must carry while vrefbuf moves
 set ref_w 5
 set ref_l 0.5
+
+# vrefcopy carries the vref column's gates while the rail ramps, so it has four fingers
+set copy_fingers 4
 
 # follower n-well around its fingers, at the output
 set well_w [expr {$finger_w + 2.0}]
@@ -53,6 +56,10 @@ foreach column $columns {
         set count $ref_fingers
         set finger $ref_device
         set well_l [expr {$count * ($ref_l + 1.0) + 2.0}]
+    } elseif {$name eq "copy"} {
+        set count $copy_fingers
+        set finger $device
+        set well_l [expr {$count * ($finger_l + 1.0) + 2.0}]
     } else {
         set count $fingers
         set finger $device
