@@ -1,7 +1,7 @@
 * bias: start-up and settled current of the bias generator on a ramp from 0 V
 .include ../spice/dewtrip_bias.spice
 
-vsupply supply 0 pwl(0 0 {ramp_us*1u} {vdd} {ramp_us*1u+3m} {vdd})
+vsupply supply 0 pwl(0 0 {ramp_us*1e-6} {vdd} {ramp_us*1e-6+3e-3} {vdd})
 rsupply supply vdd 100
 xdut vdd 0 nbias pbias dewtrip_bias
 
@@ -15,7 +15,7 @@ xload pload pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd
 vload pload 0 0.5
 
 .save v(vdd) i(vsense) i(vsupply) i(vload)
-.tran 1u {ramp_us*1u+2.5m} 0 {min(ramp_us*10n, 5u)}
+.tran 1u {ramp_us*1e-6+2.5e-3} 0 {min(ramp_us*1e-8, 5e-6)}
 .control
 run
 let copy_na = i(vsense) * 1e9

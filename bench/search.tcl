@@ -102,14 +102,18 @@ proc search::simulate {name code temp points stop {step ""}} {
 
 # trip point of one code: ramp to the window's foot, settle, sweep up and down
 
+# the way down runs twice as far as the way up (at most 0.1 V further), because the reference side
+# follows a falling supply more readily than a rising one and the falling crossing lies lower
+
 proc search::sweep {code temp low high rate} {
     variable ramp
     variable hold
     set start [expr {$ramp + $hold}]
     set top [expr {$start + ($high - $low) / $rate}]
     set turn [expr {$top + 50e-6}]
-    set stop [expr {$turn + ($high - $low) / $rate}]
-    set points [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $low]
+    set bottom [expr {$low - min($high - $low, 0.1)}]
+    set stop [expr {$turn + ($high - $bottom) / $rate}]
+    set points [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom]
     set name [format "trip_c%02d_t%s_%.0f_%.0f" $code $temp [expr {$low * 1e3}] [expr {$high * 1e3}]]
     measure::trip [simulate $name $code $temp $points $stop] $start
 }

@@ -1,0 +1,66 @@
+# Dewtrip
+
+Dewtrip is a trimmable brown-out and power-on reset monitor for the 1.8 V domain of a low-power
+microcontroller on SKY130. It holds the active-low reset RSTN low while VDD rises from 0 V, releases
+it once VDD passes a trip point trimmed to 1.62 V by a static 4-bit code, and pulls it low again when
+VDD sags below that point. The whole monitor runs from the supply that it watches, on a few nA.
+
+The trip point is set by a two-transistor leakage reference divided by a ladder of leakage units.
+A multiple voltage duplicator copies the reference and every ladder tap through zero-VGS columns, so
+the selector's leakage is carried by the columns and never by the ladder. The technique follows
+"248pW, 0.11mV/°C Glitch-Free Programmable Voltage Detector With Multiple Voltage Duplicator for
+Energy Harvesting" (Someya et al.), Sections II and III.
+
+## Block diagram
+
+```
+VDD -+-> QUIET RAILS --vquiet, vcolumns (one lvt diode below VDD, held by MIM on a fall)
+     |
+     |   vquiet: REFERENCE (2T) --vref--> DUPLICATOR --vrefcopy--> vrefbuf --> LADDER (+MIM pairs)
+     |                                     (PMOS zero-VGS columns)                |
+     |                                     dup0..15 <------------ tap0..15 -------+
+     |   vquiet: DECODER <-- CODE[3:0]     |
+     |            sel0..15 --> SELECTOR --vsel--> inn   COMPARATOR --cmp--------+
+     +-> DIVIDER (six lvt diodes + MIM, VDD/6) --vdiv--> inp                    |
+     +-> BIAS --nbias, pbias--> both comparators                               |
+     +-> DETECTOR (glitch-free, sag path) --gfok------------------------------+--> OUTPUT --> RSTN
+     |   vcolumns: REPLICA --slow, low--> COMPARATOR --vrefok-------------------+   (AND of three)
+```
+
+| block | file | function |
+|---|---|---|
+| rails | `spice/dewtrip_quiet.spice` | supply one lvt diode below VDD, held by 1 pF through a supply fall |
+| reference | `spice/dewtrip_reference.spice` | pfet_01v8_lvt at zero VGS over sixteen pfet_01v8 diode units, vref near 0.28 V |
+| duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`) | PMOS zero-VGS columns: vref to vrefcopy to vrefbuf, tap k to dup k |
+| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`) | 71 lvt leakage units on vrefbuf, taps at units 46 to 61, MIM pairs |
+| decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells |
+| selector | `spice/dewtrip_selector.spice` | sixteen NMOS switches from dup k to vsel |
+| divider | `spice/dewtrip_divider.spice` | vdiv = VDD/6 from six lvt diodes with a MIM divider in parallel |
+| bias | `spice/dewtrip_bias.spice` | self-biased nanoamp current reference with start-up |
+| comparator | `spice/dewtrip_comparator.spice` | two-stage lvt PMOS comparator, cmp high when inp > inn |
+| replica | `spice/dewtrip_replica.spice` | a slow and a low copy of vref; the settled flag vrefok rises when slow passes low |
+| detector | `spice/dewtrip_detector.spice` | glitch-free supply detector, gfok, with a fast sag path |
+| output | `spice/dewtrip_output.spice` | RSTN = cmp AND gfok AND vrefok |
+| top | `spice/dewtrip.spice` | ports vdd, vss, code0 to code3, rstn |
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+`signoff` is a tool that this project needs: it is installed on the design machine and judges
+the benches against the specification's locked rows. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make tt` | runs the whole circuit at the typical corner on the 1 ms ramp and prints its release level |
+| `make test` | runs the tests of the measurement and search scripts |
+| `.ci/run` | installs what is missing, runs `make test` and the whole `signoff run signoff/dewtrip.toml` |
+
+CI_TIME
+
+The generated netlists are rebuilt by `tclsh spice/ladder.tcl` and `tclsh spice/duplicator.tcl`.
+Design notes, with every failed attempt, are in `doc/notes.md`; the design review table is in
+`doc/design_review.rst`.
