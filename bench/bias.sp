@@ -15,7 +15,7 @@ xload pload pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd
 vload pload 0 0.5
 
 .save v(vdd) i(vsense) i(vsupply) i(vload)
-.tran 1u {ramp_us*1e-6+2.5e-3} 0 {min(ramp_us*1e-8, 5e-6)}
+.tran 1u 3.5m 0 5u
 .control
 run
 let copy_na = i(vsense) * 1e9

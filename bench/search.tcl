@@ -211,7 +211,7 @@ proc search::report {name value} {
 
 proc search::ramp {code temp seconds} {
     set stop [expr {$seconds + max(1e-3, 0.5 * $seconds)}]
-    set step [expr {min($seconds / 2000.0, 1e-6)}]
+    set step [expr {min($seconds / 200.0, 1e-6)}]
     simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp [list 0 0 $seconds 1.98 $stop 1.98] $stop $step
 }
 

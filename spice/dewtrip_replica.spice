@@ -9,9 +9,13 @@ xwellslow vss slow sky130_fd_pr__model__parasitic__diode_ps2nw area=48.0 perim=2
 xloadslow slow vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * two followers against one source set this copy n ut ln 2 below vref, about 24 mV at 27 c,
-* which is four sigma of the two columns' and the comparator's mismatch
-xsourcelow low vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* which is four sigma of the two columns' and the comparator's mismatch. it has twice the fingers
+* of a tap column, so it comes up from below faster than any dup output
+xsourcelow1 low vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xsourcelow2 low vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfollowlow1 vss vref low low sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfollowlow2 vss vref low low sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xwelllow vss low sky130_fd_pr__model__parasitic__diode_ps2nw area=60.0 perim=32.0
+xfollowlow3 vss vref low low sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfollowlow4 vss vref low low sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xwelllow vss low sky130_fd_pr__model__parasitic__diode_ps2nw area=96.0 perim=44.0
 .ends dewtrip_replica

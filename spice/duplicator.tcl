@@ -4,10 +4,13 @@
 set here [file dirname [file normalize [info script]]]
 set output [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $here dewtrip_duplicator.spice]}]
 
-# source and follower are equal pfet_01v8_lvt fingers
+# pfet_01v8_lvt fingers. a tap column has two source fingers over one follower finger: twice the
+# current lifts a disturbed output twice as fast, while the tap still sees one follower gate. the
+# follower then runs at n ut ln 2 of vsg, an offset common to every tap that the trim takes out
 set finger_w 10
 set finger_l 1
 set fingers 1
+set source_fingers 2
 
 # the vref column drives the top plates of the ladder's capacitor pairs, and its sixteen gates hang
 # on a small copy, vrefcopy, so that their charge lands on a node that its follower pulls down
@@ -65,9 +68,10 @@ foreach column $columns {
         set finger $device
         set well_l [expr {$count * ($finger_l + 1.0) + 2.0}]
     }
+    set sources [expr {$name in {ref copy} ? $count : $source_fingers}]
     lappend lines ""
     lappend lines "* column $name"
-    for {set f 0} {$f < $count} {incr f} {
+    for {set f 0} {$f < $sources} {incr f} {
         lappend lines "xs${name}_$f $out vdd vdd vdd $finger"
     }
     for {set f 0} {$f < $count} {incr f} {

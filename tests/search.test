@@ -63,6 +63,35 @@ test ties-out-of-range "code 16 is refused" -body {
     search::code_ties 16
 } -returnCodes error -match glob -result {*outside*}
 
+# a stand-in for the simulator that keeps the supply points of the last sweep
+proc capture_sweep {} {
+    proc ::search::simulate {name code temp points stop {step ""}} {
+        set ::points $points
+        error "captured"
+    }
+}
+
+test sweep-window-down "a window sweep returns twice its width below the window's foot" -setup {
+    capture_sweep
+} -body {
+    catch {search::sweep 8 27 1.60 1.65 100.0}
+    lrange $::points end-1 end
+} -match glob -result {* 1.55*}
+
+test sweep-coarse-down "the coarse sweep returns at most 0.1 V below its foot" -setup {
+    capture_sweep
+} -body {
+    catch {search::sweep 0 27 1.1 1.98 1000.0}
+    format %.3f [lindex $::points end]
+} -result 1.000
+
+test sweep-rise-first "the sweep rises to the window's top before it falls" -setup {
+    capture_sweep
+} -body {
+    catch {search::sweep 8 27 1.60 1.65 100.0}
+    list [lindex $::points 7] [lindex $::points 9]
+} -result {1.65 1.65}
+
 test setting-missing "a bench run outside signoff stops" -setup {
     unset -nocomplain ::env(SIGNOFF_DIR)
 } -body {

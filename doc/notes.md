@@ -1,53 +1,218 @@
 # Design notes
 
-Figures below come from the schematic (kit models with junction areas, gmin 1e-15) unless they say
-otherwise. "signoff sim BENCH --corner C" names the run that gave them. Runs marked "scratch" were
-plain ngspice decks on the same kit header, outside the repository.
+Figures come from the schematic: kit models with junction areas on every device, the kit's well
+diodes, gmin 1e-15 and estimated wire loads. Nothing is extracted yet. Each figure names its run.
+`signoff sim signoff/dewtrip.toml BENCH --corner C` is written as "sim BENCH at C". Runs marked
+"scratch" were plain ngspice decks on the same kit model set, outside the repository, and are
+named by what they did.
 
-## Reference
+## Device benches
 
-| corner | vref at 1.8 V | current | 0 C / 27 C / 70 C at 1.62 V (tt process) |
+### Reference
+
+| corner | vref at 1.8 V | current | overshoot, 10 us / 1 ms ramp | settled within 2 mV, 10 us / 1 ms ramp | drop 50 us after a 0.3 V fall |
+|---|---|---|---|---|---|
+| tt | 0.2810 V | 77 pA | 61 / 4.7 mV | 88 / 1045 us | 1.4 mV |
+| ss_cold | 0.2262 V | 5.0 pA | 119 / 93 mV | not within 6 ms | 0.8 mV |
+| ff_hot | 0.3510 V | 9.9 nA | 4.4 / 0.0 mV | 11 / 933 us | 5.1 mV |
+
+Run: sim reference_block at each corner with `--at ramp_us=10` and `--at ramp_us=1000` (reference
+on its held rail, 20 fF of lumped load). The settled time counts from the start of the ramp.
+
+Temperature coefficient, scratch DC sweep of the bare reference at VDD = 1.62 V, at 0, 35 and 70 C:
+tt 0.2810, 0.2794 and 0.2794 V (1.6 mV peak to peak); ss 0.2185, 0.2164 and 0.2149 V (3.6 mV);
+ff 0.3455, 0.3468 and 0.3497 V (4.2 mV). The line sensitivity is about 13 mV/V at tt.
+
+### Ladder unit
+
+| corner | Ru | Cu | Ru Cu | N² Ru Cu / π², N = 79 |
+|---|---|---|---|---|
+| tt | 0.130 GOhm | 24.9 fF | 3.25 us | 2.05 ms |
+| ss_cold | 17.7 GOhm | 25.1 fF | 443 us | 280 ms |
+| ff_hot | 1.16 MOhm | 27.2 fF | 0.032 us | 0.020 ms |
+
+Run: scratch copies of `bench/ladder_unit.sp` on the first ladder (four pfet_01v8_lvt of
+w = 4 um, l = 0.5 um a unit, M = 79). The unit now used is one device of w = 1 um, l = 0.5 um, which
+raises Ru sixteen times and lowers Cu to its well of about 5 fF, so Ru Cu is about 2.6 times larger.
+The ladder bench has not been run on the present unit. Ru Cu moves by a factor of 140 from tt to
+ss_cold, so the ladder alone settles in milliseconds at tt and in a large fraction of a second at
+ss_cold, which is why every tap carries a MIM pair driven from vrefbuf.
+
+### Duplicator column
+
+Copy offset of one column, output against input at 0.324 V, with the selector's load, for the first
+NMOS column (four nfet_01v8_lvt fingers of w = 10 um, l = 0.5 um, follower and sink):
+
+| corner | gmin 1e-15, 1.62 / 1.98 V | gmin 1e-12, 1.62 / 1.98 V | column current |
 |---|---|---|---|
-| tt | 0.2810 V | 77 pA | |
-| ss_cold | 0.2262 V | 5.0 pA | |
-| ff_hot | 0.3510 V | 9.9 nA | |
+| tt | 12.2 / 15.7 mV | 9.2 / 14.4 mV | 24 pA |
+| ss_cold | 11.7 / 15.0 mV | -10.1 / 5.0 mV | 1.7 pA |
+| ff_hot | 12.2 / 15.9 mV | 12.0 / 15.8 mV | 0.50 nA |
 
-Run: `signoff sim signoff/dewtrip.toml reference_block --corner C --at ramp_us=1000`.
+Run: scratch copies of `bench/duplicator_column.sp`. At ss_cold the default gmin moves the copy by
+22 mV, which is 130 mV of trip, so the configuration sets gmin to 1e-15.
 
-Temperature coefficient (scratch DC sweep of the bare reference at VDD = 1.62 V): tt 0.2810,
-0.2794 and 0.2794 V at 0, 35 and 70 C (1.6 mV peak to peak); ss 0.2185, 0.2164 and 0.2149 V (3.6 mV);
-ff 0.3455, 0.3468 and 0.3497 V (4.2 mV). Line sensitivity is about 13 mV/V at tt.
+The present PMOS column (one pfet_01v8_lvt finger of w = 10 um, l = 1 um for source and follower)
+copies with an offset of about +19 mV at tt, from a DC sweep of the chain (scratch): 9.6 mV at
+VDD = 1.2 V rising to 17.8 mV at 1.9 V. It carries about 38 pA at tt, 2.5 pA at ss_cold and 5.4 nA at
+ff_hot.
+
+### Divider
+
+| corner | error against VDD/5 at 1.62 V rising | at 1.5 V on the fall | ratio |
+|---|---|---|---|
+| tt | +1.9 mV | +0.39 mV | 0.2000 |
+| ss_cold | +6.0 mV | +0.47 mV | 0.2000 |
+| ff_hot | -0.04 mV | +0.26 mV | 0.2000 |
+
+Run: scratch copies of `bench/divider_track.sp` with the five-diode divider and its 2.3 pF MIM
+divider, loaded by the comparator and the bias block. The divider is now six diodes and VDD/6; the
+bench has not been rerun on it.
+
+## Choices from these figures
+
+- vref sits at 0.28 V, where the reference is flattest over temperature.
+- With vref at 0.28 V a tap near 1.62 V / 5 would lie above vref for the upper codes, so the divider
+  is VDD/6 and the comparator works near 0.27 V.
+- The tap chain's outputs rise with VDD by about 45 mV/V (each PMOS column adds about 12 mV/V through
+  DIBL, the reference 13 mV/V), so a code step is vrefbuf / (M (1/6 - 0.045)). M = 92 and k0 = 66 put
+  1.62 V between codes 7 and 8 at tt. The steps then run from 32.5 mV at the low codes to 24.7 mV at
+  the high ones (sim trim at tt).
+
+## Failures and fixes
 
 ### The corner spread of vref is far wider than planned
 
 The plan expected vref to move by 8 to 10% between tt and the extreme corners. It moves by -20%
-(ss_cold) and +25% (ff_hot), so vref(ff_hot)/vref(ss_cold) is 1.57 against the 1.167 that
+(ss_cold) and +25% (ff_hot), so vref(ff_hot)/vref(ss_cold) is 1.55 against the 1.167 that
 untrimmed_in_range needs at both extremes. The lvt leakage source shifts by about 90 mV at ss and ff
 and enters vref almost one for one, while the pfet_01v8 diode's shift of about 26 mV cancels little
-of it. A larger W/L of the source raises vref towards the planned 0.42 to 0.50 V and shrinks the
-relative spread only a little (0.33 V at W/L 40, ratio 1.64 with the temperature term), and it gives
-a positive temperature coefficient that breaks the drift row (+0.27 mV/C, about 90 mV of trip
-drift). The design therefore takes the flat point, W/L 20 over sixteen diode units, at vref = 0.28 V.
-All trip points, steps and the code range scale with vref, so trim cannot bring 1.62 V into range at
-ss_cold and ff_hot. This is the first recorded attempt on the rows untrimmed_in_range, trimmed_trip
-and step at the extreme corners; the next attempt is a divider whose ratio follows the lvt shift.
+of it. A larger W/L of the source raises vref towards the planned 0.42 to 0.50 V but shrinks the
+relative spread only a little (ratio 1.64 at W/L 40 with the temperature term), and it gives a
+positive temperature coefficient that breaks the drift row (+0.27 mV/C, about 90 mV of trip drift).
+The design therefore takes the flat point, W/L 20 over sixteen diode units. All trip points, steps
+and the code range scale with vref, so trim cannot bring 1.62 V into range at ss_cold and ff_hot.
+This is the first recorded attempt on untrimmed_in_range, trimmed_trip and step at the extreme
+corners. The next attempt is a divider or a ladder foot whose voltage follows the lvt shift.
 
 ### Supply steps reached vref through the leakage source
 
-With the source's gate, well and drain junction on VDD, vref rose 60 mV above its final value on
-the 10 us ramp at tt, and fell 25 mV for 50 us after a 0.3 V supply fall at tt (scratch, bare
-reference). A 25 mV drop of vref moves the trip point by about 140 mV, far past the brown-out
-overdrive. A pfet_01v8 cascode between the source and vref did not help: the charge that the fall
-takes from the source's capacitance is restored only by the source's own current, whichever node
-it is taken from. Fix: the reference runs from its own rail, vquiet, which a lvt diode charges on
-every rise and a 1 pF MIM capacitor holds through a fall. The drop after the fall is now 1.4 mV at tt,
-0.8 mV at ss_cold and 5.1 mV at ff_hot. Only the reference and the decoder draw from the rail, because
-the duplicator's 3 nA would droop it by 150 mV in 50 us.
+With the source's gate, well and drain junction on VDD, vref rose 60 mV above its final value on the
+10 us ramp at tt and fell 25 mV for 50 us after a 0.3 V supply fall at tt (scratch, bare reference).
+A 25 mV drop of vref moves the trip point by about 140 mV. A pfet_01v8 cascode between the source and
+vref did not help: the charge that the fall takes from the source's capacitance comes back only
+through the source's own current, whichever node gives it. Fix: the reference runs from its own
+rail, vquiet, which a lvt diode charges on every rise and a 1 pF MIM capacitor holds through a fall.
+The drop after the fall is now 1.4 mV at tt, 0.8 mV at ss_cold and 5.1 mV at ff_hot. The duplicator
+has a second rail of the same kind, because its nA would droop the reference's rail.
 
 ### vref cannot settle within the 1 ms ramp at ss_cold
 
-At ss_cold the reference runs on 5 pA. vref still overshoots by 93 mV on the 1 ms ramp and 119 mV on
-the 10 us ramp, from the coupling of the rail's rise, and it has not come within 2 mV of its final
-value 5 ms after the ramp ended. The overshoot is in the safe direction (trip point high), so reset
-is released late at ss_cold. This is the case that the plan foresaw for release_delay at ss_cold.
-At tt vref is within 2 mV about 45 us after the 1 ms ramp ends, 4.7 mV high at its peak.
+At ss_cold the reference runs on 5 pA. vref overshoots by 93 mV on the 1 ms ramp and 119 mV on the
+10 us ramp, from the coupling of its rail's rise, and it is still 1.7 mV apart between the two ramps
+5 ms after they end. The overshoot is in the safe direction (trip point high), so reset is released
+late at ss_cold. This is the case that the plan foresaw for release_delay at ss_cold.
+
+### NMOS columns carried the rail's rise into the taps
+
+The first duplicator used nfet_01v8_lvt followers with their drains on VDD. A follower's gate to
+drain capacitance (about 15 fF) coupled the rail into its tap, against a 300 fF capacitor pair, and
+the drain junction into the isolated p-well coupled it into the output. In a start-up run of the
+chain at tt, tap0 was 57 mV high at 1 ms and vsel 52 mV high 5 ms after the ramp. The ladder pulls
+such charge out only over tens of milliseconds. Moving the drains to a held rail did not help,
+because the rail rises with VDD. Fix: PMOS columns, a pfet_01v8_lvt source at zero VGS on the rail
+over a pfet_01v8_lvt follower to VSS in its own n-well on the output. The input then sees only the
+follower's gate, whose other plates are VSS and the output, so no rail movement reaches a tap. The
+follower pulls its output down hard and the source lifts it only by leakage, so an output comes from
+below after power-up, and the settled flag (vrefok, below) waits for it.
+
+### The deep n-well leaked more than the column carried
+
+With the NMOS columns, the kit's deep n-well diode (ps2dn) leaked about 0.19 pA per um of perimeter at
+70 C, which forced short, wide fingers and left 24 pA a column at tt. The PMOS columns need no deep
+n-well. Their n-wells are modelled with the kit's ps2nw diode, which the sign-off model set does not
+load, so `spice/ps2nw_corner.spice` wraps the kit's own model as a subcircuit at its nominal junction
+multipliers and the configuration includes both.
+
+### Charge left on the taps by the capacitor pairs
+
+A ladder driven by an ideal vrefbuf ramp showed tap errors of up to 12 mV at 0.7 ms at tt (scratch):
+the run of units above the taps and the units between capacitor pairs below them had only their
+well capacitance to VSS, so they lagged and pulled on the taps, and a tap's pair counted 6 fF of
+follower gate that a PMOS follower does not present. Fix: pairs on every third node below the taps
+(120 fF), the units above the taps in one n-well on vref so that their nodes carry no well
+capacitance, and 3 fF of gate in the pair ratios. The error at tap 8 is now about 7 mV at 0.7 ms and
+falls to 2 mV by 3 ms (same scratch run).
+
+### vref ran ahead of its copies
+
+The ladder first hung from vref while its capacitor pairs were driven from vrefbuf, a column copy
+18 mV above vref. The pairs then set each tap from vrefbuf and the ladder pulled it back towards
+vref over its own time constant, about 10 ms at tt. Fix: the ladder hangs from vrefbuf. The vrefbuf
+column's sixteen gates first hung on vref itself and their charge, as vrefbuf rose, lifted vref by
+30 mV, which the reference's pA restore slowly. Fix: a four-finger copy, vrefcopy, carries those
+gates.
+
+### The settled flag
+
+vref, vrefcopy and the columns come from below after power-up at ss_cold, so a comparator could see
+a low vsel and release reset early. vrefok now certifies the end of the chain: a slow copy of
+vrefcopy (one column finger on a 75 fF MIM load, more than any tap column carries a finger) must pass
+a low copy (one source against two followers, about 24 mV below). The slow copy first had 400 fF and
+held reset until 3.2 ms at tt; 75 fF releases it at 0.88 ms on the 1 ms ramp.
+
+### Steps grow towards the low codes
+
+The trim run at tt gives steps from 32.5 mV (codes 0 to 1) to 24.7 mV (codes 14 to 15). Each
+column's offset falls as its output rises, because its source sees less VDS and its DIBL current
+drops, and the tap chain's outputs rise with VDD. Spreading M to bring the largest step under 30 mV
+would cut the code range below 420 mV. This is the first recorded attempt on the step row at tt.
+
+### Trip measurement
+
+The reference side follows a falling supply more readily than a rising one, so the falling crossing
+of a slow sweep lies lower than the rising one by about 30 mV at tt. The first search swept down only
+to the foot of its 50 mV window and found no falling crossing; it now sweeps down twice as far.
+
+### The bias bench's ramp parameter
+
+`{ramp_us}u` and `{ramp_us*1u}` do not parse inside an ngspice expression. The bench writes
+`{ramp_us*1e-6}`.
+
+### Comparator, bias and divider
+
+- The comparator pair charges its inputs. When the pair biases up, charge flows from its gates to
+  its n-well at the tail, about 17 fC at ss_cold. With a divider of a few hundred fF, vdiv sat 37 mV
+  high at 1.62 V on the 1 ms ramp, and the diodes need milliseconds at ss_cold to remove it. Fix: a
+  MIM divider of about 2.3 pF, which leaves +6 mV (scratch divider_track at ss_cold).
+- With 24 mV between inputs near 0.45 V, cmp reached 0.88 V at ss_cold on the 1 ms ramp: as the bias
+  came up near 0.66 V the starved pair let the small first-stage node run ahead of the larger mirror
+  node. Fix: a small pre-bias from pbias into the mirror, with the mirror's output device 6% narrower
+  to cancel the offset that it adds. Gating the second stage by the mirror voltage was tried and
+  dropped, because it slowed the rise and, with a large input difference, kept cmp low.
+- After a 10 us ramp the bias stayed in start-up for over 1.5 ms and drew 0.6 uA at ss_cold, because
+  the weak device that discharges the start-up node (w = 0.42 um, l = 8 um) took that long. Fix: that
+  device at w = 1 um, l = 1 um.
+- The first comparator took 48 us to respond at ss_cold. A small lvt second-stage NMOS, a smaller
+  output inverter, a weaker output PMOS with a larger cmp capacitor and 25% more bias current brought
+  it to 19 us (scratch comparator_block at ss_cold, inputs at 0.324 V).
+- The bias current rises with VDD at ss_cold, from 0.22 nA at 1.2 V to 0.38 nA at 1.85 V. Longer
+  mirror or PTAT devices did not change it; the comparator is therefore slowest at low VDD (29.6 us
+  at 1.2 V, ss_cold). This is not fixed.
+
+### Detector and output
+
+- The two-device stack of Eq. 1 of the duplicator paper (two pfet_01v8 diodes over a zero-VGS
+  nfet_01v8_lvt sink) is flat within 20 mV in DC, but on the 1 ms ramp its node sat near VDD/2 by
+  capacitive coupling and gfok never rose at tt or ss_cold: zero-VGS leakage at ss_cold slews that
+  node at about 0.06 V/ms against 2 V/ms for the ramp. Fix: a MIM divider sets the detector's taps on
+  any ramp, pA diodes hold their DC, and a ratio stage in weak inversion (a pfet_01v8 on VDD/2 against
+  an nfet_01v8_lvt on VDD/10) compares them.
+- gfok followed VDD up to 206 mV at ff_hot below 0.27 V, because the minimum-length PMOS of the last
+  inverter out-leaked its NMOS. Fix: that NMOS in lvt at w = 1 um, the PMOS at l = 0.5 um.
+- The ratio stage alone took 114 us to pull gfok low after a fall at tt and never did at ss_cold.
+  Fix: a sag path. A node holds the last supply peak, and once VDD falls about 0.6 V below it, a PMOS
+  with its gate on VDD turns on hard and a quarter-size mirror pulls the stage's node low. It needs
+  neither bias nor leakage. Its coupling raised the threshold at ss_cold by about 30 mV, so the mirror
+  was cut to a quarter.
+- The output NAND3's PMOS devices at l = 0.15 um leaked 44 pA at tt and 1.8 V; l = 0.35 um fixed it.
