@@ -10,9 +10,12 @@ namespace eval search {
     variable trips
     array set trips {}
 
-    # supply ramp from 0 V, then a hold for the reference side to settle
+    # supply ramp from 0 V, then a hold for the reference side to settle. Leakage falls about
+    # fivefold from 27 C to 0 C and the settled flag rises about 4.5 ms after power-up at tt and
+    # 0 C, so runs below 27 C hold longer
     variable ramp 1e-3
     variable hold 2e-3
+    variable cold_hold 6e-3
 
     # window around a predicted trip, swept at 0.1 mV/us each way
     variable window 0.025
@@ -33,6 +36,12 @@ proc search::setting {name} {
 
 proc search::corner_temp {} {
     setting TEMP
+}
+
+proc search::hold_time {temp} {
+    variable hold
+    variable cold_hold
+    expr {$temp < 27 ? $cold_hold : $hold}
 }
 
 proc search::code_ties {code} {
@@ -102,16 +111,15 @@ proc search::simulate {name code temp points stop {step ""}} {
 
 # trip point of one code: ramp to the window's foot, settle, sweep up and down
 
-# the way down runs twice as far as the way up (at most 0.1 V further), because the reference side
+# the way down runs 0.1 V below the foot of the way up, because the reference side
 # follows a falling supply more readily than a rising one and the falling crossing lies lower
 
 proc search::sweep {code temp low high rate} {
     variable ramp
-    variable hold
-    set start [expr {$ramp + $hold}]
+    set start [expr {$ramp + [hold_time $temp]}]
     set top [expr {$start + ($high - $low) / $rate}]
     set turn [expr {$top + 50e-6}]
-    set bottom [expr {$low - min($high - $low, 0.1)}]
+    set bottom [expr {$low - 0.1}]
     set stop [expr {$turn + ($high - $bottom) / $rate}]
     set points [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom]
     set name [format "trip_c%02d_t%s_%.0f_%.0f" $code $temp [expr {$low * 1e3}] [expr {$high * 1e3}]]
@@ -219,8 +227,7 @@ proc search::ramp {code temp seconds} {
 
 proc search::fall {code temp bottom} {
     variable ramp
-    variable hold
-    set start [expr {$ramp + $hold}]
+    set start [expr {$ramp + [hold_time $temp]}]
     set end [expr {$start + (1.8 - $bottom) / 1e5}]
     set stop [expr {$end + 200e-6}]
     simulate [format "fall_c%02d_%gv" $code $bottom] $code $temp [list 0 0 $ramp 1.8 $start 1.8 $end $bottom $stop $bottom] $stop 0.2e-6

@@ -2,8 +2,8 @@
 # usage: tclsh spice/ladder.tcl ?units? ?first_tap? ?output?
 # units (M) and first_tap (k0) place tap k at b = (k0 + k) / M of vref.
 
-set units [expr {[llength $argv] > 0 ? [lindex $argv 0] : 92}]
-set first_tap [expr {[llength $argv] > 1 ? [lindex $argv 1] : 57}]
+set units [expr {[llength $argv] > 0 ? [lindex $argv 0] : 90}]
+set first_tap [expr {[llength $argv] > 1 ? [lindex $argv 1] : 56}]
 set here [file dirname [file normalize [info script]]]
 set output [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $here dewtrip_ladder.spice]}]
 

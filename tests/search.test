@@ -71,12 +71,12 @@ proc capture_sweep {} {
     }
 }
 
-test sweep-window-down "a window sweep returns twice its width below the window's foot" -setup {
+test sweep-window-down "a window sweep returns 0.1 V below the window's foot" -setup {
     capture_sweep
 } -body {
     catch {search::sweep 8 27 1.60 1.65 100.0}
-    lrange $::points end-1 end
-} -match glob -result {* 1.55*}
+    format %.3f [lindex $::points end]
+} -result 1.500
 
 test sweep-coarse-down "the coarse sweep returns at most 0.1 V below its foot" -setup {
     capture_sweep
@@ -91,6 +91,17 @@ test sweep-rise-first "the sweep rises to the window's top before it falls" -set
     catch {search::sweep 8 27 1.60 1.65 100.0}
     list [lindex $::points 7] [lindex $::points 9]
 } -result {1.65 1.65}
+
+test hold-cold "runs below 27 C settle longer before the sweep" -body {
+    list [search::hold_time 0] [search::hold_time 27] [search::hold_time 70]
+} -result {0.006 0.002 0.002}
+
+test sweep-cold-start "a sweep at 0 C starts after the longer hold" -setup {
+    capture_sweep
+} -body {
+    catch {search::sweep 8 0 1.60 1.65 100.0}
+    format %.4f [lindex $::points 4]
+} -result 0.0070
 
 test setting-missing "a bench run outside signoff stops" -setup {
     unset -nocomplain ::env(SIGNOFF_DIR)

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it, and each fault that
+they could show was worked as a concrete case. Revision 2 of the plan carries the fixes DR1 to DR12.
+A second reading of the plan found three more cases, SR1 to SR3. The table keeps each case, the fix,
+and the test or run that covers it with its result so far. Results come from the schematic (no
+layout is drawn yet) and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, and a
+bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix, or the reason for none
+     - covered by, and result so far
+   * - DR1
+     - blocker
+     - pfet_01v8 columns at zero VGS carry about 1e-19 A, far below junction leakage and the default
+       gmin, so the copy follows leakage and RSTN is never released.
+     - Columns in lvt devices, junction areas on every device, gmin 1e-15 in the configuration.
+       The columns are now pfet_01v8_lvt (see SR3 and the notes).
+     - function_typical: met, RESULT_FUNCTION. Duplicator column bench: the default gmin moves the
+       first column's copy by 22 mV at ss_cold, 1e-15 does not.
+   * - DR2
+     - blocker
+     - PMOS columns pull the bus down strongly but up only by leakage; a bus coupled to VDD either
+       releases early on start-up or drops on a fall.
+     - Held rails (one lvt diode below VDD with 1 pF) feed the reference, the columns and the
+       decoder, so a fall does not reach the tap chain. The columns are PMOS again, because NMOS
+       followers carried the rails' rise into the taps, and the settled flag waits for the slow rise
+       from below.
+     - brownout_delay and startup_glitch: RESULT_FALL_RAMP. vsel_coupling: RESULT_COUPLING.
+   * - DR3
+     - blocker
+     - A leakage ladder settles with N² Ru Cu / π², milliseconds at tt and far longer at ss_cold.
+     - Ru Cu measured first (3.25 us at tt, 443 us at ss_cold for the first unit). MIM pairs on every
+       tap and every third node below, driven from vrefbuf; the ladder hangs from vrefbuf.
+     - Ladder unit bench (notes). startup_glitch at ss_cold: RESULT_GLITCH_SS.
+   * - DR4
+     - blocker
+     - At ss_cold vref barely moves during the 10 us ramp; lifting it by a capacitor breaks the
+       release and the fall.
+     - No capacitor lifts vref; its rail holds on a fall. vrefok holds RSTN low until the end of
+       the chain has settled. release_delay at ss_cold is expected out of reach: vref has not
+       settled 5 ms after the ramp at ss_cold.
+     - Reference bench at three corners (notes). release_delay: RESULT_RELEASE.
+   * - DR5
+     - major
+     - The step row at ff_hot and untrimmed_in_range at both extremes need
+       vref(ff_hot)/vref(ss_cold) at most 1.167.
+     - The measured ratio is 1.55, far above the 1.20 that the plan expected, so both extremes
+       fall outside the code range. First recorded attempt; the next is a divider or ladder foot
+       that follows the lvt shift.
+     - trim and range at every corner: RESULT_RANGE.
+   * - DR6
+     - major
+     - The lvt diode divider has a 15 us time constant at ss_cold.
+     - A MIM divider in parallel (2.4 pF, sized also for the comparator's input charge).
+     - Divider bench: +6.0 mV at 1.62 V rising at ss_cold on the five-diode version (notes).
+       brownout_delay: RESULT_FALL.
+   * - DR7
+     - major
+     - The copy offset follows the junction floor, about 115 mV of trip drift.
+     - lvt columns carry well over their load's leakage; gmin 1e-15.
+     - drift: RESULT_DRIFT.
+   * - DR8
+     - minor
+     - The comparator needs a PMOS bias line; the duplicator has seventeen columns.
+     - The bias block gives nbias and pbias; the duplicator copies vref twice (vrefcopy, vrefbuf)
+       and the sixteen taps.
+     - bias_startup and bias_running: RESULT_BIAS.
+   * - DR9
+     - minor
+     - The locked rows imply 220 to 290 trip measurements, which could take hours at ss_cold.
+     - Trip searches by bisection with a cached, predicted window; only the trim bench sweeps all
+       codes; CI runs on eight cores.
+     - CI wall time: RESULT_CI.
+   * - DR10
+     - minor
+     - The detector must fire between the point where bias and comparator work and the lowest trip.
+     - The detector's threshold is set by a MIM divider and a ratio stage, 1.18 to 1.28 V over the
+       corners (detector bench, scratch).
+     - Trim bench code 0 at every corner: RESULT_CODE0.
+   * - DR11
+     - minor
+     - The comparator's power-up state was undefined.
+     - A MIM capacitor holds cmp low, a pre-bias keeps the first stage from running ahead, and
+       vrefok gates RSTN.
+     - startup_glitch on the 10 us ramp: RESULT_GLITCH.
+   * - DR12
+     - minor
+     - The reference lies near 0.42 to 0.50 V, not 0.6 V.
+     - Measured: 0.28 V at its flattest temperature coefficient, so the divider is VDD/6.
+     - Reference bench (notes): 0.2810 V tt, 0.2262 V ss_cold, 0.3510 V ff_hot.
+   * - SR1
+     - blocker
+     - vrefok certified vref, but the comparator uses vsel, which settles later; on a 10 us ramp to
+       1.50 V and a hold, RSTN could pulse high below the trip point.
+     - vrefok certifies the end of the chain: a slow copy of vref through a column on more load
+       than a tap column carries must pass a low copy set 24 mV below. The first version failed
+       this very case at tt (RSTN at 1.5 V for about 0.5 ms); see the notes.
+     - hold_low, a row of the project's configuration, at every corner: RESULT_HOLD.
+   * - SR2
+     - major
+     - A deep, fast sag to 0.9 V disables bias and comparator before they respond; gfok had only
+       a leakage pull-down, so RSTN stayed high for about a millisecond.
+     - The detector's sag path: a node holds the last supply peak, and a PMOS gated by VDD turns
+       on hard once VDD falls about 0.6 V below it, pulling gfok low with neither bias nor leakage.
+       The comparator's cmp is not held high by its capacitor: it falls below VDD/2 within 23 us
+       on a sag to 0.5 V at ss_cold (comparator bench, scratch).
+     - sag_delay, a row of the project's configuration, falls to 1.0 V and 0.5 V at every corner:
+       RESULT_SAG.
+   * - SR3
+     - major
+     - The deep n-well of each NMOS follower, tied to VDD, couples VDD into its output, and the
+       transistor models do not hold that junction.
+     - The columns are PMOS, so no deep n-well is needed; each n-well carries the kit's ps2nw
+       diode, and the tap chain's rails hold on a fall.
+     - vsel_coupling, a row of the project's configuration (at most 2% of a 0.3 V fall):
+       RESULT_COUPLING.

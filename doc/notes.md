@@ -75,9 +75,9 @@ bench has not been rerun on it.
 - With vref at 0.28 V a tap near 1.62 V / 5 would lie above vref for the upper codes, so the divider
   is VDD/6 and the comparator works near 0.27 V.
 - The tap chain's outputs rise with VDD by about 45 mV/V (each PMOS column adds about 12 mV/V through
-  DIBL, the reference 13 mV/V), so a code step is vrefbuf / (M (1/6 - 0.045)). M = 92 and k0 = 66 put
-  1.62 V between codes 7 and 8 at tt. The steps then run from 32.5 mV at the low codes to 24.7 mV at
-  the high ones (sim trim at tt).
+  DIBL, the reference 13 mV/V), so a code step is vrefbuf / (M (1/6 - 0.045)). M = 92 puts the code
+  range near 440 mV at tt, and k0 = 57 puts 1.62 V next to code 8 at tt (sim hold at tt chose code 8,
+  trip 1.6224 V).
 
 ## Failures and fixes
 
@@ -155,11 +155,17 @@ gates.
 
 ### The settled flag
 
-vref, vrefcopy and the columns come from below after power-up at ss_cold, so a comparator could see
-a low vsel and release reset early. vrefok now certifies the end of the chain: a slow copy of
-vrefcopy (one column finger on a 75 fF MIM load, more than any tap column carries a finger) must pass
-a low copy (one source against two followers, about 24 mV below). The slow copy first had 400 fF and
-held reset until 3.2 ms at tt; 75 fF releases it at 0.88 ms on the 1 ms ramp.
+vref, vrefcopy and the columns come from below after power-up, so a comparator could see a low vsel
+and release reset early. vrefok certifies the end of the chain: a slow copy of vrefcopy (one source
+and one follower finger on a 75 fF MIM) must pass a low copy (two source fingers against four
+followers, about 24 mV below). The slow copy first had 400 fF and held reset until 3.2 ms at tt.
+With 75 fF, and with the low copy on one source finger, the 10 us ramp to 1.50 V at tt released RSTN
+(1.5 V for about 0.5 ms, sim hold at tt): the ramp first lifted every column output through its
+source's junction, the followers then pulled vsel down to its lagging tap, 0.11 V, and one source
+finger lifted vsel and the bus back in 0.55 ms while the low copy, equally slow, let the flag rise
+at 12 us. Fix: the low copy has two source fingers, the tap columns two source fingers over one
+follower finger, and the selector bus no MIM capacitor, so vsel recovers faster than the slow copy.
+The hold now stays at 0.5 mV at tt (sim hold at tt).
 
 ### Steps grow towards the low codes
 
