@@ -18,4 +18,6 @@ xs13 dup13 sel13 vsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218
 xs14 dup14 sel14 vsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xs15 dup15 sel15 vsel vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* bus capacitance against the comparator's input charge on a supply fall
+xcbus vsel vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 .ends dewtrip_selector
