@@ -23,7 +23,7 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
        gmin, so the copy follows leakage and RSTN is never released.
      - Columns in lvt devices, junction areas on every device, gmin 1e-15 in the configuration.
        The columns are now pfet_01v8_lvt (see SR3 and the notes).
-     - function_typical: met, RESULT_FUNCTION. Duplicator column bench: the default gmin moves the
+     - function_typical: met, 1.897 V at tt (sign-off). Duplicator column bench: the default gmin moves the
        first column's copy by 22 mV at ss_cold, 1e-15 does not.
    * - DR2
      - blocker
@@ -33,13 +33,13 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
        decoder, so a fall does not reach the tap chain. The columns are PMOS again, because NMOS
        followers carried the rails' rise into the taps, and the settled flag waits for the slow rise
        from below.
-     - brownout_delay and startup_glitch: RESULT_FALL_RAMP. vsel_coupling: RESULT_COUPLING.
+     - brownout_delay and startup_glitch: brownout_delay 16.3 us at tt, startup_glitch 0.80 mV (10 us) and 0.41 mV (1 ms) at tt; both give no figure at ss_cold and ff_hot, where the searches find no best code (sign-off). vsel_coupling: 3.9 to 7.8% over the corners, open with three recorded attempts (sign-off, notes).
    * - DR3
      - blocker
      - A leakage ladder settles with N² Ru Cu / π², milliseconds at tt and far longer at ss_cold.
      - Ru Cu measured first (3.25 us at tt, 443 us at ss_cold for the first unit). MIM pairs on every
        tap and every third node below, driven from vrefbuf; the ladder hangs from vrefbuf.
-     - Ladder unit bench (notes). startup_glitch at ss_cold: RESULT_GLITCH_SS.
+     - Ladder unit bench (notes). startup_glitch at ss_cold: no figure, the search finds no best code at ss_cold (sign-off).
    * - DR4
      - blocker
      - At ss_cold vref barely moves during the 10 us ramp; lifting it by a capacitor breaks the
@@ -47,7 +47,7 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
      - No capacitor lifts vref; its rail holds on a fall. vrefok holds RSTN low until the end of
        the chain has settled. release_delay at ss_cold is expected out of reach: vref has not
        settled 5 ms after the ramp at ss_cold.
-     - Reference bench at three corners (notes). release_delay: RESULT_RELEASE.
+     - Reference bench at three corners (notes). release_delay: 266 mV at tt, open; no figure at ss_cold (sign-off).
    * - DR5
      - major
      - The step row at ff_hot and untrimmed_in_range at both extremes need
@@ -55,42 +55,42 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
      - The measured ratio is 1.55, far above the 1.20 that the plan expected, so both extremes
        fall outside the code range. First recorded attempt; the next is a divider or ladder foot
        that follows the lvt shift.
-     - trim and range at every corner: RESULT_RANGE.
+     - trim and range at every corner: untrimmed_in_range 171 mV at tt, no figure at ss_cold and ff_hot; step 32.4 mV at tt (sign-off).
    * - DR6
      - major
      - The lvt diode divider has a 15 us time constant at ss_cold.
      - A MIM divider in parallel (2.4 pF, sized also for the comparator's input charge).
      - Divider bench: +6.0 mV at 1.62 V rising at ss_cold on the five-diode version (notes).
-       brownout_delay: RESULT_FALL.
+       brownout_delay: 16.3 us at tt (sign-off).
    * - DR7
      - major
      - The copy offset follows the junction floor, about 115 mV of trip drift.
      - lvt columns carry well over their load's leakage; gmin 1e-15.
-     - drift: RESULT_DRIFT.
+     - drift: no figure yet; at tt the search finds no trip at 0 C within its settling hold (sign-off).
    * - DR8
      - minor
      - The comparator needs a PMOS bias line; the duplicator has seventeen columns.
      - The bias block gives nbias and pbias; the duplicator copies vref twice (vrefcopy, vrefbuf)
        and the sixteen taps.
-     - bias_startup and bias_running: RESULT_BIAS.
+     - bias_startup and bias_running: 0.42 to 0.62 V and 0.36 to 0.79 nA, met at every corner (sign-off).
    * - DR9
      - minor
      - The locked rows imply 220 to 290 trip measurements, which could take hours at ss_cold.
      - Trip searches by bisection with a cached, predicted window; only the trim bench sweeps all
        codes; CI runs on eight cores.
-     - CI wall time: RESULT_CI.
+     - CI wall time: see the README.
    * - DR10
      - minor
      - The detector must fire between the point where bias and comparator work and the lowest trip.
      - The detector's threshold is set by a MIM divider and a ratio stage, 1.18 to 1.28 V over the
        corners (detector bench, scratch).
-     - Trim bench code 0 at every corner: RESULT_CODE0.
+     - Trim bench code 0 at every corner: 1.385 V at tt, above the detector (sign-off); no figure at ss_cold and ff_hot.
    * - DR11
      - minor
      - The comparator's power-up state was undefined.
      - A MIM capacitor holds cmp low, a pre-bias keeps the first stage from running ahead, and
        vrefok gates RSTN.
-     - startup_glitch on the 10 us ramp: RESULT_GLITCH.
+     - startup_glitch on the 10 us ramp: 0.80 mV at tt (sign-off).
    * - DR12
      - minor
      - The reference lies near 0.42 to 0.50 V, not 0.6 V.
@@ -103,7 +103,7 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
      - vrefok certifies the end of the chain: a slow copy of vref through a column on more load
        than a tap column carries must pass a low copy set 24 mV below. The first version failed
        this very case at tt (RSTN at 1.5 V for about 0.5 ms); see the notes.
-     - hold_low, a row of the project's configuration, at every corner: RESULT_HOLD.
+     - hold_low, a row of the project's configuration, at every corner: 0.53 mV at tt; no figure at ss_cold and ff_hot (sign-off).
    * - SR2
      - major
      - A deep, fast sag to 0.9 V disables bias and comparator before they respond; gfok had only
@@ -113,7 +113,7 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
        The comparator's cmp is not held high by its capacitor: it falls below VDD/2 within 23 us
        on a sag to 0.5 V at ss_cold (comparator bench, scratch).
      - sag_delay, a row of the project's configuration, falls to 1.0 V and 0.5 V at every corner:
-       RESULT_SAG.
+       5.4 us for both depths at tt; no figure at ss_cold and ff_hot (sign-off).
    * - SR3
      - major
      - The deep n-well of each NMOS follower, tied to VDD, couples VDD into its output, and the
@@ -121,4 +121,4 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
      - The columns are PMOS, so no deep n-well is needed; each n-well carries the kit's ps2nw
        diode, and the tap chain's rails hold on a fall.
      - vsel_coupling, a row of the project's configuration (at most 2% of a 0.3 V fall):
-       RESULT_COUPLING.
+       3.9 to 7.8% over the corners, open with three recorded attempts (sign-off, notes).

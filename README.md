@@ -45,7 +45,36 @@ VDD -+-> QUIET RAILS --vquiet, vcolumns (one lvt diode below VDD, held by MIM on
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/dewtrip.toml` on the schematic (kit models with junction areas,
+the kit's well diodes, estimated wire loads). No layout is drawn yet, so no figure is extracted.
+Rows marked open stand in `signoff/pending` with their reason.
+
+| row | limit | figure | corner | view | state |
+|---|---|---|---|---|---|
+| function_typical | 1.30 to 1.95 V | 1.897 V | tt | schematic | met |
+| function | 1.30 to 1.95 V | 1.897 V at tt; no release within 3 ms at ss_cold | all | schematic | open |
+| trimmed_trip | 1.595 to 1.645 V | 1.6056 V | tt, 27 C | schematic | open at ss_cold, ff_hot |
+| untrimmed_in_range | at least 0 mV | 171 mV | tt | schematic | open at ss_cold, ff_hot |
+| untrimmed_in_range_mismatch | at least 0 mV | 28 to 224 mV on 29 of 30 samples | tt | schematic | open |
+| monotonic | at least 0 mV | 22.5 mV | tt | schematic | open at ss_cold, ff_hot |
+| step | at most 30 mV | 32.4 mV | tt | schematic | open |
+| code_range | at least 420 mV | 427.9 mV | tt | schematic | met |
+| drift | at most 50 mV | no figure | all | schematic | open |
+| startup_glitch | at most 150 mV | 0.80 mV (10 us), 0.41 mV (1 ms) | tt | schematic | open at ss_cold, ff_hot |
+| release_delay | at most 100 mV | 266 mV | tt | schematic | open |
+| brownout_delay | at most 50 us | 16.3 us | tt | schematic | open at ss_cold, ff_hot |
+| bias_startup | at most 1.3 V | 0.42 to 0.62 V | all | schematic | met |
+| bias_running | at least 0.1 nA | 0.36 to 0.79 nA | all | schematic | met |
+| supply_current | at most 20 nA | 12.4 nA | tt | schematic | met |
+| supply_current_stretch | at most 5 nA | 12.4 nA | tt | schematic | stretch, missed |
+| hold_low (own row) | at most 150 mV | 0.53 mV | tt | schematic | open at ss_cold, ff_hot |
+| sag_delay (own row) | at most 50 us | 5.4 us to 1.0 V and to 0.5 V | tt | schematic | open at ss_cold, ff_hot |
+| vsel_coupling (own row) | at most 2% | 3.9 to 7.8% | all | schematic | open |
+| model_agreement, logic, flow rows | | not built | | | open |
+
+The reference gives 0.281 V at tt, 0.226 V at ss_cold and 0.351 V at ff_hot. That spread of -20% and
++25% puts 1.62 V outside the code range at the extreme corners, which is why most rows are open
+there; `doc/notes.md` gives the analysis and the attempts.
 
 ## Use
 

@@ -163,9 +163,28 @@ With 75 fF, and with the low copy on one source finger, the 10 us ramp to 1.50 V
 (1.5 V for about 0.5 ms, sim hold at tt): the ramp first lifted every column output through its
 source's junction, the followers then pulled vsel down to its lagging tap, 0.11 V, and one source
 finger lifted vsel and the bus back in 0.55 ms while the low copy, equally slow, let the flag rise
-at 12 us. Fix: the low copy has two source fingers, the tap columns two source fingers over one
-follower finger, and the selector bus no MIM capacitor, so vsel recovers faster than the slow copy.
-The hold now stays at 0.5 mV at tt (sim hold at tt).
+at 12 us. Fix: the low copy has two source fingers and the tap columns two source fingers over one
+follower finger, so vsel recovers faster than the slow copy. The hold now stays at 0.5 mV at tt
+(sim hold at tt).
+
+### The comparator's input charge on a supply fall
+
+The comparator's tail follows vdiv down on a supply fall, and the inn device's gate charge to its
+n-well, which sits on the tail, pulls vsel down with it. With no capacitor on the bus, vsel fell by
+5.6% of a 0.3 V fall at tt and 8.2% at ff_hot (sim coupling), and the brown-out delay at tt grew from
+16 us to 153 us (sign-off), because the tap column lifts vsel back only by leakage. Three attempts
+on the 2% row of the second review (vsel_coupling) are recorded:
+
+1. A 34 fF MIM capacitor on the bus: 4.0 to 7.9% over the corners (sign-off). It is kept, because it
+   brings the brown-out delay at tt back to 16.3 us (sim fall at tt) and the hold case still passes.
+2. The input pair's n-well on the held rail vquiet instead of the tail: 1.94% at tt (sim coupling),
+   but the rail's rise during power-up then lifted vsel and the slow copy through the same charge,
+   and RSTN was released at 1.97 V on the 1 ms ramp at tt (sim function). Reverted.
+3. A buffer column (four source fingers over one follower) between vsel and the comparator: 7.0% at
+   tt at the end of the fall (sim coupling); the buffer restores its output in about 12 us at tt but
+   would need about 180 us at ss_cold. Reverted.
+
+The row stays open with its best figure.
 
 ### Steps grow towards the low codes
 
