@@ -1,19 +1,33 @@
 SIGNOFF_CONFIG := signoff/dewtrip.toml
+DEBIAN_PACKAGES := tclsh:tcl patch:patch rsync:rsync
 
-.PHONY: all test tt signoff lock clean
+.PHONY: all setup test tt signoff lock clean
 
 all: test
 
+# Debian packages that the benches and tests call, and the design machine's own tools
+setup:
+	@missing=""; for pair in $(DEBIAN_PACKAGES); do \
+	    command -v $${pair%%:*} >/dev/null 2>&1 || missing="$$missing $${pair#*:}"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
+	fi
+	@for tool in ngspice signoff; do \
+	    command -v $$tool >/dev/null 2>&1 || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; \
+	done
+	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
+
 # measurement and search tests
-test:
+test: setup
 	mkdir -p build
 	tclsh tests/all.tcl
 
-# the whole circuit at the typical corner: release level on the 1 ms ramp
-tt:
+# the whole circuit at the typical corner: release level on the 1 ms ramp, falling level after it
+tt: setup
 	signoff sim $(SIGNOFF_CONFIG) function --corner tt
 
-signoff:
+signoff: setup
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG)
 

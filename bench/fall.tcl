@@ -3,9 +3,6 @@ source [file join [file dirname [info script]] search.tcl]
 
 set temp [search::corner_temp]
 set bottom [expr {[info exists env(SIGNOFF_BOTTOM)] ? $env(SIGNOFF_BOTTOM) : 1.5}]
-set code [search::best_code [search::target] 27]
-set trip [search::trip $code $temp]
+lassign [search::chosen $temp] code trip
 set wave [search::fall $code $temp $bottom]
-search::report best_code $code
-search::report trip_v $trip
 search::report delay_us [measure::fall_delay_us $wave $trip]

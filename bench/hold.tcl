@@ -3,9 +3,6 @@
 source [file join [file dirname [info script]] search.tcl]
 
 set temp [search::corner_temp]
-set code [search::best_code [search::target] 27]
-set trip [search::trip $code $temp]
+lassign [search::chosen $temp] code trip
 set wave [search::hold $code $temp 1.5 10e-6 5e-3]
-search::report best_code $code
-search::report trip_v $trip
 search::report early_rstn_mv [measure::early_rstn_mv $wave $trip]

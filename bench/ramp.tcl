@@ -3,11 +3,8 @@ source [file join [file dirname [info script]] search.tcl]
 
 set temp [search::corner_temp]
 set seconds [expr {[search::setting RAMP_US] * 1e-6}]
-set code [search::best_code [search::target] 27]
-set trip [search::trip $code $temp]
+lassign [search::chosen $temp] code trip
 set wave [search::ramp $code $temp $seconds]
-search::report best_code $code
-search::report trip_v $trip
 search::report early_rstn_mv [measure::early_rstn_mv $wave $trip]
 
 # the 10 us ramp reaches 1.98 V before anything settles, so its release is only printed when it happens

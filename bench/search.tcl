@@ -211,6 +211,16 @@ proc search::target {} {
     return 1.62
 }
 
+# the code chosen at 27 C and its trip point at the run's temperature, both reported
+
+proc search::chosen {temp} {
+    set code [best_code [target] 27]
+    set trip [trip $code $temp]
+    report best_code $code
+    report trip_v $trip
+    list $code $trip
+}
+
 proc search::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }

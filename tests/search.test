@@ -92,6 +92,13 @@ test sweep-rise-first "the sweep rises to the window's top before it falls" -set
     list [lindex $::points 7] [lindex $::points 9]
 } -result {1.65 1.65}
 
+test chosen-reports "the chosen code and its trip point are reported and returned" -setup {
+    fake_trips [linear 1.40 0.03]
+} -body {
+    lassign [search::chosen 27] code trip
+    list $code [format %.3f $trip]
+} -output "best_code = 7\ntrip_v = 1.61\n" -result {7 1.610}
+
 test hold-cold "runs below 27 C settle longer before the sweep" -body {
     list [search::hold_time 0] [search::hold_time 27] [search::hold_time 70]
 } -result {0.006 0.002 0.002}

@@ -52,7 +52,7 @@ Rows marked open stand in `signoff/pending` with their reason.
 | row | limit | figure | corner | view | state |
 |---|---|---|---|---|---|
 | function_typical | 1.30 to 1.95 V | 1.897 V | tt | schematic | met |
-| function | 1.30 to 1.95 V | 1.897 V at tt; no release within 3 ms at ss_cold | all | schematic | open |
+| function | 1.30 to 1.95 V | 1.897 V at tt, 1.953 V at ff_hot, no release within 3 ms at ss_cold | all | schematic | open |
 | trimmed_trip | 1.595 to 1.645 V | 1.6056 V | tt, 27 C | schematic | open at ss_cold, ff_hot |
 | untrimmed_in_range | at least 0 mV | 171 mV | tt | schematic | open at ss_cold, ff_hot |
 | untrimmed_in_range_mismatch | at least 0 mV | 28 to 224 mV on 29 of 30 samples | tt | schematic | open |
@@ -69,7 +69,7 @@ Rows marked open stand in `signoff/pending` with their reason.
 | supply_current_stretch | at most 5 nA | 12.4 nA | tt | schematic | stretch, missed |
 | hold_low (own row) | at most 150 mV | 0.53 mV | tt | schematic | open at ss_cold, ff_hot |
 | sag_delay (own row) | at most 50 us | 5.4 us to 1.0 V and to 0.5 V | tt | schematic | open at ss_cold, ff_hot |
-| vsel_coupling (own row) | at most 2% | 3.9 to 7.8% | all | schematic | open |
+| vsel_coupling (own row) | at most 2% | 4.4% tt, 3.9% ss_cold, 7.8% ff_hot | all | schematic | open |
 | model_agreement, logic, flow rows | | not built | | | open |
 
 The reference gives 0.281 V at tt, 0.226 V at ss_cold and 0.351 V at ff_hot. That spread of -20% and
@@ -84,11 +84,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 
 | command | what it does |
 |---|---|
-| `make tt` | runs the whole circuit at the typical corner on the 1 ms ramp and prints its release level |
+| `make tt` | runs the whole circuit at the typical corner and prints the VDD at which RSTN is released on the 1 ms ramp (release_v) and at which it falls again on a 1 mV/us fall (fall_v) |
 | `make test` | runs the tests of the measurement and search scripts |
 | `.ci/run` | installs what is missing, runs `make test` and the whole `signoff run signoff/dewtrip.toml` |
 
-CI_TIME
+`.ci/run` took 643 s (10.7 minutes) on a clean clone with an empty HOME on the eight-core design
+machine; signoff runs up to eight ngspice processes at once.
 
 The generated netlists are rebuilt by `tclsh spice/ladder.tcl` and `tclsh spice/duplicator.tcl`.
 Design notes, with every failed attempt, are in `doc/notes.md`; the design review table is in

@@ -75,9 +75,9 @@ bench has not been rerun on it.
 - With vref at 0.28 V a tap near 1.62 V / 5 would lie above vref for the upper codes, so the divider
   is VDD/6 and the comparator works near 0.27 V.
 - The tap chain's outputs rise with VDD by about 45 mV/V (each PMOS column adds about 12 mV/V through
-  DIBL, the reference 13 mV/V), so a code step is vrefbuf / (M (1/6 - 0.045)). M = 92 puts the code
-  range near 440 mV at tt, and k0 = 57 puts 1.62 V next to code 8 at tt (sim hold at tt chose code 8,
-  trip 1.6224 V).
+  DIBL, the reference 13 mV/V), so a code step is vrefbuf / (M (1/6 - 0.045)). M = 90 gives a code
+  range of 428 mV at tt, and k0 = 56 puts 1.62 V between codes 7 and 8 at tt (sign-off: trim at tt,
+  trimmed trip 1.6056 V; the hold and fall benches chose code 8 at 1.634 V). M = 92 gave 418 mV.
 
 ## Failures and fixes
 
