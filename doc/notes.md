@@ -241,3 +241,13 @@ to the foot of its 50 mV window and found no falling crossing; it now sweeps dow
   neither bias nor leakage. Its coupling raised the threshold at ss_cold by about 30 mV, so the mirror
   was cut to a quarter.
 - The output NAND3's PMOS devices at l = 0.15 um leaked 44 pA at tt and 1.8 V; l = 0.35 um fixed it.
+
+### Open: the trip point falls on a slow supply fall
+
+On the 1 mV/us fall after the 1 ms ramp at tt, RSTN falls at 1.522 V (sign-off, function at tt),
+about 110 mV below the trip point of the code (1.634 V, the mean of a slow rise and fall). The held
+rails droop with their loads while VDD falls, and the tap chain's outputs, which rise with their
+rail, follow them down. The 0.1 V/us fall of the brown-out row is fast enough to escape it (16.3 us
+at tt). A rail that stays flat above about 1.4 V would remove this and the 45 mV/V supply slope of
+the tap chain; a first try with a diode-stack clamp fed by zero-VGS lvt leakage was not flat
+(1.13 to 1.56 V over VDD = 1.3 to 1.98 V at tt, scratch) and drew 4.6 nA at tt, and was dropped.
