@@ -1,4 +1,4 @@
-* duplicator_column: copy offset of a column under the selector's load, and the column current
+* duplicator_column: copy offset of a column under the selector's load, and the duplicator's current
 .include ../spice/dewtrip_duplicator.spice
 
 * up to the high supply, then down, so the followers settle each step quickly
@@ -9,7 +9,7 @@ rsupply supply vdd 100
 * every column copies the same tap voltage
 vtap tap 0 0.324
 xdut vdd 0 tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap
-+ vrefbuf dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
++ vrefcopy vrefbuf dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
 
 * selector load on dup0: its switch on, fifteen off switches on the bus
 xon dup0 vdd bus 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,7 +39,7 @@ meas tran low_v avg v(dup0) from=139m to=140m
 meas tran supply_a avg i(vsupply) from=99m to=100m
 let offset_high_mv = (high_v - 0.324) * 1000
 let offset_low_mv = (low_v - 0.324) * 1000
-let column_pa = -supply_a / 17 * 1e12
-print offset_low_mv offset_high_mv column_pa
+let duplicator_na = -supply_a * 1e9
+print offset_low_mv offset_high_mv duplicator_na
 .endc
 .end

@@ -52,10 +52,21 @@ NMOS column (four nfet_01v8_lvt fingers of w = 10 um, l = 0.5 um, follower and s
 Run: scratch copies of `bench/duplicator_column.sp`. At ss_cold the default gmin moves the copy by
 22 mV, which is 130 mV of trip, so the configuration sets gmin to 1e-15.
 
-The present PMOS column (one pfet_01v8_lvt finger of w = 10 um, l = 1 um for source and follower)
-copies with an offset of about +19 mV at tt, from a DC sweep of the chain (scratch): 9.6 mV at
-VDD = 1.2 V rising to 17.8 mV at 1.9 V. It carries about 38 pA at tt, 2.5 pA at ss_cold and 5.4 nA at
-ff_hot.
+The present tap column (two pfet_01v8_lvt source fingers over one follower finger, w = 10 um,
+l = 1 um) with the same load, input at 0.324 V, supply 1.62 V / 1.98 V:
+
+| corner | gmin 1e-15 | gmin 1e-12 | whole duplicator's current at 1.8 V |
+|---|---|---|---|
+| tt | 39.3 / 43.5 mV | 37.1 / 41.8 mV | 5.8 nA |
+| ss_cold | 35.4 / -2.1 mV | -144.9 / -108.2 mV | 0.034 nA |
+| ff_hot | 47.4 / 52.4 mV | 47.4 / 52.4 mV | 826 nA |
+
+Run: sim duplicator_column at each corner for gmin 1e-15, and scratch copies of the same deck with
+`.option gmin=1e-12`. About 24 mV of the offset is the two-to-one finger ratio (n ut ln 2), which
+the trim takes out; the rest is DIBL. At ss_cold the 1.98 V figure is taken before the output has
+come up from below (it settles over tens of ms on about 2 pA a finger), and the default gmin drags
+the copy 180 mV low, so the configuration sets gmin to 1e-15. The bench puts the whole duplicator on
+VDD; in the monitor its rail sits one diode lower.
 
 ### Divider
 
