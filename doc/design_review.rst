@@ -24,7 +24,7 @@ bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
      - Columns in lvt devices, junction areas on every device, gmin 1e-15 in the configuration.
        The columns are now pfet_01v8_lvt (see SR3 and the notes).
      - function_typical: met, 1.897 V at tt (sign-off). Duplicator column bench: the default gmin moves the
-       first column's copy by 22 mV at ss_cold, 1e-15 does not.
+       copy by 22 mV (first NMOS column) and by 180 mV (present PMOS column) at ss_cold.
    * - DR2
      - blocker
      - PMOS columns pull the bus down strongly but up only by leakage; a bus coupled to VDD either
