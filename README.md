@@ -88,7 +88,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make test` | runs the tests of the measurement and search scripts |
 | `.ci/run` | installs what is missing, runs `make test` and the whole `signoff run signoff/dewtrip.toml` |
 
-`.ci/run` took 643 s (10.7 minutes) on a clean clone with an empty HOME on the eight-core design
+`.ci/run` took 681 s (11.4 minutes) on a clean clone with an empty HOME on the eight-core design
 machine; signoff runs up to eight ngspice processes at once.
 
 The generated netlists are rebuilt by `tclsh spice/ladder.tcl` and `tclsh spice/duplicator.tcl`.
