@@ -109,10 +109,9 @@ proc search::simulate {name code temp points stop {step ""}} {
     measure::read_wave $data {v(vdd) v(rstn)}
 }
 
-# trip point of one code: ramp to the window's foot, settle, sweep up and down
-
-# the way down runs 0.1 V below the foot of the way up, because the reference side
-# follows a falling supply more readily than a rising one and the falling crossing lies lower
+# trip point of one code: ramp to the window's foot, settle, sweep up and down. The way down runs
+# 0.1 V below the foot of the way up, because the reference side follows a falling supply more
+# readily than a rising one and the falling crossing lies lower
 
 proc search::sweep {code temp low high rate} {
     variable ramp
