@@ -5,8 +5,9 @@ The plan was read against the specification by reviewers who had no part in it, 
 they could show was worked as a concrete case. Revision 2 of the plan carries the fixes DR1 to DR12.
 A second reading of the plan found three more cases, SR1 to SR3. The table keeps each case, the fix,
 and the test or run that covers it with its result so far. Results come from the schematic (no
-layout is drawn yet) and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, and a
-bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``.
+layout is drawn yet) and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
+bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
+run outside the repository that the design notes describe.
 
 .. list-table::
    :header-rows: 1
