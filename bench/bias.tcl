@@ -44,12 +44,7 @@ puts $handle ".endc"
 puts $handle ".end"
 close $handle
 
-if {[catch {exec ngspice -b $deck >& $log} message]} {
-    error "bias: ngspice failed on $deck ($message); see $log"
-}
-set handle [open $log r]
-set text [read $handle]
-close $handle
+set text [search::run_ngspice $deck $log]
 if {![regexp -line {^RESULT (.*)$} $text -> pairs] || [llength $pairs] != 8} {
     error "bias: no result line in $log"
 }

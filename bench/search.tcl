@@ -95,6 +95,13 @@ proc search::simulate {name code temp points stop {step ""}} {
     close $handle
 
     file delete -force $data
+    run_ngspice $deck $log
+    measure::read_wave $data {v(vdd) v(rstn)}
+}
+
+# one batch run of a deck; a failed run or an error in its log stops the bench, else the log's text
+
+proc search::run_ngspice {deck log} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "search: ngspice failed on $deck ($message); see $log"
     }
@@ -106,7 +113,7 @@ proc search::simulate {name code temp points stop {step ""}} {
             error "search: ngspice reported '$found' on $deck; see $log"
         }
     }
-    measure::read_wave $data {v(vdd) v(rstn)}
+    return $text
 }
 
 # trip point of one code: ramp to the window's foot, settle, sweep up and down. The way down runs

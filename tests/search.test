@@ -110,6 +110,18 @@ test sweep-cold-start "a sweep at 0 C starts after the longer hold" -setup {
     format %.4f [lindex $::points 4]
 } -result 0.0070
 
+test run-failed-deck "a deck that ngspice cannot read stops the bench" -setup {
+    set folder [makeDirectory run_scratch]
+    set deck [file join $folder broken.sp]
+    set handle [open $deck w]
+    puts $handle "* broken deck"
+    puts $handle "x1 a b nosuchcell"
+    puts $handle ".end"
+    close $handle
+} -body {
+    search::run_ngspice $deck [file join $folder broken.log]
+} -returnCodes error -match glob -result {search: ngspice*}
+
 test setting-missing "a bench run outside signoff stops" -setup {
     unset -nocomplain ::env(SIGNOFF_DIR)
 } -body {
