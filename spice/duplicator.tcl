@@ -25,8 +25,7 @@ set ref_l 0.5
 # vrefcopy carries the vref column's gates while the rail ramps, so it has four fingers
 set copy_fingers 4
 
-# follower n-well around its fingers, at the output
-set well_w [expr {$finger_w + 2.0}]
+# follower n-well around its fingers, at the output, 1 um beyond them on every side
 
 set ad [format %.4g [expr {$finger_w * 0.29}]]
 set pd [format %.4g [expr {2 * ($finger_w + 0.29)}]]
@@ -58,14 +57,17 @@ foreach column $columns {
     if {$name eq "ref"} {
         set count $ref_fingers
         set finger $ref_device
+        set well_w [expr {$ref_w + 2.0}]
         set well_l [expr {$count * ($ref_l + 1.0) + 2.0}]
     } elseif {$name eq "copy"} {
         set count $copy_fingers
         set finger $device
+        set well_w [expr {$finger_w + 2.0}]
         set well_l [expr {$count * ($finger_l + 1.0) + 2.0}]
     } else {
         set count $fingers
         set finger $device
+        set well_w [expr {$finger_w + 2.0}]
         set well_l [expr {$count * ($finger_l + 1.0) + 2.0}]
     }
     set sources [expr {$name in {ref copy} ? $count : $source_fingers}]
