@@ -133,17 +133,17 @@ proc measure::trip {wave after} {
 
 # start-up and response figures
 
-proc measure::early_rstn_mv {wave trip} {
+proc measure::early_rstn_mv {wave trip {after -Inf}} {
     set highest -Inf
     set counted 0
-    foreach v [dict get $wave v(vdd)] r [dict get $wave v(rstn)] {
-        if {$v < $trip - 0.05} {
+    foreach t [dict get $wave time] v [dict get $wave v(vdd)] r [dict get $wave v(rstn)] {
+        if {$t >= $after && $v < $trip - 0.05} {
             set highest [expr {max($highest, $r)}]
             incr counted
         }
     }
     if {!$counted} {
-        error "measure: VDD never lies 50 mV below the trip point [format %.4f $trip] V"
+        error "measure: VDD never lies 50 mV below the trip point [format %.4f $trip] V after [format %.4g $after] s"
     }
     return [expr {$highest * 1000.0}]
 }

@@ -1,38 +1,45 @@
-* reference_block: vref on its held rail, its current, its settling on a ramp from 0 V and its hold on a fall
+* reference_block: drop of vref after a supply fall from 1.98 V to 1.5 V, on its held rail and loaded as in the monitor
 .include ../spice/dewtrip_quiet.spice
 .include ../spice/dewtrip_reference.spice
+.include ../spice/dewtrip_duplicator.spice
+.include ../spice/dewtrip_ladder.spice
 
-vsupply supply 0 pwl(0 0 {ramp_us*1e-6} {vdd} 6m {vdd} 6.003m 1.5 7m 1.5)
+* on its few pA at ss_cold vref needs about 60 ms to settle within 0.1 mV, so the supply holds
+* 120 ms before the fall
+vsupply supply 0 pwl(0 0 10u 1.98 120m 1.98 120.0048m 1.5 120.2m 1.5)
 rsupply supply vdd 100
+
+* reference on its held rail
 xquiet vdd 0 vquiet dewtrip_quiet
-xdut vquiet 0 vref dewtrip_reference
+vprobe vquiet referencesupply 0
+xreference referencesupply 0 vref dewtrip_reference
 
-* ladder top unit, duplicator gates and wire, lumped
-cload vref 0 20f
+* load as in the monitor: the duplicator on its own held rail, its vrefbuf column driving the ladder
+* the monitor holds the columns' rail with three held-rail cells
+xquietcolumns1 vdd 0 vcolumns dewtrip_quiet
+xquietcolumns2 vdd 0 vcolumns dewtrip_quiet
+xquietcolumns3 vdd 0 vcolumns dewtrip_quiet
+vtaps tapsource 0 pwl(0 0 10u 0.3)
+rtaps tapsource taps 100k
+xload vcolumns 0 vref taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps vrefcopy vrefbuf
++ dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
+xladder vrefbuf vrefbuf 0 ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 ladder6 ladder7 ladder8 ladder9 ladder10
++ ladder11 ladder12 ladder13 ladder14 ladder15 dewtrip_ladder
 
-.save v(vdd) v(vref) v(vquiet) i(vsupply)
-.tran 1u 7m 0 2u
+.save v(vdd) v(vref) i(vprobe)
+.tran 10u 120.2m
 .control
 run
-meas tran vref_v find v(vref) at=6m
-meas tran supply_a avg i(vsupply) from=5m to=6m
-let current_pa = -supply_a * 1e12
-print current_pa
-* settled once vref stays within 2 mV, entered from below or from above
-meas tran peak_v max v(vref) from=0 to=6m
-let below = vref_v - 0.002
-let above = vref_v + 0.002
-meas tran enter_below when v(vref)=below rise=1
-let settle_us = enter_below * 1e6
-if peak_v > above
-  meas tran enter_above when v(vref)=above fall=last
-  let settle_us = enter_above * 1e6
-end
-print settle_us
-let overshoot_mv = (peak_v - vref_v) * 1e3
-print overshoot_mv
-meas tran after_fall find v(vref) at=6.05m
-let fall_drop_mv = (vref_v - after_fall) * 1e3
-print fall_drop_mv
+meas tran vref_v find v(vref) at=120m
+meas tran earlier_v find v(vref) at=110m
+meas tran current_a avg i(vprobe) from=110m to=120m
+
+* read 50 us after vdd reaches 1.5 V, which is later than 50 us after it crosses the trip point
+meas tran fallen_v find v(vref) at=120.0548m
+
+let current_pa = current_a * 1e12
+let settle_drift_mv = (vref_v - earlier_v) * 1e3
+let fall_drop_mv = (vref_v - fallen_v) * 1e3
+print vref_v current_pa settle_drift_mv fall_drop_mv
 .endc
 .end

@@ -10,20 +10,24 @@ namespace eval search {
     variable trips
     array set trips {}
 
-    # supply ramp from 0 V, then a hold for the reference side to settle. Leakage falls about
-    # fivefold from 27 C to 0 C and the settled flag rises about 4.5 ms after power-up at tt and
-    # 0 C, so runs below 27 C hold longer
+    # supply ramp from 0 V, then a hold for the reference side to settle. The hold is a count of the
+    # ladder's settling constant at each process at 27 C (about 6 ms at tt), which leakage sets: it
+    # grows about 4.5 times from 27 C to 0 C. At ss the settled flag rises within the same time
     variable ramp 1e-3
-    variable hold 2e-3
-    variable cold_hold 6e-3
+    variable settle_count 2
+    variable settled_27 [dict create tt 6e-3 ss 27e-3 ff 0.6e-3]
+    variable settle_kelvin 18.0
+    variable shortest_hold 2e-3
 
     # window around a predicted trip, swept at 0.1 mV/us each way
     variable window 0.025
     variable rate 100.0
 
     # first sweep over the whole code range when nothing is known yet
+    # the sweep runs above the 1.98 V supply range so that the step rows reach every code at ff_hot,
+    # where the upper codes trip beyond it
     variable coarse_low 1.1
-    variable coarse_high 1.98
+    variable coarse_high 2.2
     variable coarse_rate 1000.0
 }
 
@@ -39,9 +43,16 @@ proc search::corner_temp {} {
 }
 
 proc search::hold_time {temp} {
-    variable hold
-    variable cold_hold
-    expr {$temp < 27 ? $cold_hold : $hold}
+    variable settle_count
+    variable settled_27
+    variable settle_kelvin
+    variable shortest_hold
+    set process [setting PROCESS]
+    if {![dict exists $settled_27 $process]} {
+        error "search: no settling time for process '$process'"
+    }
+    set settled [expr {[dict get $settled_27 $process] * exp((27.0 - $temp) / $settle_kelvin)}]
+    expr {max($shortest_hold, $settle_count * $settled)}
 }
 
 proc search::code_ties {code} {
@@ -66,9 +77,17 @@ proc search::simulate {name code temp points stop {step ""}} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set data [file join $folder $name.txt]
-    set pwl [join [lmap value $points {format %.9g $value}] " "]
+    set pairs {}
+    foreach {t v} $points {
+        lappend pairs "[format %.9g $t] [format %.9g $v]"
+    }
+    set pwl {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 8} {
+        lappend pwl [join [lrange $pairs $i [expr {$i + 7}]] " "]
+    }
+    set pwl [join $pwl "\n+ "]
     if {$step eq ""} {
-        set step [expr {$stop / 4000.0}]
+        set step [expr {$stop / 1000.0}]
     }
 
     set handle [open $deck w]
@@ -116,6 +135,38 @@ proc search::run_ngspice {deck log} {
     return $text
 }
 
+# extra PWL corners every interval from one time to another, on the same straight pieces. ngspice
+# puts a breakpoint at every corner, so the steps stay short there while a long hold elsewhere runs
+# on coarse steps
+
+proc search::dense {points from to interval} {
+    set times {}
+    set values {}
+    foreach {t v} $points {
+        lappend times $t
+        lappend values $v
+    }
+    set extra {}
+    for {set t $from} {$t < $to} {set t [expr {$t + $interval}]} {
+        if {$t > [lindex $times 0] && $t < [lindex $times end]} {
+            lappend extra [list $t [measure::value_at $times $values $t]]
+        }
+    }
+    foreach {t v} $points {
+        lappend extra [list $t $v]
+    }
+    set result {}
+    set last -Inf
+    foreach pair [lsort -real -index 0 $extra] {
+        lassign $pair t v
+        if {$t - $last > 1e-12} {
+            lappend result $t $v
+            set last $t
+        }
+    }
+    return $result
+}
+
 # trip point of one code: ramp to the window's foot, settle, sweep up and down. The way down runs
 # 0.1 V below the foot of the way up, because the reference side follows a falling supply more
 # readily than a rising one and the falling crossing lies lower
@@ -127,7 +178,7 @@ proc search::sweep {code temp low high rate} {
     set turn [expr {$top + 50e-6}]
     set bottom [expr {$low - 0.1}]
     set stop [expr {$turn + ($high - $bottom) / $rate}]
-    set points [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom]
+    set points [dense [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom] $start $stop 5e-6]
     set name [format "trip_c%02d_t%s_%.0f_%.0f" $code $temp [expr {$low * 1e3}] [expr {$high * 1e3}]]
     measure::trip [simulate $name $code $temp $points $stop] $start
 }
@@ -143,16 +194,18 @@ proc search::trip {code temp} {
         return $trips($temp,$code)
     }
 
+    # the coarse sweep's rising crossing is the guess: its way down starts from 2.2 V, so the
+    # detector's sag path pulls RSTN low about 0.5 V below that peak, above most falling trips
     set guess [predict $code $temp]
     if {$guess eq ""} {
         set found [sweep $code $temp $coarse_low $coarse_high $coarse_rate]
         if {[dict get $found status] ne "ok"} {
             error "search: code $code has no trip point between $coarse_low and $coarse_high V at $temp C ([dict get $found status])"
         }
-        set guess [dict get $found trip]
+        set guess [dict get $found rising]
     }
 
-    for {set attempt 0} {$attempt < 4} {incr attempt} {
+    for {set attempt 0} {$attempt < 6} {incr attempt} {
         set low [expr {$guess - $window}]
         set high [expr {min($guess + $window, $coarse_high)}]
         set found [sweep $code $temp $low $high $rate]
@@ -233,25 +286,48 @@ proc search::report {name value} {
 
 # start-up ramp from 0 V to 1.98 V, held at the top
 
+# the run goes on for two settling holds after the ramp, so a release that waits for the
+# reference side at ss and 0 C is still seen
+
 proc search::ramp {code temp seconds} {
-    set stop [expr {$seconds + max(1e-3, 0.5 * $seconds)}]
+    set stop [expr {$seconds + max(1e-3, 2 * [hold_time $temp])}]
     set step [expr {min($seconds / 200.0, 1e-6)}]
-    simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp [list 0 0 $seconds 1.98 $stop 1.98] $stop $step
+    set points [dense [dense [list 0 0 $seconds 1.98 $stop 1.98] 0 $seconds $step] $seconds [expr {$seconds + 1e-3}] 2e-6]
+    simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp $points $stop [expr {max($step, $stop / 20000.0)}]
 }
 
-# supply fall from 1.8 V to a lower level at 0.1 V/us, after settling at 1.8 V
+# supply fall from a top level to a lower one at 0.1 V/us, after settling at the top
 
-proc search::fall {code temp bottom} {
+proc search::fall {code temp bottom {top 1.8}} {
     variable ramp
     set start [expr {$ramp + [hold_time $temp]}]
-    set end [expr {$start + (1.8 - $bottom) / 1e5}]
+    set end [expr {$start + ($top - $bottom) / 1e5}]
     set stop [expr {$end + 200e-6}]
-    simulate [format "fall_c%02d_%gv" $code $bottom] $code $temp [list 0 0 $ramp 1.8 $start 1.8 $end $bottom $stop $bottom] $stop 0.2e-6
+    set points [dense [list 0 0 $ramp $top $start $top $end $bottom $stop $bottom] [expr {$start - 10e-6}] $stop 0.2e-6]
+    simulate [format "fall_c%02d_%gv_%gv" $code $top $bottom] $code $temp $points $stop [expr {max(0.2e-6, $stop / 20000.0)}]
 }
 
-# fast ramp to a level below the trip point, then a long hold there
+# settled at 1.8 V, a drop at 0.1 V/us to a bottom level held for a while, then the 1 ms ramp back
+# to 1.98 V; the run goes on for a settling hold after the ramp. Returns the wave and the time
+# at which the drop starts
+
+proc search::dropout {code temp bottom length} {
+    variable ramp
+    set start [expr {$ramp + [hold_time $temp]}]
+    set low [expr {$start + (1.8 - $bottom) / 1e5}]
+    set back [expr {$low + $length}]
+    set top [expr {$back + (1.98 - $bottom) / 1.98e3}]
+    set stop [expr {$top + max(1e-3, [hold_time $temp])}]
+    set points [list 0 0 $ramp 1.8 $start 1.8 $low $bottom $back $bottom $top 1.98 $stop 1.98]
+    set points [dense $points [expr {$start - 10e-6}] [expr {$top + 0.5e-3}] 2e-6]
+    set wave [simulate [format "dropout_c%02d_%gv" $code $bottom] $code $temp $points $stop [expr {max(2e-6, $stop / 20000.0)}]]
+    list $wave $start
+}
+
+# fast ramp to a level below the trip point, then a long hold there, at least two settling holds
 
 proc search::hold {code temp level seconds length} {
-    set stop [expr {$seconds + $length}]
-    simulate [format "hold_c%02d_%gv" $code $level] $code $temp [list 0 0 $seconds $level $stop $level] $stop 1e-6
+    set stop [expr {$seconds + max($length, 2 * [hold_time $temp])}]
+    set points [dense [list 0 0 $seconds $level $stop $level] 0 [expr {min($stop, 5e-3)}] 2e-6]
+    simulate [format "hold_c%02d_%gv" $code $level] $code $temp $points $stop [expr {max(1e-6, $stop / 20000.0)}]
 }

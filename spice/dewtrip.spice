@@ -2,9 +2,13 @@
 .subckt dewtrip vdd vss code0 code1 code2 code3 rstn
 
 * reference side, on held rails so that supply steps do not reach vref or the taps
-* the duplicator's few nA would droop the reference's rail, so it has a rail of its own
+* the duplicator's nA would droop the reference's rail, so it has a rail of its own, held by three
+* cells. the decoder draws through-current while vdd passes mid-rail, so it has a third
 xquiet vdd vss vquiet dewtrip_quiet
-xquietcolumns vdd vss vcolumns dewtrip_quiet
+xquietcolumns1 vdd vss vcolumns dewtrip_quiet
+xquietcolumns2 vdd vss vcolumns dewtrip_quiet
+xquietcolumns3 vdd vss vcolumns dewtrip_quiet
+xquietlogic vdd vss vlogic dewtrip_quiet
 xreference vquiet vss vref dewtrip_reference
 * the ladder hangs from vrefbuf, the copy that drives its capacitor pairs, so that its dc and its
 * capacitive ratios agree and no column offset is left for the slow ladder to pull out
@@ -12,10 +16,15 @@ xladder vrefbuf vrefbuf vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 ta
 xduplicator vcolumns vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
 
-* tap selection, the decoder on the held rail so that the on switch's gate does not follow a supply step
-xdecoder vquiet vss code0 code1 code2 code3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 dewtrip_decoder
-xselector vdd vss dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15
-+ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vsel dewtrip_selector
+* vsel carries the selected column's output through its switch
+xprecharge vdd vss vquiet vcolumns gfok vref vrefbuf vsel dewtrip_precharge
+
+* tap selection on the held rail, so that the on switch's gate does not follow a supply step
+xdecoder vlogic vdd vss code0 code1 code2 code3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel0b sel1b sel2b sel3b sel4b sel5b sel6b sel7b sel8b sel9b sel10b sel11b sel12b sel13b sel14b sel15b dewtrip_decoder
+xselector vlogic vss dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ sel0b sel1b sel2b sel3b sel4b sel5b sel6b sel7b sel8b sel9b sel10b sel11b sel12b sel13b sel14b sel15b vsel dewtrip_selector
 
 * supply side
 xdivider vdd vss vdiv dewtrip_divider
@@ -23,8 +32,8 @@ xbias vdd vss nbias pbias dewtrip_bias
 xcomparator vdd vss vdiv vsel nbias pbias cmp dewtrip_comparator
 xdetector vdd vss gfok dewtrip_detector
 
-* settled flag: a slow copy of vref must pass a copy set just below vref
-xreplica vcolumns vss vrefcopy slow low dewtrip_replica
+* settled flag: a slow copy of vref must pass a copy set just below vref, and a dropout empties the slow copy
+xreplica vcolumns vss vdd vref slow low dewtrip_replica
 xsettled vdd vss slow low nbias pbias vrefok dewtrip_comparator
 
 xoutput vdd vss cmp gfok vrefok rstn dewtrip_output

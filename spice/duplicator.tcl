@@ -4,38 +4,36 @@
 set here [file dirname [file normalize [info script]]]
 set output [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $here dewtrip_duplicator.spice]}]
 
-# pfet_01v8_lvt fingers. a tap column has two source fingers over one follower finger: twice the
-# current lifts a disturbed output twice as fast, while the tap still sees one follower gate. the
-# follower then runs at n ut ln 2 of vsg, an offset common to every tap that the trim takes out
-set finger_w 10
-set finger_l 1
-set fingers 1
-set source_fingers 2
+# one unit: a zero-vgs source of two pfet_01v8_lvt in series over one pfet_01v8_lvt follower.
+# the short lower device keeps the upper one's vds at a few ut, so dibl barely follows the rail.
+# the follower matches the upper device, so the offset is the stack's own, with little temperature
+# term
+set lower_w 5
+set lower_l 0.35
 
-# the vref column drives the top plates of the ladder's capacitor pairs, and its sixteen gates hang
-# on a small copy, vrefcopy, so that their charge lands on a node that its follower pulls down
-# hard instead of on vref, which only the reference's pA restore
-set ref_fingers 16
+# every column: l = 0.5 um, so that a column carries about 100 pA a unit at tt, twelve times what
+# its own junctions inject from the rail on the 1 ms ramp. longer units move less with the rail
+# (1.2 mv per volt at l = 1 um, against 3 here) but carry a fifth of the current, and lifted vsel by
+# about 25 mV on the ramp at tt
+set unit_w 10
+set unit_l 0.5
 
-# its offset is common to every tap and trimmed out, so its fingers are short: a quarter of the gate
-# area at the same w/l keeps the charge that vrefcopy must carry while vrefbuf moves
-set ref_w 5
-set ref_l 0.5
+# vrefcopy carries the vrefbuf column's gates, and vrefbuf slews the ladder's capacitor pairs,
+# about 4 pF, within about 0.4 ms at tt
+set copy_units 12
+set buffer_units 48
 
-# vrefcopy carries the vref column's gates while the rail ramps, so it has four fingers
-set copy_fingers 4
+# tap columns: two units, so that vsel settles from the precharge within about 0.1 ms at tt
+set tap_units 2
 
-# follower n-well around its fingers, at the output, 1 um beyond them on every side
+proc device {width length} {
+    set ad [format %.4g [expr {$width * 0.29}]]
+    set pd [format %.4g [expr {2 * ($width + 0.29)}]]
+    return "sky130_fd_pr__pfet_01v8_lvt w=$width l=$length ad=$ad as=$ad pd=$pd ps=$pd"
+}
 
-set ad [format %.4g [expr {$finger_w * 0.29}]]
-set pd [format %.4g [expr {2 * ($finger_w + 0.29)}]]
-set device "sky130_fd_pr__pfet_01v8_lvt w=$finger_w l=$finger_l ad=$ad as=$ad pd=$pd ps=$pd"
-set ref_ad [format %.4g [expr {$ref_w * 0.29}]]
-set ref_pd [format %.4g [expr {2 * ($ref_w + 0.29)}]]
-set ref_device "sky130_fd_pr__pfet_01v8_lvt w=$ref_w l=$ref_l ad=$ref_ad as=$ref_ad pd=$ref_pd ps=$ref_pd"
-
-set columns [list [list copy vref vrefcopy] [list ref vrefcopy vrefbuf]]
-for {set k 0} {$k < 16} {incr k} { lappend columns [list $k tap$k dup$k] }
+set columns [list [list copy vref vrefcopy $copy_units] [list buffer vrefcopy vrefbuf $buffer_units]]
+for {set k 0} {$k < 16} {incr k} { lappend columns [list $k tap$k dup$k $tap_units] }
 
 set ports "vdd vss vref"
 for {set k 0} {$k < 16} {incr k} { append ports " tap$k" }
@@ -48,38 +46,21 @@ lappend lines ".subckt dewtrip_duplicator $ports"
 lappend lines ""
 lappend lines "* one column a node, after the multiple voltage duplicator of \"248pW, 0.11mV/C Glitch-Free Programmable"
 lappend lines "* Voltage Detector With Multiple Voltage Duplicator for Energy Harvesting\", Section III.B"
-lappend lines "* source on the rail and follower to vss, both at vgs = 0, the follower's n-well on the output."
-lappend lines "* the input sees only the follower's gate, whose other plates are vss and the output, so no"
-lappend lines "* rail movement reaches a tap. the follower pulls its output down hard and the source lifts it"
-lappend lines "* by leakage alone, so an output comes from below after power-up and the settled flag waits for it"
+lappend lines "* the input sees only the follower's gate, whose other plates are vss and the output, so no rail"
+lappend lines "* movement reaches a tap. the follower pulls its output down hard and the source lifts it by"
+lappend lines "* leakage alone, so an output comes from below after power-up and the settled flag waits for it"
 foreach column $columns {
-    lassign $column name input out
-    if {$name eq "ref"} {
-        set count $ref_fingers
-        set finger $ref_device
-        set well_w [expr {$ref_w + 2.0}]
-        set well_l [expr {$count * ($ref_l + 1.0) + 2.0}]
-    } elseif {$name eq "copy"} {
-        set count $copy_fingers
-        set finger $device
-        set well_w [expr {$finger_w + 2.0}]
-        set well_l [expr {$count * ($finger_l + 1.0) + 2.0}]
-    } else {
-        set count $fingers
-        set finger $device
-        set well_w [expr {$finger_w + 2.0}]
-        set well_l [expr {$count * ($finger_l + 1.0) + 2.0}]
-    }
-    set sources [expr {$name in {ref copy} ? $count : $source_fingers}]
+    lassign $column name input out count
     lappend lines ""
     lappend lines "* column $name"
-    for {set f 0} {$f < $sources} {incr f} {
-        lappend lines "xs${name}_$f $out vdd vdd vdd $finger"
+    for {set u 0} {$u < $count} {incr u} {
+        lappend lines "xupper${name}_$u mid$name vdd vdd vdd [device $unit_w $unit_l]"
+        lappend lines "xlower${name}_$u $out vdd mid$name vdd [device $lower_w $lower_l]"
+        lappend lines "xfollow${name}_$u vss $input $out $out [device $unit_w $unit_l]"
     }
-    for {set f 0} {$f < $count} {incr f} {
-        lappend lines "xf${name}_$f vss $input $out $out $finger"
-    }
-    lappend lines "xw$name vss $out sky130_fd_pr__model__parasitic__diode_ps2nw area=[format %.1f [expr {$well_w * $well_l}]] perim=[format %.1f [expr {2 * ($well_w + $well_l)}]]"
+    set well_w [expr {$unit_w + 2.0}]
+    set well_l [expr {$count * ($unit_l + 1.0) + 2.0}]
+    lappend lines "xwell$name vss $out sky130_fd_pr__model__parasitic__diode_ps2nw area=[format %.1f [expr {$well_w * $well_l}]] perim=[format %.1f [expr {2 * ($well_w + $well_l)}]]"
 }
 lappend lines ".ends dewtrip_duplicator"
 

@@ -2,8 +2,8 @@
 # usage: tclsh spice/ladder.tcl ?units? ?first_tap? ?output?
 # units (M) and first_tap (k0) place tap k at b = (k0 + k) / M of vref.
 
-set units [expr {[llength $argv] > 0 ? [lindex $argv 0] : 90}]
-set first_tap [expr {[llength $argv] > 1 ? [lindex $argv 1] : 56}]
+set units [expr {[llength $argv] > 0 ? [lindex $argv 0] : 83}]
+set first_tap [expr {[llength $argv] > 1 ? [lindex $argv 1] : 54}]
 set here [file dirname [file normalize [info script]]]
 set output [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $here dewtrip_ladder.spice]}]
 
@@ -13,22 +13,24 @@ if {![string is integer -strict $units] || ![string is integer -strict $first_ta
     exit 1
 }
 
-# leakage unit: one small lvt device in its own n-well
-# a few pA at tt, a small load on the vrefbuf column at every corner
+# leakage unit: one small lvt device in its own n-well, about 6.5 pA through the ladder at tt. its
+# well is small against the capacitor pairs, so that the pairs' ratios, which set the taps for tens
+# of ms at tt and for seconds at ss and 0 c, do not hang on the junction model
 set device_w 1
 set device_l 0.5
 set well_area 3.8
 set well_perim 8.0
 
-# capacitor pairs: every tap, and every third node below the taps
-set vref_design 0.28
-set tap_total 100e-15
-set group_total 120e-15
-set group 3
+# capacitor pairs on every node: a node left to its well lags at start-up and pulls on the taps
+# through the units for as long as the ladder takes to settle
+set vref_design 0.48
+set tap_total 150e-15
+set node_total 60e-15
 set mim_min [expr {2e-15 * 2.15 * 2.15}]
 
-# follower gate to vss on a tap, its overlap and fringe; its part to the output follows the tap
-set gate_load 3e-15
+# two follower gates to vss on a tap, their drain overlap; the rest of each gate sees the column output,
+# which follows the tap
+set gate_load 2e-15
 
 # n-well to substrate junction of the kit's ps2nw diode, for the pair ratios
 set cj 0.0900e-15
@@ -79,43 +81,39 @@ lappend lines ".subckt dewtrip_ladder $ports"
 lappend lines ""
 lappend lines "* leakage units, unit j from node j+1 down to node j"
 lappend lines "* each unit's n-well sits on its upper node, with the kit's well diode to the substrate"
-# the units above the taps sit in one n-well on vref, a few mV above their sources, so that their
-# nodes carry no well capacitance to vss and follow vref without a capacitor pair
-set top_first [expr {$first_tap + 16}]
 for {set j 0} {$j < $units} {incr j} {
     set low [node_name $j]
     set high [node_name [expr {$j + 1}]]
-    if {$j >= $top_first} {
-        lappend lines "xu$j $low $high $high vref sky130_fd_pr__pfet_01v8_lvt w=$device_w l=$device_l ad=$ad as=$ad pd=$pd ps=$pd"
-    } else {
-        lappend lines "xu$j $low $high $high $high sky130_fd_pr__pfet_01v8_lvt w=$device_w l=$device_l ad=$ad as=$ad pd=$pd ps=$pd"
+    lappend lines "xu$j $low $high $high $high sky130_fd_pr__pfet_01v8_lvt w=$device_w l=$device_l ad=$ad as=$ad pd=$pd ps=$pd"
+    if {$j + 1 < $units} {
         lappend lines "xw$j vss $high sky130_fd_pr__model__parasitic__diode_ps2nw area=$well_area perim=$well_perim"
     }
 }
-set shared_area [expr {$well_area * ($units - $top_first)}]
-set shared_perim [expr {2 * ($units - $top_first) * 1.5 + 2 * 4.0}]
-lappend lines "xwtop vss vref sky130_fd_pr__model__parasitic__diode_ps2nw area=[format %.1f $shared_area] perim=[format %.1f $shared_perim]"
 lappend lines ""
 
-# a pair near vref would need a lower capacitor below the minimum, so the short run above the
-# taps has none
+# every unit has its own n-well on its upper node: a shared well on vref above the taps put a body
+# bias on those units, and the taps' dc ratio fell 8% below the pairs' ratio. a pair whose lower
+# capacitor would need more than max_total is left out, so the last nodes below vref follow it
+# through their units alone
+set max_total 250e-15
 lappend lines "* capacitor pairs in the node's ratio, its own well counted in the lower one"
 set top_sum 0
-for {set j 1} {$j < $first_tap + 16} {incr j} {
+for {set j 1} {$j < $units} {incr j} {
     set node [node_name $j]
     set ratio [expr {double($j) / $units}]
     set parasitic [well_charge_cap [expr {$vref_design * $ratio}]]
     if {[string match tap* $node]} {
         set total $tap_total
         set parasitic [expr {$parasitic + $gate_load}]
-    } elseif {($first_tap - $j) % $group == 0} {
-        set total $group_total
     } else {
-        continue
+        set total $node_total
     }
     if {$ratio * $total < $mim_min} { set total [expr {$mim_min / $ratio}] }
     if {(1 - $ratio) * $total - $parasitic < $mim_min} {
         set total [expr {($mim_min + $parasitic) / (1 - $ratio)}]
+    }
+    if {$total > $max_total} {
+        continue
     }
     set upper_side [mim_side [expr {$ratio * $total}]]
     set upper [mim_cap $upper_side]

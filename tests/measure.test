@@ -63,6 +63,13 @@ test trip-no-fall "a rise that never falls is an error" -setup {
 
 # start-up ramp
 
+test trip-no-fall-message "the message gives the time of the rise" -setup {
+    set path [file join $scratch stuck.txt]
+    wave::write $path [lmap t {0 1 2 3} {list [expr {$t * 1e-6}] 1.6 [expr {$t > 1 ? 1.6 : 0}]}]
+} -body {
+    measure::trip [measure::read_wave $path {v(vdd) v(rstn)}] 0
+} -returnCodes error -result {measure: RSTN rose at 1.5e-06 s but never fell on the way down}
+
 test early-counts-pulse "a 300 mV pulse at VDD = 1.0 V counts" -body {
     measure::early_rstn_mv [wave_of ramp] 1.62
 } -match near -result {300 0.01}
@@ -70,6 +77,14 @@ test early-counts-pulse "a 300 mV pulse at VDD = 1.0 V counts" -body {
 test early-window-edge "a pulse within 50 mV of the trip does not count, one below it does" -body {
     list [measure::early_rstn_mv [wave_of ramp 0.9] 1.62] [measure::early_rstn_mv [wave_of ramp 0.9] 1.66]
 } -result {300.0 900.0}
+
+test early-after "a pulse before the given time does not count" -body {
+    list [measure::early_rstn_mv [wave_of ramp] 1.62 0.6e-3] [measure::early_rstn_mv [wave_of ramp] 1.62]
+} -result {0.0 300.0}
+
+test early-after-end "a window that opens after the wave ends is an error" -body {
+    measure::early_rstn_mv [wave_of ramp] 1.62 2e-3
+} -returnCodes error -result {measure: VDD never lies 50 mV below the trip point 1.6200 V after 0.002 s}
 
 test release-90 "release at 90% of VDD, 1.698 V, is 78 mV over a 1.62 V trip" -body {
     measure::release_over_mv [wave_of ramp] 1.62

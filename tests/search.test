@@ -72,6 +72,7 @@ proc capture_sweep {} {
 }
 
 test sweep-window-down "a window sweep returns 0.1 V below the window's foot" -setup {
+    set ::env(SIGNOFF_PROCESS) tt
     capture_sweep
 } -body {
     catch {search::sweep 8 27 1.60 1.65 100.0}
@@ -79,6 +80,7 @@ test sweep-window-down "a window sweep returns 0.1 V below the window's foot" -s
 } -result 1.500
 
 test sweep-coarse-down "the coarse sweep returns at most 0.1 V below its foot" -setup {
+    set ::env(SIGNOFF_PROCESS) tt
     capture_sweep
 } -body {
     catch {search::sweep 0 27 1.1 1.98 1000.0}
@@ -86,11 +88,14 @@ test sweep-coarse-down "the coarse sweep returns at most 0.1 V below its foot" -
 } -result 1.000
 
 test sweep-rise-first "the sweep rises to the window's top before it falls" -setup {
+    set ::env(SIGNOFF_PROCESS) tt
     capture_sweep
 } -body {
     catch {search::sweep 8 27 1.60 1.65 100.0}
-    list [lindex $::points 7] [lindex $::points 9]
-} -result {1.65 1.65}
+    set values [lmap {t v} $::points {set v}]
+    set top [lsearch -real $values 1.65]
+    list [lindex $values $top] [expr {$top < [llength $values] - 1}] [format %.2f [lindex $values end]]
+} -result {1.65 1 1.50}
 
 test chosen-reports "the chosen code and its trip point are reported and returned" -setup {
     fake_trips [linear 1.40 0.03]
@@ -99,16 +104,78 @@ test chosen-reports "the chosen code and its trip point are reported and returne
     list $code [format %.3f $trip]
 } -output "best_code = 7\ntrip_v = 1.61\n" -result {7 1.610}
 
-test hold-cold "runs below 27 C settle longer before the sweep" -body {
-    list [search::hold_time 0] [search::hold_time 27] [search::hold_time 70]
-} -result {0.006 0.002 0.002}
+test hold-process "the hold follows the process and falls with temperature" -setup {
+    set ::env(SIGNOFF_PROCESS) ss
+} -body {
+    lmap temp {0 27 70} {format %.4f [search::hold_time $temp]}
+} -result {0.2420 0.0540 0.0050}
 
-test sweep-cold-start "a sweep at 0 C starts after the longer hold" -setup {
+test hold-shortest "a fast corner still holds 2 ms" -setup {
+    set ::env(SIGNOFF_PROCESS) ff
+} -body {
+    search::hold_time 70
+} -result 0.002
+
+test hold-unknown-process "a process with no settling time stops the bench" -setup {
+    set ::env(SIGNOFF_PROCESS) nokit
+} -body {
+    search::hold_time 27
+} -returnCodes error -result {search: no settling time for process 'nokit'}
+
+test sweep-cold-start "a sweep at ss and 0 C starts after the longer hold" -setup {
+    set ::env(SIGNOFF_PROCESS) ss
     capture_sweep
 } -body {
     catch {search::sweep 8 0 1.60 1.65 100.0}
     format %.4f [lindex $::points 4]
-} -result 0.0070
+} -result 0.2430
+
+test dense-known "corners every 0.25 ms on a 1 ms ramp to 1.98 V" -body {
+    lmap value [search::dense {0 0 1e-3 1.98 2e-3 1.98} 0 1.1e-3 0.25e-3] {format %.4g $value}
+} -result {0 0 0.00025 0.495 0.0005 0.99 0.00075 1.485 0.001 1.98 0.002 1.98}
+
+test dense-keeps-ends "no corner is added outside the given times" -body {
+    llength [search::dense {0 0 1e-3 1.98 2e-3 1.98} 1.5e-3 1.6e-3 1e-3]
+} -result 8
+
+# a stand-in for the sweep: a coarse sweep that finds a rise and a fall, then windows, recorded
+proc coarse_then_window {rising falling} {
+    set ::windows {}
+    set ::coarse [list $rising $falling]
+    proc ::search::sweep {code temp low high rate} {
+        if {$rate > 500} {
+            lassign $::coarse up down
+            return [dict create status ok trip [expr {($up + $down) / 2.0}] rising $up falling $down]
+        }
+        lappend ::windows [format %.3f $low]
+        dict create status ok trip [expr {$low + 0.025}] rising $low falling $high
+    }
+}
+
+test trip-coarse-rising "the first window is centred on the coarse rise, not on the mean with its fall" -setup {
+    source [file join $here .. bench search.tcl]
+    array unset ::search::trips
+    coarse_then_window 1.41 1.69
+} -body {
+    search::trip 0 0
+    set ::windows
+} -result {1.385}
+
+# error messages name the code, the temperature and the window
+proc fake_sweep {status} {
+    set ::status $status
+    proc ::search::sweep {code temp low high rate} {
+        dict create status $::status
+    }
+}
+
+test trip-message-values "a code with no trip names its code, temperature and window" -setup {
+    source [file join $here .. bench search.tcl]
+    array unset ::search::trips
+    fake_sweep above
+} -body {
+    search::trip 11 70
+} -returnCodes error -result {search: code 11 has no trip point between 1.1 and 2.2 V at 70 C (above)}
 
 test run-failed-deck "a deck that ngspice cannot read stops the bench" -setup {
     set folder [makeDirectory run_scratch]
