@@ -205,18 +205,23 @@ proc search::trip {code temp} {
         set guess [dict get $found rising]
     }
 
-    for {set attempt 0} {$attempt < 6} {incr attempt} {
+    # windows step 1.6 widths the way the trip lies, and half as far each time the way turns
+    set stride [expr {1.6 * $window}]
+    set last ""
+    for {set attempt 0} {$attempt < 8} {incr attempt} {
         set low [expr {$guess - $window}]
         set high [expr {min($guess + $window, $coarse_high)}]
         set found [sweep $code $temp $low $high $rate]
-        switch -- [dict get $found status] {
-            ok {
-                set trips($temp,$code) [dict get $found trip]
-                return $trips($temp,$code)
-            }
-            below { set guess [expr {$guess - 1.6 * $window}] }
-            above { set guess [expr {$guess + 1.6 * $window}] }
+        set status [dict get $found status]
+        if {$status eq "ok"} {
+            set trips($temp,$code) [dict get $found trip]
+            return $trips($temp,$code)
         }
+        if {$last ne "" && $status ne $last} {
+            set stride [expr {$stride / 2.0}]
+        }
+        set last $status
+        set guess [expr {$status eq "below" ? $guess - $stride : $guess + $stride}]
     }
     error "search: code $code at $temp C left every window around its prediction"
 }

@@ -161,6 +161,28 @@ test trip-coarse-rising "the first window is centred on the coarse rise, not on 
     set ::windows
 } -result {1.385}
 
+# a stand-in for the sweep around a trip at 1.300 V that only a 10 mV window catches
+proc narrow_trip {} {
+    set ::windows {}
+    proc ::search::sweep {code temp low high rate} {
+        lappend ::windows [format %.3f $low]
+        if {$low > 1.300} { return [dict create status below] }
+        if {$high < 1.305} { return [dict create status above] }
+        dict create status ok trip 1.300 rising 1.300 falling 1.300
+    }
+}
+
+test trip-turns-halve "the stride halves each time the way turns" -setup {
+    source [file join $here .. bench search.tcl]
+    array unset ::search::trips
+    set ::search::trips(0,0) 1.40
+    set ::search::trips(0,15) 1.85
+    narrow_trip
+} -body {
+    search::trip 1 0
+    set ::windows
+} -result {1.405 1.365 1.325 1.285}
+
 # error messages name the code, the temperature and the window
 proc fake_sweep {status} {
     set ::status $status
