@@ -5,5 +5,5 @@ set temp [search::corner_temp]
 set bottom [search::setting BOTTOM]
 set length [expr {$bottom < 0.25 ? 200e-6 : 1e-3}]
 lassign [search::chosen $temp] code trip
-lassign [search::dropout $code $temp $bottom $length] wave start
-search::report early_rstn_mv [measure::early_rstn_mv $wave $trip $start]
+lassign [search::dropout $code $temp $bottom $length] wave back
+search::report early_rstn_mv [measure::early_rstn_mv $wave $trip $back]

@@ -314,7 +314,7 @@ proc search::fall {code temp bottom {top 1.8}} {
 
 # settled at 1.8 V, a drop at 0.1 V/us to a bottom level held for a while, then the 1 ms ramp back
 # to 1.98 V; the run goes on for a settling hold after the ramp. Returns the wave and the time
-# at which the drop starts
+# at which the ramp back starts
 
 proc search::dropout {code temp bottom length} {
     variable ramp
@@ -326,7 +326,7 @@ proc search::dropout {code temp bottom length} {
     set points [list 0 0 $ramp 1.8 $start 1.8 $low $bottom $back $bottom $top 1.98 $stop 1.98]
     set points [dense $points [expr {$start - 10e-6}] [expr {$top + 0.5e-3}] 2e-6]
     set wave [simulate [format "dropout_c%02d_%gv" $code $bottom] $code $temp $points $stop [expr {max(2e-6, $stop / 20000.0)}]]
-    list $wave $start
+    list $wave $back
 }
 
 # fast ramp to a level below the trip point, then a long hold there, at least two settling holds

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it, and each fault that
 they could show was worked as a concrete case. Revision 2 of the plan carries the fixes DR1 to DR12.
-A second reading of the plan found three more cases, SR1 to SR3. The table keeps each case, the fix,
+A second reading of the plan found three more cases, SR1 to SR3. The first whole circuit's runs
+gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. The table keeps each case, the fix,
 and the test or run that covers it with its result so far. Results come from the schematic (no
 layout is drawn yet) and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
 bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
@@ -123,3 +124,73 @@ run outside the repository that the design notes describe.
        diode, and the tap chain's rails hold on a fall.
      - vsel_coupling, a row of the project's configuration (at most 2% of a 0.3 V fall):
        3.9 to 7.8% over the corners, open with three recorded attempts (sign-off, notes).
+   * - FL1
+     - blocker
+     - The reference's corner ratio at 27 C was 1.59, so 1.62 V lay outside the code range at ss_cold and ff_hot.
+     - 24 narrow units of two stacked lvt devices over a pfet_01v8 diode, all 3 x 1 um: ratio 1.236 (ff_hot over ss_cold) and 1.248 at 27 C in the sweep; ladder and divider set again from vref near 0.52 V.
+     - trim at every corner: trimmed_trip 1.6206 V at tt, 1.6266 V at ss_cold and 1.6327 V at ff_hot, each at 27 C (sim trim).
+   * - FL2
+     - blocker
+     - At ss_cold vref, vrefbuf and the settled flag did not settle within the searches' 6 ms hold, so no static row gave a figure.
+     - Holds set from the ladder's settling constant at each process and temperature (242 ms at ss and 0 C); vref precharged from above; settled flag fed from vref.
+     - trimmed_trip at ss_cold (27 C) met; the trim search at ss and 0 C failed in its window stepping, mended (stride halves on a turn); see the README table for the sign-off figures.
+   * - FL3
+     - major
+     - vsel lay about 25 mV above its level at the trip on the 1 ms ramp at tt, and the chain's slope was 0.045.
+     - Stacked-source columns (3.3 mV per V of rail a column, 12.6 times their injection at tt); chain slope at vsel about 0.010 (scratch, VDD 1.4 and 1.85 V).
+     - release_delay and function at tt and ff_hot (sign-off); copy_supply of the duplicator block, missed at 1.8 to 2.7 mV and recorded.
+   * - FL4
+     - major
+     - The selector was sixteen NMOS switches.
+     - Sixteen transmission gates, PMOS wells on their own held rail, decoder with both polarities and an enable from VDD.
+     - selector_block at three corners (scratch and sim); function (sign-off).
+   * - FL5
+     - major
+     - The detector was a ratio stage, not the stacked-PMOS detector.
+     - pfet_01v8_hvt over zero-VGS pfet_01v8_lvt, hvt diode above, latch, sag path, buffer.
+     - detector_block: threshold 1.10 / 1.18 / 1.17 V at tt / ss_cold / ff_hot; gfok does not fall at ff_hot on a drop to 1.0 V (notes); sag rows (sign-off).
+   * - FL6
+     - major
+     - code_range at tt and step at ff_hot need a trip ff/tt ratio of 1.071, far below any geometry.
+     - None within the limits: range placed for the other rows.
+     - step at ff_hot 31.4 mV, recorded out of reach with three attempts (notes).
+   * - FL7
+     - major
+     - Steps at tt ran from 32.4 to 22.5 mV.
+     - Every ladder node paired, units in their own wells, follower load recounted in the pair ratios.
+     - step 28.4 mV and monotonic 27.5 mV at tt, code_range 423 mV (sim trim at tt).
+   * - FL8
+     - major
+     - vsel moved 4.4 to 7.8% of a supply fall through the comparator's input charge; falls from 1.98 V were not run.
+     - No fix yet; falls from 1.8 and 1.98 V now run.
+     - vsel_coupling and sag_delay at both levels (sign-off); vsel_coupling stays open.
+   * - FL9
+     - minor
+     - Failed searches printed unsubstituted text.
+     - signoff shows the Tcl trace of a failed command; the messages themselves carry their values.
+     - tests trip-message-values and trip-no-fall-message (make test).
+   * - RV1
+     - blocker
+     - The plan used a settling constant where the slew time applies; a tap column's junctions inject eight times its current at ss_cold.
+     - Budget by slew, settling and injection; the timeline is in the notes.
+     - release_delay and function at ss_cold, out of reach (sign-off); timeline in the notes.
+   * - RV2
+     - blocker
+     - A long reference top carries 43 pA against 31 fF of junction on vref.
+     - Narrow units: 330 pA against about 36 fF of rail-coupled junction at tt, and vref precharged from above.
+     - vref_fall_drop 0.05 to 2.5 mV, met on the schematic (signoff run signoff/dewtrip_reference.toml).
+   * - RV3
+     - blocker
+     - The ladder cannot settle by itself; the pairs left 7 mV at tap 8.
+     - Pairs on every node, follower load recounted; the vrefbuf column slews about 4 pF within 0.4 ms at tt.
+     - taps within 0.3 / 0.7 / 0.1 mV of DC in the whole circuit (scratch); tap_start of the ladder block missed at 1.4 to 10.3 mV and open.
+   * - RV4
+     - major
+     - The whole trip's ratio ff/ss needs 1.274 for untrimmed_in_range with 30 mV steps.
+     - Reference with ratio 1.236; range centred between the extremes.
+     - untrimmed_in_range at every corner and on the samples (sign-off).
+   * - RV5
+     - blocker
+     - After a dropout the selector's wells, the code pins and the settled flag released RSTN near 1.3 V.
+     - PMOS wells on a held rail, decoder enable from VDD, slow copy emptied while VDD is gone, precharge restarted by the timer's reset.
+     - own row dropout_low at every corner, dropouts to 0 V and to 0.5 V (sign-off).

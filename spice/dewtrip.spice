@@ -16,8 +16,8 @@ xladder vrefbuf vrefbuf vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 ta
 xduplicator vcolumns vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
 
-* vsel carries the selected column's output through its switch
-xprecharge vdd vss vquiet vcolumns gfok vref vrefbuf vsel dewtrip_precharge
+* vsel carries the selected column's output through its switch; low is the settled flag's low copy
+xprecharge vdd vss vquiet vcolumns gfok vref vrefbuf vsel low dewtrip_precharge
 
 * tap selection on the held rail, so that the on switch's gate does not follow a supply step
 xdecoder vlogic vdd vss code0 code1 code2 code3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15

@@ -1,5 +1,5 @@
 * dewtrip_precharge: lifts vref and vsel above their working levels at power-up and while vdd is low
-.subckt dewtrip_precharge vdd vss vquiet vcolumns gfok vref vrefbuf vsel
+.subckt dewtrip_precharge vdd vss vquiet vcolumns gfok vref vrefbuf vsel low
 
 * vref then settles from above, where its diode pulls hard, because a copy of vref cannot tell a
 * vref that still rises on pA from a settled one. the precharge runs while gfok is low or the timer
@@ -25,4 +25,9 @@ xref vref stop vquiet vquiet sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as
 * vsel is tied to vrefbuf, which lies above every tap, so the selected column's output comes down
 * to its level, where its followers pull hard, instead of rising on its sources' leakage
 xbus vsel stop vrefbuf vcolumns sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* the settled flag's low copy is held at the rail meanwhile, so vrefok stays low however the rail's
+* rise moves the two copies. on a 10 us ramp at tt it pushed the slow copy above the low one for
+* 3 us while vsel still lay below vdiv
+xlow low stop vcolumns vcolumns sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends dewtrip_precharge

@@ -14,32 +14,33 @@ Energy Harvesting" (Someya et al.), Sections II and III.
 ## Block diagram
 
 ```
-VDD -+-> QUIET RAILS --vquiet, vcolumns (one lvt diode below VDD, held by MIM on a fall)
-     |
-     |   vquiet: REFERENCE (2T) --vref--> DUPLICATOR --vrefcopy--> vrefbuf --> LADDER (+MIM pairs)
-     |                                     (PMOS zero-VGS columns)                |
-     |                                     dup0..15 <------------ tap0..15 -------+
-     |   vquiet: DECODER <-- CODE[3:0]     |
-     |            sel0..15 --> SELECTOR --vsel--> inn   COMPARATOR --cmp--------+
-     +-> DIVIDER (six lvt diodes + MIM, VDD/6) --vdiv--> inp                    |
-     +-> BIAS --nbias, pbias--> both comparators                               |
-     +-> DETECTOR (glitch-free, sag path) --gfok------------------------------+--> OUTPUT --> RSTN
-     |   vcolumns: REPLICA --slow, low--> COMPARATOR --vrefok-------------------+   (AND of three)
+VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from VDD, held by MIM on a fall
+     |   vquiet: REFERENCE (2T, 24 narrow units) --vref--> DUPLICATOR --vrefcopy--> vrefbuf --> LADDER (+MIM pairs)
+     |                                     (stacked zero-VGS columns)              |
+     |                                     dup0..15 <------------ tap0..15 --------+
+     |   vlogic: DECODER <-- CODE[3:0], enable from VDD
+     |            sel0..15, sel0b..15b --> SELECTOR (transmission gates) --vsel--> inn
+     +-> DIVIDER (five lvt diodes + MIM, VDD/5) --vdiv--> inp   COMPARATOR --cmp-----+
+     +-> BIAS --nbias, pbias--> both comparators                                  |
+     +-> DETECTOR (stacked PMOS, glitch-free, sag path) --gfok--------------------+--> OUTPUT --> RSTN
+     +-> PRECHARGE (gfok, timer) --> lifts vref, ties vsel to vrefbuf at power-up  |   (AND of three)
+     |   vcolumns: REPLICA (slow and low copies of vref) --> COMPARATOR --vrefok--+
 ```
 
 | block | file | function |
 |---|---|---|
-| rails | `spice/dewtrip_quiet.spice` | supply one lvt diode below VDD, held by 1 pF through a supply fall |
-| reference | `spice/dewtrip_reference.spice` | pfet_01v8_lvt at zero VGS over sixteen pfet_01v8 diode units, vref near 0.28 V |
-| duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`) | PMOS zero-VGS columns: vref to vrefcopy to vrefbuf, tap k to dup k |
-| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`) | 71 lvt leakage units on vrefbuf, taps at units 46 to 61, MIM pairs |
-| decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells |
-| selector | `spice/dewtrip_selector.spice` | sixteen NMOS switches from dup k to vsel |
-| divider | `spice/dewtrip_divider.spice` | vdiv = VDD/6 from six lvt diodes with a MIM divider in parallel |
+| rails | `spice/dewtrip_quiet.spice` | supply charged from VDD through an lvt device with its well on the rail, held by 1.6 pF through a fall |
+| reference | `spice/dewtrip_reference.spice` (from `spice/reference.tcl`) | 24 units of two stacked pfet_01v8_lvt at zero VGS over a pfet_01v8 diode, vref near 0.52 V |
+| duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`) | zero-VGS stacked-source columns: vref to vrefcopy to vrefbuf, tap k to dup k |
+| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`) | 83 lvt units on vrefbuf, taps at units 54 to 69, a MIM pair on every node |
+| precharge | `spice/dewtrip_precharge.spice` | lifts vref and ties vsel to vrefbuf while gfok is low or a leakage timer runs |
+| decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells, both polarities, enable from VDD |
+| selector | `spice/dewtrip_selector.spice` | sixteen transmission gates from dup k to vsel |
+| divider | `spice/dewtrip_divider.spice` | vdiv = VDD/5 from five lvt diodes with a MIM divider in parallel |
 | bias | `spice/dewtrip_bias.spice` | self-biased nanoamp current reference with start-up |
 | comparator | `spice/dewtrip_comparator.spice` | two-stage lvt PMOS comparator, cmp high when inp > inn |
-| replica | `spice/dewtrip_replica.spice` | a slow and a low copy of vref; the settled flag vrefok rises when slow passes low |
-| detector | `spice/dewtrip_detector.spice` | glitch-free supply detector, gfok, with a fast sag path |
+| replica | `spice/dewtrip_replica.spice` | a slow and a low copy of vref; the settled flag vrefok rises when slow passes low; a dropout empties slow |
+| detector | `spice/dewtrip_detector.spice` | stacked-PMOS glitch-free supply detector, gfok, with a fast sag path |
 | output | `spice/dewtrip_output.spice` | RSTN = cmp AND gfok AND vrefok |
 | top | `spice/dewtrip.spice` | ports vdd, vss, code0 to code3, rstn |
 
@@ -86,11 +87,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 |---|---|
 | `make tt` | runs the whole circuit at the typical corner and prints the VDD at which RSTN is released on the 1 ms ramp (release_v) and at which it falls again on a 1 mV/us fall (fall_v) |
 | `make test` | runs the tests of the measurement and search scripts |
-| `.ci/run` | installs what is missing, runs `make test` and the whole `signoff run signoff/dewtrip.toml` |
+| `.ci/run` | installs what is missing, runs `make test` and the whole `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` took 681 s (11.4 minutes) on a clean clone with an empty HOME on the eight-core design
 machine; signoff runs up to eight ngspice processes at once.
 
-The generated netlists are rebuilt by `tclsh spice/ladder.tcl` and `tclsh spice/duplicator.tcl`.
+The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
+`tclsh spice/duplicator.tcl`.
 Design notes, with every failed attempt, are in `doc/notes.md`; the design review table is in
 `doc/design_review.rst`.

@@ -6,7 +6,185 @@ diodes, gmin 1e-15 and estimated wire loads. Nothing is extracted yet. Each figu
 "scratch" were plain ngspice decks on the same kit model set, outside the repository, and are
 named by what they did.
 
-## Device benches
+## The trip chain after the corners were opened
+
+The first whole circuit worked at tt only. The chain was rebuilt from the reference down, and each
+step below was driven by a scratch run that failed. The first circuit's tables and failures follow
+in the section "The first circuit"; where they disagree with this section, this one holds.
+
+### Reference
+
+A sweep of 80 geometries (scratch, each cell on its own rail, 250 ms transients at tt, ss and ff
+and at 0, 27 and 70 C, rail stepped 1.25, 1.45 and 1.65 V) found that narrow units hold the corner
+ratio best and that two zero-VGS devices in series cut the line sensitivity threefold, because the
+upper device keeps the lower one's VDS at a few UT.
+
+| unit: top upper, top lower, diode (W x L um) | vref tt | ff_hot / ss_cold | ff / ss at 27 C | pp 0-70 C tt / ss / ff (mV) | mV per V of rail tt / ss / ff | pA a unit tt / ss 0 C |
+|---|---|---|---|---|---|---|
+| 3x1, 3x1, 3x1 (chosen, 24 units) | 0.520 V | 1.236 | 1.248 | 6.5 / 8.1 / 3.2 | 4.4 / 4.0 / 5.8 | 13 / 0.15 |
+| 4x1, 2x1, 3x1 | 0.508 V | 1.277 | 1.275 | 0.4 / 2.1 / 2.7 | 4.4 / 3.9 / 6.6 | 9.1 / 0.08 |
+| 12 um fingers, 6 + 6 over 6 | 0.511 V | 1.305 | 1.308 | 1.8 / 1.9 / 1.6 | 5.1 / - / 6.2 | 82 for all |
+| one 2x1 top over 1x1 x 2 | 0.510 V | 1.283 | 1.291 | 4.5 / 6.2 / 1.1 | 12.6 / 11.4 / 16.1 | 27.6 / 0.29 |
+| 0.42x0.35 x 2 over 1x1 x 2 | 0.670 V | 1.466 | 1.467 | 18 / 9 / 5 | 44 / 26 / 64 | 1712 / 6.1 |
+
+The chosen cell gives 0.5213 V at tt, 0.4683 V at ss_cold and 0.5785 V at ff_hot on 330, 3.9 and
+27 000 pA, and drops 0.05 to 2.5 mV on the block's fall row (`signoff run
+signoff/dewtrip_reference.toml`). Its own capacitance, mostly the diodes' gates to their well on
+vref, is about 0.7 pF, so vref slews 0.5 V in about 1 ms at tt and 90 ms at ss_cold whatever the
+width, because current and capacitance scale together.
+
+### Duplicator columns
+
+A column is a zero-VGS source of two pfet_01v8_lvt in series (upper W x L, lower 5 x 0.35 um) over
+a follower that matches the upper device. Scratch sweep, input 0.5 V through 100 kOhm, rail stepped
+1.25 to 1.65 V, injection measured with the output held while the rail rises at 2 V/ms:
+
+| upper device | offset tt | mV per V of rail tt / ss / ff | pA a unit tt / ss / ff | injection tt | current / injection tt |
+|---|---|---|---|---|---|
+| 10 x 0.5 (chosen) | -23.6 mV | 3.3 / 3.1 / 4.3 | 96 / 0.48 / 16600 | 7.7 pA | 12.6 |
+| 10 x 0.75 | -13.2 mV | 1.8 / 1.9 / 2.1 | 33 / 0.20 / 5100 | 5.1 pA | 6.4 |
+| 10 x 1 | -8.1 mV | 1.2 / 1.4 / 1.3 | 21 / 0.14 / 3000 | 4.8 pA | 4.3 |
+| one 10 x 1 source, no stack | +6.9 mV | 13.9 / 13.2 / 15.9 | 32 / 0.22 / 4300 | - | - |
+
+With l = 1 um units the copies would stay inside the duplicator block's row (copy_supply, 1 mV),
+but on the 1 ms ramp at tt the rail's injection held vsel about 25 mV above its level at the trip
+point (scratch whole circuit), about 125 mV of late release. Every column therefore uses
+10 x 0.5 um units: 12 for vrefcopy, 48 for vrefbuf, two a tap. copy_supply is then missed (below).
+A column's output moves 0.95 mV per mV of its input, because the follower's own DIBL grows with
+its output; the gain is the same for every tap, so the steps stay even.
+
+### Ladder
+
+- 83 units of pfet_01v8_lvt 1 x 0.5 um, taps at units 54 to 69, every unit in its own n-well on its
+  upper node, every node with a MIM pair in its ratio. The first revision kept the units above the
+  taps in one well on vref, and their body bias put the taps' DC ratio 8% below the pairs' (tap 8
+  at 0.672 against 0.728, scratch .op).
+- Nodes left to their wells between pairs lagged at start-up and pulled on the taps for the
+  ladder's whole settling time (tap 8 from +1.6% to -0.6% of its ratio over 20 ms at tt, scratch).
+  Every node now has a pair (60 fF, taps 150 fF, the last seven below vrefbuf none because their
+  lower capacitor would fall below the kit's minimum); the vrefbuf load is about 4 pF.
+- A ten times wider unit (settling in about 6 ms at tt) made its well a fifth of the pair, and the
+  taps started 3% low. The small unit stays, with its 60 ms at tt and seconds at ss_cold, and the
+  pairs carry the taps meanwhile.
+- The follower gates were first counted as 5 fF to VSS in the pair ratios. Most of their charge
+  sees the column output, which follows the tap, so the taps started 1 to 2% high. With 2 fF the
+  taps sit within 0.3 mV of their DC at tt 12 ms after power-up, within 0.7 mV at ss_cold after
+  300 ms and within 0.1 mV at ff_hot (scratch whole circuit, codes 0, 7 and 15).
+- With the taps on their DC the steps at tt run 27.5 to 28.4 mV (sim trim at tt), where the first
+  circuit's ran 22.5 to 32.4 mV.
+
+### Precharge and the settled flag
+
+At ss_cold vref rises on 3.6 pA over about 90 ms. A copy of vref, however slow, follows a vref
+that rises that slowly, so the settled flag (slow copy passing low copy) rose with vsel 0.17 V below
+its level, and RSTN went high with VDD held at 1.1 V and at 1.5 V, below every trip point (scratch
+whole circuit, ss_cold). Attempts:
+
+1. A slow copy of eight followers against a low copy of sixteen, and larger capacitors: RSTN still
+   rose 3 to 13 ms into a hold at 1.1 V at ss_cold.
+2. Both copies fed from vref instead of vrefcopy: the copies no longer saw vrefcopy's overshoot,
+   but still followed the slowly rising vref.
+3. vref, vrefcopy, vrefbuf and every dup output lifted to the held rails while gfok is low: when
+   the precharge ended, vrefbuf fell by 1 V and its 48 follower gates kicked vrefcopy, and then
+   vrefbuf, 0.3 V below their levels, from where they rose again on pA at ss_cold.
+4. Kept: only vref is lifted (a narrow lvt device from its rail), vsel is tied to vrefbuf, and
+   both are released once gfok is high and a timer has run out. The timer is a zero-VGS lvt leaker
+   on a MIM, about 0.6 ms at tt and tens of ms at ss_cold, reset through the leaker whenever VDD
+   falls below it. vref and vsel then settle from above, where the diode and the followers pull
+   hard, and the trip point stays high meanwhile. vrefcopy and vrefbuf rise from below on their
+   sources, and the settled flag, both copies fed from vref on column units with equal MIM loads,
+   waits for them.
+
+With this, RSTN stayed below 1 mV with VDD held at 1.1 V and at 1.5 V for 150 to 300 ms at ss_cold
+and at tt (scratch whole circuit), and on the 1 ms ramp at tt RSTN rose at about 0.87 ms.
+
+### Held rails
+
+- The charging device's n-well sat on VDD, so a dropout forward-biased its drain and drained the
+  rail (a bare rail fell to 0.29 V after 200 us at 0 V; selector bench, scratch). The well now
+  sits on the rail.
+- A 16 x 16 um MIM is 0.52 pF, not the 1 pF that the first cell's comment gave, and the columns'
+  3 nA drooped their rail 350 mV within 50 us of a supply fall, which pulled vrefcopy down 39 mV
+  (reference block bench at tt). Each cell now holds 1.6 pF, and the columns' rail has three cells.
+- The decoder draws through-current while VDD passes mid-rail on its inputs, so it has a third rail
+  of its own (vlogic), which keeps that charge off the reference's rail.
+- At pA loads a rail sits within a few mV of VDD, not one diode below it.
+
+### Supply current
+
+At 1.8 V and tt the monitor draws 15.96 nA (sim idd at tt): columns 9.6 nA, bias 1.4 nA, the two
+comparators 3.5 nA, divider 0.9 nA, reference 0.3 nA, detector 0.2 nA (scratch, one probe a
+block). The five-diode divider with the first circuit's 6 x 10 um diodes drew 6.2 nA, because each
+diode sees 0.36 V instead of 0.30 V; its diodes are now 1 x 20 um.
+
+### Start-up timeline
+
+Per node at each corner: capacitance, current, injection from the rail at 2 V/ms, slew time over
+the node's swing and settling constant C n UT / I (n = 1.3). Capacitances are estimates from the
+device sizes and the injection runs (scratch, rails ramped at 2 V/ms with the node held); the
+times were compared with the saved nodes of the scratch whole-circuit runs named above.
+
+| node | C | swing | tt: I, injection, slew, tau | ss_cold: I, injection, slew, tau | ff_hot: I, tau |
+|---|---|---|---|---|---|
+| vref | 0.7 pF | 0.52 V | 330 pA, 73 pA, 1.1 ms, 70 us | 3.9 pA, 63 pA, 93 ms, 5.8 ms | 27 nA, 0.9 us |
+| vrefcopy | 0.3 pF | 0.50 V | 1.2 nA, 90 pA, 0.13 ms, 8 us | 5.8 pA, 80 pA, 26 ms, 1.7 ms | 0.2 uA, 0.05 us |
+| vrefbuf | 4 pF | 0.48 V | 4.6 nA, 0.37 nA, 0.42 ms, 30 us | 23 pA, 0.33 nA, 83 ms, 6 ms | 0.8 uA, 0.2 us |
+| vsel with its dup | 0.16 pF | 0.35 V | 190 pA, 15 pA, 0.3 ms, 30 us | 1.0 pA, 14 pA, 56 ms, 5 ms | 33 nA, 0.2 us |
+| slow copy | 0.11 pF | 0.45 V | 96 pA, 8 pA, 0.5 ms, 40 us | 0.5 pA, 7 pA, 100 ms, 8 ms | 17 nA, 0.2 us |
+
+At ss_cold every node's own junctions inject ten times its current while the rail rises, so
+nothing settles during the ramp there. vref is lifted instead, and the rest waits for the settled
+flag, which rose 60 to 70 ms after power-up (scratch, ramps of 1 ms and 10 us). That is the release
+at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_cold).
+
+### Trip measurement
+
+- The searches hold for twice the ladder's settling constant at the run's process and
+  temperature (tt 12 ms at 27 C, ss 242 ms at 0 C and 54 ms at 27 C, at least 2 ms). Long holds run
+  on coarse steps, and the sweeps, ramps and falls get PWL corners every few us, on which ngspice
+  steps.
+- The coarse sweep runs to 2.2 V, above the supply range, so that the step rows see every code at
+  ff_hot, where codes 13 to 15 trip above 1.98 V. Only its rising crossing seeds the windows: on
+  its way down from 2.2 V the detector's sag path pulls RSTN low about 0.5 V below the peak, and
+  the mean of the two crossings sent the windows 150 mV too high at ss_cold.
+- A window that misses moves 1.6 widths, and half as far each time the side turns; four fixed
+  steps of 40 mV left code 0 at ss_cold between two windows.
+
+### Selector, decoder and detector
+
+- Selector: sixteen transmission gates (nfet_01v8 and pfet_01v8, 0.42 x 0.15 um), PMOS wells on
+  vlogic, 34 fF MIM on the bus, about 9 fF of junction and overlap on vsel. Decoder: kit cells on
+  vlogic, code pins through the kit's level shifter, every select gated by an enable from VDD, so
+  no switch is on while VDD is below about half of vlogic (selector_block, scratch and sim at the
+  three corners, on the held rail of the first revision; no deselected switch turned on).
+- Detector: a pfet_01v8_hvt over a zero-VGS pfet_01v8_lvt (Eq. 1 and Fig. 4 of "248pW,
+  0.11mV/°C Glitch-Free Programmable Voltage Detector With Multiple Voltage Duplicator for Energy
+  Harvesting", Section II.A), an hvt diode above them, a latch, the sag path and a buffer.
+  Threshold on the 1 ms ramp 1.099 / 1.184 / 1.172 V, highest gfok below it 9 / 15 / 2 mV, current
+  0.20 nA / 1 pA / 39 nA at tt / ss_cold / ff_hot (sim detector_block). At ff_hot gfok does not fall
+  on a drop from 1.8 V to 1.0 V, because the core's pull-up still beats the weak keeper there; the
+  comparator's path covers that fall in the whole circuit (sag rows). Tried without success: a
+  strong latch pull-up, a weak hvt pull-up, a 1:1 mirror with shorter keepers, and a balanced
+  first inverter.
+
+### Rows recorded as out of reach
+
+- step at ff_hot: 31.4 mV. code_range (420 mV at tt) and step (30 mV at ff_hot) together need the
+  trip's ff/tt ratio at most 1.071; the chain gives 1.11 to 1.13 (sim trim at tt and ff_hot). Three
+  attempts: the first circuit's 90-unit ladder, 88 units (tt range 401 mV, ff_hot step 29.7 mV, so
+  code_range missed), and 83 units (tt 423 mV, ff_hot 31.4 mV).
+- copy_supply (duplicator block, 1 mV): 1.77 to 2.68 mV (`signoff run
+  signoff/dewtrip_duplicator.toml`). Attempts: l = 1 um units for every column, l = 1 um for the
+  copies with 0.75 um for the taps, and l = 0.5 um everywhere, kept for release_delay. vrefbuf is a
+  copy of a copy, so it carries both columns' slopes.
+- tap_start (ladder block, 1 mV): 1.40 to 10.3 mV, worst at ss_cold (`signoff run
+  signoff/dewtrip_ladder.toml`), while the same ladder in the whole circuit sits within 0.7 mV of
+  its DC at ss_cold after 300 ms. The block bench's reading at 100 us has not been reconciled with
+  that; it stays open.
+
+## The first circuit
+
+### Device benches
 
 ### Reference
 
@@ -80,7 +258,7 @@ Run: scratch copies of `bench/divider_track.sp` with the five-diode divider and 
 divider, loaded by the comparator and the bias block. The divider is now six diodes and VDD/6; the
 bench has not been rerun on it.
 
-## Choices from these figures
+### Choices from these figures
 
 - vref sits at 0.28 V, where the reference is flattest over temperature.
 - With vref at 0.28 V a tap near 1.62 V / 5 would lie above vref for the upper codes, so the divider
@@ -90,7 +268,7 @@ bench has not been rerun on it.
   range of 428 mV at tt, and k0 = 56 puts 1.62 V between codes 7 and 8 at tt (sign-off: trim at tt,
   trimmed trip 1.6056 V; the hold and fall benches chose code 8 at 1.634 V). M = 92 gave 418 mV.
 
-## Failures and fixes
+### Failures and fixes
 
 ### The corner spread of vref is far wider than planned
 
