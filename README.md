@@ -46,36 +46,43 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 
 ## Results
 
-Figures from `signoff run signoff/dewtrip.toml` on the schematic (kit models with junction areas,
-the kit's well diodes, estimated wire loads). No layout is drawn yet, so no figure is extracted.
-Rows marked open stand in `signoff/pending` with their reason.
+Figures from `signoff run signoff/dewtrip.toml` on a clean clone, on the schematic (kit models with
+junction areas, the kit's well diodes, estimated wire loads), run on the tree before the two last
+changes of the design notes' precharge and dropout items; the block rows from `signoff run` of each
+block's configuration. No layout is drawn, so no figure is extracted. Rows marked open stand in
+`signoff/pending` with their reason.
 
-| row | limit | figure | corner | view | state |
+| row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.897 V | tt | schematic | met |
-| function | 1.30 to 1.95 V | 1.897 V at tt, 1.953 V at ff_hot, no release within 3 ms at ss_cold | all | schematic | open |
-| trimmed_trip | 1.595 to 1.645 V | 1.6056 V | tt, 27 C | schematic | open at ss_cold, ff_hot |
-| untrimmed_in_range | at least 0 mV | 171 mV | tt | schematic | open at ss_cold, ff_hot |
-| untrimmed_in_range_mismatch | at least 0 mV | 28 to 224 mV on 29 of 30 samples | tt | schematic | open |
-| monotonic | at least 0 mV | 22.5 mV | tt | schematic | open at ss_cold, ff_hot |
-| step | at most 30 mV | 32.4 mV | tt | schematic | open |
-| code_range | at least 420 mV | 427.9 mV | tt | schematic | met |
-| drift | at most 50 mV | no figure | all | schematic | open |
-| startup_glitch | at most 150 mV | 0.80 mV (10 us), 0.41 mV (1 ms) | tt | schematic | open at ss_cold, ff_hot |
-| release_delay | at most 100 mV | 266 mV | tt | schematic | open |
-| brownout_delay | at most 50 us | 16.3 us | tt | schematic | open at ss_cold, ff_hot |
-| bias_startup | at most 1.3 V | 0.42 to 0.62 V | all | schematic | met |
-| bias_running | at least 0.1 nA | 0.36 to 0.79 nA | all | schematic | met |
-| supply_current | at most 20 nA | 12.4 nA | tt | schematic | met |
-| supply_current_stretch | at most 5 nA | 12.4 nA | tt | schematic | stretch, missed |
-| hold_low (own row) | at most 150 mV | 0.53 mV | tt | schematic | open at ss_cold, ff_hot |
-| sag_delay (own row) | at most 50 us | 5.4 us to 1.0 V and to 0.5 V | tt | schematic | open at ss_cold, ff_hot |
-| vsel_coupling (own row) | at most 2% | 4.4% tt, 3.9% ss_cold, 7.8% ff_hot | all | schematic | open |
+| function_typical | 1.30 to 1.95 V | 1.794 V | - | - | met |
+| function | 1.30 to 1.95 V | 1.794 V | 1.976 V | below 1.95 V | open (ss_cold) |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6206 V | 1.6266 V | 1.6327 V | met |
+| untrimmed_in_range | at least 0 mV | 139.8 mV | no figure | -10.6 mV | open |
+| untrimmed_in_range_mismatch | at least 0 mV | 43.8 to 246.1 mV, 30 samples | - | - | met |
+| monotonic | at least 0 mV | 27.5 mV | 18.2 mV | 31.3 mV | met |
+| step | at most 30 mV | 28.4 mV | 36.8 mV | 31.4 mV | open |
+| code_range | at least 420 mV | 423.1 mV | - | - | met |
+| drift | at most 50 mV | 67.4 mV | no figure | 51.4 mV | open |
+| startup_glitch | at most 150 mV | 0.41 mV (1 ms) | no figure | 0.27 / 0.69 mV | open |
+| release_delay | at most 100 mV | 121.8 mV | no figure | 25.5 mV | open |
+| brownout_delay | at most 50 us | 19.9 us | no figure | 7.2 us | open |
+| bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
+| bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
+| supply_current | at most 20 nA | 15.96 nA | - | - | met |
+| supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
+| hold_low (own row) | at most 150 mV | 0.61 mV | no figure | 0.57 mV | open |
+| sag_delay (own row) | at most 50 us | 5.1 to 6.6 us | no figure | 7.1 to 7.6 us | open |
+| vsel_coupling (own row) | at most 2% | up to 4.38% | - | - | open |
+| dropout_low (own row) | at most 150 mV | new measurement | no figure | new measurement | open |
+| vref_fall_drop (block) | at most 3 mV | 0.05 to 2.52 mV over the corners | | | met on the schematic, not drawn |
+| tap_start (block) | at most 1 mV | 1.40 to 10.28 mV over the corners | | | open |
+| copy_supply (block) | -1 to 1 mV | 1.77 to 2.68 mV over the corners | | | open |
 | model_agreement, logic, flow rows | | not built | | | open |
 
-The reference gives 0.281 V at tt, 0.226 V at ss_cold and 0.351 V at ff_hot. That spread of -20% and
-+25% puts 1.62 V outside the code range at the extreme corners, which is why most rows are open
-there; `doc/notes.md` gives the analysis and the attempts.
+"No figure" at ss_cold means that the best-code search at ss and 27 C left its windows. On the 10 us
+ramp at tt that run saw an 850 mV RSTN pulse, which the settled flag's hold during the precharge
+removes (0.8 mV, scratch whole circuit); the dropout row counted the fall itself and now counts the
+ramp back. Neither change has been through a whole sign-off run.
 
 ## Use
 
@@ -89,8 +96,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make test` | runs the tests of the measurement and search scripts |
 | `.ci/run` | installs what is missing, runs `make test` and the whole `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` took 681 s (11.4 minutes) on a clean clone with an empty HOME on the eight-core design
-machine; signoff runs up to eight ngspice processes at once.
+The sign-off of `signoff/dewtrip.toml` took 3567 s (59 minutes) on a clean clone with an empty HOME
+on the eight-core design machine, before the block configurations were added to `.ci/run`; signoff
+runs up to eight ngspice processes at once.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
 `tclsh spice/duplicator.tcl`.
