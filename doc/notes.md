@@ -97,6 +97,11 @@ whole circuit, ss_cold). Attempts:
 
 With this, RSTN stayed below 1 mV with VDD held at 1.1 V and at 1.5 V for 150 to 300 ms at ss_cold
 and at tt (scratch whole circuit), and on the 1 ms ramp at tt RSTN rose at about 0.87 ms.
+On the 10 us ramp at tt the rail's fast rise then lifted the slow copy above the low one for about
+3 us while vsel still lay below vdiv, and RSTN pulsed to 850 mV (sign-off, ramp at tt). The low
+copy is now held at the columns' rail through a pfet_01v8 while the precharge runs, which leaves
+0.8 mV on that ramp (scratch whole circuit). That device conducts only once the rail is near 1 V;
+below that, gfok holds RSTN low.
 
 ### Held rails
 
