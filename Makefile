@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/dewtrip.toml
 DEBIAN_PACKAGES := tclsh:tcl patch:patch rsync:rsync
 
-.PHONY: all setup test tt signoff lock clean
+.PHONY: all setup test tt layout signoff lock clean
 
 all: test
 
@@ -13,7 +13,7 @@ setup:
 	if [ -n "$$missing" ]; then \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff magic; do \
 	    command -v $$tool >/dev/null 2>&1 || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
@@ -27,7 +27,16 @@ test: setup
 tt: setup
 	signoff sim $(SIGNOFF_CONFIG) function --corner tt
 
-signoff: setup
+# the drawn core: reference, ladder and duplicator as GDS in build/layout
+layout: setup
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > core.log 2>&1 \
+	    || { tail -n 30 core.log; exit 1; }
+	@for cell in reference ladder duplicator; do \
+	    [ -s build/layout/dewtrip_$$cell.gds ] || { echo "layout: dewtrip_$$cell.gds was not written" >&2; tail -n 30 build/layout/core.log; exit 1; }; \
+	done
+
+signoff: setup layout
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG)
 

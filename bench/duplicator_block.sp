@@ -1,7 +1,9 @@
 * duplicator_block: shift of every column output between VDD = 1.62 V and 1.98 V, each read once settled
 .include ../spice/dewtrip_quiet.spice
 .include ../spice/dewtrip_duplicator.spice
+.include ../spice/dewtrip_duplicator_wells.spice
 .include ../spice/dewtrip_ladder.spice
+.include ../spice/dewtrip_ladder_wells.spice
 
 * working levels in the monitor at tt
 .param vref_v=0.52 top_v=0.48 units=88 first_tap=56
@@ -53,10 +55,14 @@ rtap15 taplevel15 tap15 100k
 
 xdut vcolumns 0 vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
+xdut_wells vcolumns 0 vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
++ dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator_wells
 
 * vrefbuf drives the ladder as in the monitor
 xladder vrefbuf vrefbuf 0 ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 ladder6 ladder7 ladder8 ladder9 ladder10
 + ladder11 ladder12 ladder13 ladder14 ladder15 dewtrip_ladder
+xladder_wells vrefbuf vrefbuf 0 ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 ladder6 ladder7 ladder8 ladder9 ladder10
++ ladder11 ladder12 ladder13 ladder14 ladder15 dewtrip_ladder_wells
 
 * selector load: code 8 on, fifteen switches off, and the bus
 xswitch0 dup0 0 bus 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

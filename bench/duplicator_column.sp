@@ -1,5 +1,6 @@
 * duplicator_column: copy offset of a column under the selector's load, and the duplicator's current
 .include ../spice/dewtrip_duplicator.spice
+.include ../spice/dewtrip_duplicator_wells.spice
 
 * up to the high supply, then down, so the followers settle each step quickly
 * the holds are long because an output settles with C n Vt / I, about 5 ms at ss_cold
@@ -10,6 +11,8 @@ rsupply supply vdd 100
 vtap tap 0 0.324
 xdut vdd 0 tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap
 + vrefcopy vrefbuf dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
+xdut_wells vdd 0 tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap tap
++ vrefcopy vrefbuf dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator_wells
 
 * selector load on dup0: its switch on, fifteen off switches on the bus
 xon dup0 vdd bus 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,7 +1,9 @@
 * ladder_block: taps 100 us after the ladder's top is driven from 0 V, against their dc levels
 .include ../spice/dewtrip_quiet.spice
 .include ../spice/dewtrip_ladder.spice
+.include ../spice/dewtrip_ladder_wells.spice
 .include ../spice/dewtrip_duplicator.spice
+.include ../spice/dewtrip_duplicator_wells.spice
 
 * vrefbuf level in the monitor at tt
 .param top_v=0.48
@@ -14,6 +16,7 @@ rdrive drive top 100k
 
 * both top ports on the drive, as the monitor ties them to vrefbuf
 xdut top top 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder
+xdut_wells top top 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder_wells
 
 * tap load as in the monitor: a follower gate each, the duplicator on its own held rail
 * the monitor holds the columns' rail with three held-rail cells
@@ -23,6 +26,8 @@ xquietcolumns3 vdd 0 vcolumns dewtrip_quiet
 rcopy drive copyinput 100k
 xload vcolumns 0 copyinput tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
+xload_wells vcolumns 0 copyinput tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
++ dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator_wells
 
 .save v(top) v(tap0) v(tap1) v(tap2) v(tap3) v(tap4) v(tap5) v(tap6) v(tap7) v(tap8) v(tap9) v(tap10) v(tap11) v(tap12) v(tap13)
 + v(tap14) v(tap15)

@@ -1,5 +1,6 @@
 * ladder_unit: resistance and capacitance of one leakage unit, and the ladder's settling time constant
 .include ../spice/dewtrip_ladder.spice
+.include ../spice/dewtrip_ladder_wells.spice
 
 vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 rsupply supply vdd 100
@@ -9,6 +10,7 @@ rtop vdd vsource 3meg
 rbottom vsource 0 1meg
 vprobe vsource vref dc 0 ac 1
 xdut vref vsource 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder
+xdut_wells vref vsource 0 tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder_wells
 
 .control
 op

@@ -1,8 +1,11 @@
 * reference_block: drop of vref after a supply fall from 1.98 V to 1.5 V, on its held rail and loaded as in the monitor
 .include ../spice/dewtrip_quiet.spice
 .include ../spice/dewtrip_reference.spice
+.include ../spice/dewtrip_reference_wells.spice
 .include ../spice/dewtrip_duplicator.spice
+.include ../spice/dewtrip_duplicator_wells.spice
 .include ../spice/dewtrip_ladder.spice
+.include ../spice/dewtrip_ladder_wells.spice
 
 * on its few pA at ss_cold vref needs about 60 ms to settle within 0.1 mV, so the supply holds
 * 120 ms before the fall
@@ -13,6 +16,7 @@ rsupply supply vdd 100
 xquiet vdd 0 vquiet dewtrip_quiet
 vprobe vquiet referencesupply 0
 xreference referencesupply 0 vref dewtrip_reference
+xreference_wells referencesupply 0 vref dewtrip_reference_wells
 
 * load as in the monitor: the duplicator on its own held rail, its vrefbuf column driving the ladder
 * the monitor holds the columns' rail with three held-rail cells
@@ -23,8 +27,12 @@ vtaps tapsource 0 pwl(0 0 10u 0.3)
 rtaps tapsource taps 100k
 xload vcolumns 0 vref taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
+xload_wells vcolumns 0 vref taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps taps vrefcopy vrefbuf
++ dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator_wells
 xladder vrefbuf vrefbuf 0 ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 ladder6 ladder7 ladder8 ladder9 ladder10
 + ladder11 ladder12 ladder13 ladder14 ladder15 dewtrip_ladder
+xladder_wells vrefbuf vrefbuf 0 ladder0 ladder1 ladder2 ladder3 ladder4 ladder5 ladder6 ladder7 ladder8 ladder9 ladder10
++ ladder11 ladder12 ladder13 ladder14 ladder15 dewtrip_ladder_wells
 
 .save v(vdd) v(vref) i(vprobe)
 .tran 10u 120.2m

@@ -25,10 +25,12 @@ namespace eval search {
 
     # first sweep over the whole code range when nothing is known yet
     # the sweep runs above the 1.98 V supply range so that the step rows reach every code at ff_hot,
-    # where the upper codes trip beyond it
-    variable coarse_low 1.1
+    # where the upper codes trip beyond it. Its foot lies above the detector's threshold (1.18 V at
+    # ss_cold), so the precharge ends during the hold, and it rises at the windows' rate, because
+    # at ss a faster rise outruns the settled flag by up to 0.3 V. It falls back at the fast rate
+    variable coarse_low 1.22
     variable coarse_high 2.2
-    variable coarse_rate 1000.0
+    variable coarse_back 1000.0
 }
 
 proc search::setting {name} {
@@ -171,13 +173,16 @@ proc search::dense {points from to interval} {
 # 0.1 V below the foot of the way up, because the reference side follows a falling supply more
 # readily than a rising one and the falling crossing lies lower
 
-proc search::sweep {code temp low high rate} {
+proc search::sweep {code temp low high rate {back ""}} {
     variable ramp
+    if {$back eq ""} {
+        set back $rate
+    }
     set start [expr {$ramp + [hold_time $temp]}]
     set top [expr {$start + ($high - $low) / $rate}]
     set turn [expr {$top + 50e-6}]
     set bottom [expr {$low - 0.1}]
-    set stop [expr {$turn + ($high - $bottom) / $rate}]
+    set stop [expr {$turn + ($high - $bottom) / $back}]
     set points [dense [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom] $start $stop 5e-6]
     set name [format "trip_c%02d_t%s_%.0f_%.0f" $code $temp [expr {$low * 1e3}] [expr {$high * 1e3}]]
     measure::trip [simulate $name $code $temp $points $stop] $start
@@ -189,7 +194,7 @@ proc search::trip {code temp} {
     variable rate
     variable coarse_low
     variable coarse_high
-    variable coarse_rate
+    variable coarse_back
     if {[info exists trips($temp,$code)]} {
         return $trips($temp,$code)
     }
@@ -198,16 +203,19 @@ proc search::trip {code temp} {
     # detector's sag path pulls RSTN low about 0.5 V below that peak, above most falling trips
     set guess [predict $code $temp]
     if {$guess eq ""} {
-        set found [sweep $code $temp $coarse_low $coarse_high $coarse_rate]
+        set found [sweep $code $temp $coarse_low $coarse_high $rate $coarse_back]
         if {[dict get $found status] ne "ok"} {
             error "search: code $code has no trip point between $coarse_low and $coarse_high V at $temp C ([dict get $found status])"
         }
         set guess [dict get $found rising]
     }
 
-    # windows step 1.6 widths the way the trip lies, and half as far each time the way turns
+    # windows step 1.6 widths the way the trip lies, twice as far while the way holds and half as
+    # far once it has turned. At ss and 0 C the coarse rise lies up to 0.25 V above the trip, because
+    # the rail's rise at 0.1 V/ms lifts vsel by junction injection there
     set stride [expr {1.6 * $window}]
     set last ""
+    set turned 0
     for {set attempt 0} {$attempt < 8} {incr attempt} {
         set low [expr {$guess - $window}]
         set high [expr {min($guess + $window, $coarse_high)}]
@@ -218,10 +226,14 @@ proc search::trip {code temp} {
             return $trips($temp,$code)
         }
         if {$last ne "" && $status ne $last} {
+            set turned 1
             set stride [expr {$stride / 2.0}]
+        } elseif {$last ne "" && !$turned} {
+            set stride [expr {$stride * 2.0}]
         }
         set last $status
         set guess [expr {$status eq "below" ? $guess - $stride : $guess + $stride}]
+        set guess [expr {max($guess, $coarse_low + $window)}]
     }
     error "search: code $code at $temp C left every window around its prediction"
 }

@@ -10,11 +10,15 @@ xquietcolumns2 vdd vss vcolumns dewtrip_quiet
 xquietcolumns3 vdd vss vcolumns dewtrip_quiet
 xquietlogic vdd vss vlogic dewtrip_quiet
 xreference vquiet vss vref dewtrip_reference
+xreference_wells vquiet vss vref dewtrip_reference_wells
 * the ladder hangs from vrefbuf, the copy that drives its capacitor pairs, so that its dc and its
 * capacitive ratios agree and no column offset is left for the slow ladder to pull out
 xladder vrefbuf vrefbuf vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder
+xladder_wells vrefbuf vrefbuf vss tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 dewtrip_ladder_wells
 xduplicator vcolumns vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator
+xduplicator_wells vcolumns vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
++ dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator_wells
 
 * vsel carries the selected column's output through its switch; low is the settled flag's low copy
 xprecharge vdd vss vquiet vcolumns gfok vref vrefbuf vsel low dewtrip_precharge

@@ -83,9 +83,20 @@ test sweep-coarse-down "the coarse sweep returns at most 0.1 V below its foot" -
     set ::env(SIGNOFF_PROCESS) tt
     capture_sweep
 } -body {
-    catch {search::sweep 0 27 1.1 1.98 1000.0}
+    catch {search::sweep 0 27 1.22 2.2 100.0 1000.0}
     format %.3f [lindex $::points end]
-} -result 1.000
+} -result 1.120
+
+test sweep-coarse-rates "the coarse sweep rises at 0.1 V/ms and falls back at 1 V/ms" -setup {
+    set ::env(SIGNOFF_PROCESS) tt
+    capture_sweep
+} -body {
+    catch {search::sweep 0 27 1.22 2.2 100.0 1000.0}
+    set times [lmap {t v} $::points {set t}]
+    set values [lmap {t v} $::points {set v}]
+    set top [lsearch -real $values 2.2]
+    list [format %.2f [expr {([lindex $times $top] - 0.013) * 1e3}]] [format %.2f [expr {([lindex $times end] - [lindex $times $top]) * 1e3}]]
+} -result {9.80 1.13}
 
 test sweep-rise-first "the sweep rises to the window's top before it falls" -setup {
     set ::env(SIGNOFF_PROCESS) tt
@@ -142,8 +153,8 @@ test dense-keeps-ends "no corner is added outside the given times" -body {
 proc coarse_then_window {rising falling} {
     set ::windows {}
     set ::coarse [list $rising $falling]
-    proc ::search::sweep {code temp low high rate} {
-        if {$rate > 500} {
+    proc ::search::sweep {code temp low high rate {back ""}} {
+        if {$back ne ""} {
             lassign $::coarse up down
             return [dict create status ok trip [expr {($up + $down) / 2.0}] rising $up falling $down]
         }
@@ -161,14 +172,15 @@ test trip-coarse-rising "the first window is centred on the coarse rise, not on 
     set ::windows
 } -result {1.385}
 
-# a stand-in for the sweep around a trip at 1.300 V that only a 10 mV window catches
-proc narrow_trip {} {
+# a stand-in for the sweep around a trip that only a window reaching 5 mV past it catches
+proc narrow_trip {trip} {
     set ::windows {}
-    proc ::search::sweep {code temp low high rate} {
+    set ::narrow $trip
+    proc ::search::sweep {code temp low high rate {back ""}} {
         lappend ::windows [format %.3f $low]
-        if {$low > 1.300} { return [dict create status below] }
-        if {$high < 1.305} { return [dict create status above] }
-        dict create status ok trip 1.300 rising 1.300 falling 1.300
+        if {$low > $::narrow} { return [dict create status below] }
+        if {$high < $::narrow + 0.005} { return [dict create status above] }
+        dict create status ok trip $::narrow rising $::narrow falling $::narrow
     }
 }
 
@@ -177,16 +189,49 @@ test trip-turns-halve "the stride halves each time the way turns" -setup {
     array unset ::search::trips
     set ::search::trips(0,0) 1.40
     set ::search::trips(0,15) 1.85
-    narrow_trip
+    narrow_trip 1.300
 } -body {
     search::trip 1 0
     set ::windows
-} -result {1.405 1.365 1.325 1.285}
+} -result {1.405 1.365 1.285}
+
+test trip-doubles-then-halves "the stride doubles while the way holds and halves once it turns" -setup {
+    source [file join $here .. bench search.tcl]
+    array unset ::search::trips
+    set ::search::trips(0,0) 1.40
+    set ::search::trips(0,15) 1.85
+    narrow_trip 1.335
+} -body {
+    search::trip 1 0
+    set ::windows
+} -result {1.405 1.365 1.285 1.325}
+
+test trip-upward "a trip above the first window is found by steps upward" -setup {
+    source [file join $here .. bench search.tcl]
+    array unset ::search::trips
+    set ::search::trips(0,0) 1.40
+    set ::search::trips(0,15) 1.85
+    narrow_trip 1.560
+} -body {
+    search::trip 1 0
+    set ::windows
+} -result {1.405 1.445 1.525}
+
+test trip-floor "no window starts below the coarse sweep's foot" -setup {
+    source [file join $here .. bench search.tcl]
+    array unset ::search::trips
+    set ::search::trips(0,0) 1.40
+    set ::search::trips(0,15) 1.85
+    narrow_trip 1.225
+} -body {
+    search::trip 1 0
+    set ::windows
+} -result {1.405 1.365 1.285 1.220}
 
 # error messages name the code, the temperature and the window
 proc fake_sweep {status} {
     set ::status $status
-    proc ::search::sweep {code temp low high rate} {
+    proc ::search::sweep {code temp low high rate {back ""}} {
         dict create status $::status
     }
 }
@@ -197,7 +242,7 @@ test trip-message-values "a code with no trip names its code, temperature and wi
     fake_sweep above
 } -body {
     search::trip 11 70
-} -returnCodes error -result {search: code 11 has no trip point between 1.1 and 2.2 V at 70 C (above)}
+} -returnCodes error -result {search: code 11 has no trip point between 1.22 and 2.2 V at 70 C (above)}
 
 test run-failed-deck "a deck that ngspice cannot read stops the bench" -setup {
     set folder [makeDirectory run_scratch]
