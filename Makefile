@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/dewtrip.toml
 DEBIAN_PACKAGES := tclsh:tcl patch:patch rsync:rsync
 
-.PHONY: all setup test tt layout signoff lock clean
+.PHONY: all setup test tt layout crossings signoff lock clean
 
 all: test
 
@@ -39,6 +39,15 @@ layout: setup
 signoff: setup layout
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG)
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := reference_block ladder_unit duplicator_column divider_track comparator_block detector_block output_block selector_block bias
+CROSSING_CORNERS := ff_hot_low_supply,ff_hot_passives_high,ss_cold_passives_low
+crossings: setup
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 3 -I {} sh -c \
+	    'signoff sim bench/crossings.toml {} --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/{}.log 2>&1; echo "{}: exit $$?" >> build/crossings/{}.log'
+	@tail -n 4 build/crossings/*.log
 
 lock:
 	signoff lock

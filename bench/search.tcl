@@ -8,7 +8,9 @@ namespace eval search {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable runs 0
     variable trips
+    variable roughs
     array set trips {}
+    array set roughs {}
 
     # supply ramp from 0 V, then a hold for the reference side to settle. The hold is a count of the
     # ladder's settling constant at each process at 27 C (about 6 ms at tt), which leakage sets: it
@@ -27,7 +29,8 @@ namespace eval search {
     # the sweep runs above the 1.98 V supply range so that the step rows reach every code at ff_hot,
     # where the upper codes trip beyond it. Its foot lies above the detector's threshold (1.18 V at
     # ss_cold), so the precharge ends during the hold, and it rises at the windows' rate, because
-    # at ss a faster rise outruns the settled flag by up to 0.3 V. It falls back at the fast rate
+    # at ss a faster rise outruns the settled flag by up to 0.3 V. It falls back at the fast rate,
+    # with PWL corners every 2 mV where the windows have them every 0.5 mV
     variable coarse_low 1.22
     variable coarse_high 2.2
     variable coarse_back 1000.0
@@ -173,7 +176,7 @@ proc search::dense {points from to interval} {
 # 0.1 V below the foot of the way up, because the reference side follows a falling supply more
 # readily than a rising one and the falling crossing lies lower
 
-proc search::sweep {code temp low high rate {back ""}} {
+proc search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
     variable ramp
     if {$back eq ""} {
         set back $rate
@@ -183,31 +186,43 @@ proc search::sweep {code temp low high rate {back ""}} {
     set turn [expr {$top + 50e-6}]
     set bottom [expr {$low - 0.1}]
     set stop [expr {$turn + ($high - $bottom) / $back}]
-    set points [dense [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom] $start $stop 5e-6]
+    set points [dense [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom] $start $stop $interval]
     set name [format "trip_c%02d_t%s_%.0f_%.0f" $code $temp [expr {$low * 1e3}] [expr {$high * 1e3}]]
     measure::trip [simulate $name $code $temp $points $stop] $start
+}
+
+# the coarse sweep's rising crossing: its way down starts from 2.2 V, so the detector's sag path
+# pulls RSTN low about 0.5 V below that peak, above most falling trips
+
+proc search::rough {code temp} {
+    variable roughs
+    variable rate
+    variable coarse_low
+    variable coarse_high
+    variable coarse_back
+    if {[info exists roughs($temp,$code)]} {
+        return $roughs($temp,$code)
+    }
+    set found [sweep $code $temp $coarse_low $coarse_high $rate $coarse_back 20e-6]
+    if {[dict get $found status] ne "ok"} {
+        error "search: code $code has no trip point between $coarse_low and $coarse_high V at $temp C ([dict get $found status])"
+    }
+    set roughs($temp,$code) [dict get $found rising]
 }
 
 proc search::trip {code temp} {
     variable trips
     variable window
-    variable rate
     variable coarse_low
     variable coarse_high
-    variable coarse_back
+    variable rate
     if {[info exists trips($temp,$code)]} {
         return $trips($temp,$code)
     }
 
-    # the coarse sweep's rising crossing is the guess: its way down starts from 2.2 V, so the
-    # detector's sag path pulls RSTN low about 0.5 V below that peak, above most falling trips
     set guess [predict $code $temp]
     if {$guess eq ""} {
-        set found [sweep $code $temp $coarse_low $coarse_high $rate $coarse_back]
-        if {[dict get $found status] ne "ok"} {
-            error "search: code $code has no trip point between $coarse_low and $coarse_high V at $temp C ([dict get $found status])"
-        }
-        set guess [dict get $found rising]
+        set guess [rough $code $temp]
     }
 
     # windows step 1.6 widths the way the trip lies, twice as far while the way holds and half as
@@ -238,13 +253,20 @@ proc search::trip {code temp} {
     error "search: code $code at $temp C left every window around its prediction"
 }
 
-# linear prediction from the codes already measured at this temperature
+# linear prediction from the codes already measured at this temperature, or else from their
+# coarse sweeps
 
 proc search::predict {code temp} {
     variable trips
-    set known {}
-    foreach key [array names trips $temp,*] {
-        lappend known [list [lindex [split $key ,] 1] $trips($key)]
+    variable roughs
+    foreach name {trips roughs} {
+        set known {}
+        foreach key [array names $name $temp,*] {
+            lappend known [list [lindex [split $key ,] 1] [set ${name}($key)]]
+        }
+        if {[llength $known] >= 2} {
+            break
+        }
     }
     if {[llength $known] < 2} {
         return ""
@@ -255,12 +277,12 @@ proc search::predict {code temp} {
     expr {$t0 + ($t1 - $t0) * ($code - $c0) / double($c1 - $c0)}
 }
 
-# the code whose trip lies nearest the target: both end codes, then the pair around
-# the interpolated crossing, stepping on until the pair brackets the target
+# the code whose trip lies nearest the target: both end codes from their coarse sweeps, then the
+# pair around the interpolated crossing, stepping on until the pair brackets the target
 
 proc search::best_code {target temp} {
-    set first [trip 0 $temp]
-    set last [trip 15 $temp]
+    set first [rough 0 $temp]
+    set last [rough 15 $temp]
     if {$target <= $first} {
         return 0
     }

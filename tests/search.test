@@ -12,6 +12,10 @@ proc fake_trips {values} {
         lappend ::asked $code
         lindex $::values $code
     }
+    proc ::search::rough {code temp} {
+        lappend ::asked $code
+        lindex $::values $code
+    }
 }
 
 proc linear {first step} {
@@ -153,7 +157,7 @@ test dense-keeps-ends "no corner is added outside the given times" -body {
 proc coarse_then_window {rising falling} {
     set ::windows {}
     set ::coarse [list $rising $falling]
-    proc ::search::sweep {code temp low high rate {back ""}} {
+    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
         if {$back ne ""} {
             lassign $::coarse up down
             return [dict create status ok trip [expr {($up + $down) / 2.0}] rising $up falling $down]
@@ -166,6 +170,7 @@ proc coarse_then_window {rising falling} {
 test trip-coarse-rising "the first window is centred on the coarse rise, not on the mean with its fall" -setup {
     source [file join $here .. bench search.tcl]
     array unset ::search::trips
+    array unset ::search::roughs
     coarse_then_window 1.41 1.69
 } -body {
     search::trip 0 0
@@ -176,7 +181,7 @@ test trip-coarse-rising "the first window is centred on the coarse rise, not on 
 proc narrow_trip {trip} {
     set ::windows {}
     set ::narrow $trip
-    proc ::search::sweep {code temp low high rate {back ""}} {
+    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
         lappend ::windows [format %.3f $low]
         if {$low > $::narrow} { return [dict create status below] }
         if {$high < $::narrow + 0.005} { return [dict create status above] }
@@ -187,6 +192,7 @@ proc narrow_trip {trip} {
 test trip-turns-halve "the stride halves each time the way turns" -setup {
     source [file join $here .. bench search.tcl]
     array unset ::search::trips
+    array unset ::search::roughs
     set ::search::trips(0,0) 1.40
     set ::search::trips(0,15) 1.85
     narrow_trip 1.300
@@ -198,6 +204,7 @@ test trip-turns-halve "the stride halves each time the way turns" -setup {
 test trip-doubles-then-halves "the stride doubles while the way holds and halves once it turns" -setup {
     source [file join $here .. bench search.tcl]
     array unset ::search::trips
+    array unset ::search::roughs
     set ::search::trips(0,0) 1.40
     set ::search::trips(0,15) 1.85
     narrow_trip 1.335
@@ -209,6 +216,7 @@ test trip-doubles-then-halves "the stride doubles while the way holds and halves
 test trip-upward "a trip above the first window is found by steps upward" -setup {
     source [file join $here .. bench search.tcl]
     array unset ::search::trips
+    array unset ::search::roughs
     set ::search::trips(0,0) 1.40
     set ::search::trips(0,15) 1.85
     narrow_trip 1.560
@@ -220,6 +228,7 @@ test trip-upward "a trip above the first window is found by steps upward" -setup
 test trip-floor "no window starts below the coarse sweep's foot" -setup {
     source [file join $here .. bench search.tcl]
     array unset ::search::trips
+    array unset ::search::roughs
     set ::search::trips(0,0) 1.40
     set ::search::trips(0,15) 1.85
     narrow_trip 1.225
@@ -228,10 +237,36 @@ test trip-floor "no window starts below the coarse sweep's foot" -setup {
     set ::windows
 } -result {1.405 1.365 1.285 1.220}
 
+# a stand-in for the sweep on an even ladder whose coarse sweeps read 20 mV high, recorded
+proc even_sweeps {} {
+    set ::coarse_codes {}
+    set ::window_codes {}
+    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
+        set trip [expr {1.40 + 0.03 * $code}]
+        if {$back ne ""} {
+            lappend ::coarse_codes $code
+            return [dict create status ok trip $trip rising [expr {$trip + 0.02}] falling $trip]
+        }
+        lappend ::window_codes $code
+        if {$low > $trip} { return [dict create status below] }
+        if {$high < $trip} { return [dict create status above] }
+        dict create status ok trip $trip rising $trip falling $trip
+    }
+}
+
+test best-rough-ends "the end codes take coarse sweeps alone and the pair takes windows" -setup {
+    source [file join $here .. bench search.tcl]
+    array unset ::search::trips
+    array unset ::search::roughs
+    even_sweeps
+} -body {
+    list [search::best_code 1.62 27] $::coarse_codes [lsort -integer -unique $::window_codes]
+} -result {7 {0 15} {6 7 8}}
+
 # error messages name the code, the temperature and the window
 proc fake_sweep {status} {
     set ::status $status
-    proc ::search::sweep {code temp low high rate {back ""}} {
+    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
         dict create status $::status
     }
 }
@@ -239,6 +274,7 @@ proc fake_sweep {status} {
 test trip-message-values "a code with no trip names its code, temperature and window" -setup {
     source [file join $here .. bench search.tcl]
     array unset ::search::trips
+    array unset ::search::roughs
     fake_sweep above
 } -body {
     search::trip 11 70
