@@ -32,7 +32,7 @@ layout: setup
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl > core.log 2>&1 \
 	    || { tail -n 30 core.log; exit 1; }
-	@for cell in reference ladder duplicator; do \
+	@for cell in $${LAYOUT_BLOCKS:-reference ladder duplicator}; do \
 	    [ -s build/layout/dewtrip_$$cell.gds ] || { echo "layout: dewtrip_$$cell.gds was not written" >&2; tail -n 30 build/layout/core.log; exit 1; }; \
 	done
 

@@ -20,9 +20,9 @@ foreach block $blocks {
     load $cell -silent
     layout::${block}::draw
     select top cell
-    cellname writeable $cell true
-    save [file join $out $cell]
-    gds write [file join $out $cell.gds]
+    cd $out
+    save $cell
+    gds write $cell.gds
     puts "core.tcl: wrote [file join $out $cell.gds]"
 }
 
