@@ -94,13 +94,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 |---|---|
 | `make tt` | runs the whole circuit at the typical corner and prints the VDD at which RSTN is released on the 1 ms ramp (release_v) and at which it falls again on a 1 mV/us fall (fall_v) |
 | `make test` | runs the tests of the measurement and search scripts |
-| `.ci/run` | installs what is missing, runs `make test` and the whole `signoff run` on every configuration in `signoff/` |
+| `make layout` | draws the reference, the ladder and the duplicator with `layout/core.tcl` in Magic and writes their GDS to `build/layout` |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
+| `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |
 
 The sign-off of `signoff/dewtrip.toml` took 3567 s (59 minutes) on a clean clone with an empty HOME
 on the eight-core design machine, before the block configurations were added to `.ci/run`; signoff
 runs up to eight ngspice processes at once.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
-`tclsh spice/duplicator.tcl`.
+`tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is
+drawn from the built GDS by `klayout -zz -r doc/plot_core.py`.
 Design notes, with every failed attempt, are in `doc/notes.md`; the design review table is in
 `doc/design_review.rst`.

@@ -117,7 +117,8 @@ below that, gfok holds RSTN low.
 
 ### Supply current
 
-At 1.8 V and tt the monitor draws 15.96 nA (sim idd at tt): columns 9.6 nA, bias 1.4 nA, the two
+At 1.8 V and tt the monitor draws 17.66 nA (sim idd at tt, core extracted). Before the trip
+comparator was boosted it drew 15.96 nA: columns 9.6 nA, bias 1.4 nA, the two
 comparators 3.5 nA, divider 0.9 nA, reference 0.3 nA, detector 0.2 nA (scratch, one probe a
 block). The five-diode divider with the first circuit's 6 x 10 um diodes drew 6.2 nA, because each
 diode sees 0.36 V instead of 0.30 V; its diodes are now 1 x 20 um.
@@ -144,16 +145,25 @@ at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_co
 
 ### Trip measurement
 
-- The searches hold for twice the ladder's settling constant at the run's process and
-  temperature (tt 12 ms at 27 C, ss 242 ms at 0 C and 54 ms at 27 C, at least 2 ms). Long holds run
-  on coarse steps, and the sweeps, ramps and falls get PWL corners every few us, on which ngspice
-  steps.
-- The coarse sweep runs to 2.2 V, above the supply range, so that the step rows see every code at
-  ff_hot, where codes 13 to 15 trip above 1.98 V. Only its rising crossing seeds the windows: on
-  its way down from 2.2 V the detector's sag path pulls RSTN low about 0.5 V below the peak, and
-  the mean of the two crossings sent the windows 150 mV too high at ss_cold.
-- A window that misses moves 1.6 widths, and half as far each time the side turns; four fixed
-  steps of 40 mV left code 0 at ss_cold between two windows.
+- The searches hold for twice the chain's settling time at the run's process and temperature
+  (tt 12 ms at 27 C, ss 242 ms at 0 C and 54 ms at 27 C, at least 2 ms). Long holds run on coarse
+  steps, and the sweeps, ramps and falls get PWL corners every few us, on which ngspice steps.
+- The coarse sweep runs from 1.22 V to 2.2 V at 0.1 V/ms and falls back at 1 V/ms. Its foot lies
+  above the detector's threshold (1.18 V at ss_cold), so the precharge ends during the hold. With
+  the first foot at 1.1 V the timer only started during the sweep, and code 14 at ss_cold never rose
+  up to 2.2 V (sim range at ss_cold). A sweep at 1 V/ms outran the settled flag at ss and rose
+  0.15 to 0.3 V above the trip (code 0 at 1.415 V and code 15 at 1.965 V at ss and 27 C, whose
+  windows then found 1.279 V and about 1.68 V). At 0.1 V/ms the rail's own rise still lifts vsel by
+  junction injection at ss and 0 C, and code 14's coarse rise lay 0.25 V above its trip of 1.676 V.
+- Only the coarse rise seeds the windows: on its way down from 2.2 V the detector's sag path pulls
+  RSTN low about 0.5 V below the peak.
+- A window that misses moves 1.6 widths, twice as far while the side holds and half as far once it
+  has turned. Fixed steps of 40 mV ran out of attempts 0.28 V above code 15's trip at ss.
+- The best code takes codes 0 and 15 from their coarse sweeps alone and windows only the pair
+  around the target, about half the runs of the first search.
+- At ss_cold the trip depends on the hold's history by up to about 10 mV: held at 1.274 V, code 0
+  at ss and 27 C toggled three times in the first 9 ms, and a window from 1.234 V did not rise up to
+  1.284 V while one from 1.254 V rose at 1.286 V.
 
 ### Selector, decoder and detector
 
@@ -172,20 +182,111 @@ at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_co
   strong latch pull-up, a weak hvt pull-up, a 1:1 mirror with shorter keepers, and a balanced
   first inverter.
 
+### Drawn core
+
+`layout/core.tcl` draws the reference, the ladder and the duplicator in Magic with the kit's device
+generators; wires, taps, wells and labels are painted by loops in the script. `make layout` writes
+their GDS to `build/layout`, and every whole-circuit run simulates them extracted (capacitance only).
+Results from `signoff run signoff/dewtrip_BLOCK.toml`:
+
+| cell | size (um) | devices | DRC (KLayout, Magic) | LVS | row, extracted: tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|
+| dewtrip_reference | 22.7 x 29.7 | 76 and 8 shorted dummies | 0, 0 | match | vref_fall_drop 0.72 / 0.05 / 2.52 mV (met) |
+| dewtrip_ladder | 544.0 x 52.1 | 83 units, 144 MIM, 2 dummies | 0, 0 | match | tap_start 1.08 / 3.84 / 4.56 mV (open) |
+| dewtrip_duplicator | 124.1 x 33.5 | 276 and 18 shorted dummies | 0, 0 | match | copy_supply 1.92 / 1.79 / 2.68 mV (open) |
+
+- Matching: the reference's lvt source and diode rows stand in A B B A order about one centre line,
+  the ladder's units in one row with a dummy at each end, the duplicator's columns side by side with
+  three dummy columns whose followers sit on vss, well included, to shield the neighbouring inputs.
+- Magic extracts no n-well diode, so each drawn cell has a schematic companion (`dewtrip_reference_wells`,
+  `dewtrip_ladder_wells`, `dewtrip_duplicator_wells`) with one ps2nw diode for every n-well net at
+  its drawn area and perimeter. It is instantiated beside its cell on the same nets. The block
+  configurations leave it out of their cell lists, because a listed cell without a layout keeps the
+  row off the extracted netlist; their benches include it.
+- The ladder's wells sit on its internal nodes, so every node is a port of the ladder (vref,
+  vrefbuf, vss, tap0 to tap15, then n1 to n53 and n70 to n82). With only the taps as ports the
+  companion's diodes hung on floating nodes, every internal node lacked about 4.9 fF, and the taps
+  started 3.4 to 8.7 mV above their DC at tt and settled over about 40 ms (scratch whole circuit,
+  taps saved at 2 to 160 ms).
+- The ladder's pair ratios count the drawn wells and a fit of Magic's wiring capacitance to each
+  node (worst difference from the extraction 0.34 fF). Nodes 76 to 82 then need more than 250 fF and
+  have no pair; 72 pairs load vrefbuf with 3.70 pF.
+- tap_start stays open: at ss_cold the follower gates still lag at 100 us (tap8 1.4 mV and tap15
+  3.9 mV low, back by 1 ms), and the nodes near vref without a pair start about 100 mV low and pull
+  tap15 down for about 1 ms.
+- Failures met while drawing: latch-up spacing (LU.3) from the lower devices to the rail's only
+  n-tap, fixed by a second tap row; metal1 enclosure of tap contacts; capacitor spacing capm.11;
+  an odd unit pitch off the 5 nm grid, which broke connectivity; `magic::gencell` called twice with
+  one instance name, which regenerates the first device instead of placing a second; a dummy finger
+  left floating, which LVS counted as a device; dummies with source and drain on mid but gate on
+  vdd, which LVS keeps, so the schematic has them too; a GDS top cell named by its full path, fixed
+  by saving from the output folder; a rerun that loaded the last saved cell without its generated
+  devices, fixed by clearing the cell first.
+- The planted layout fault `reference_mid_via` puts the lower rows' via to the mid column on the
+  drain bus, a sign slip; LVS finds mid and vref shorted.
+
+### Trip comparator speed
+
+With the drawn core, release_delay at tt read 111.2 mV on the chosen code 6 (sim ramp at tt). The
+comparator took 17 us from vdiv crossing vsel to cmp on the 1 ms ramp, about 30 mV of VDD, and vsel
+sat about 5 mV above its settled level while the columns' rail rose (junction injection of about
+18 fF from the rail against 190 pA). Attempts:
+
+1. Both comparators at twice the tail and second-stage current, as extra units: delay 11 us,
+   release 13.7 mV lower (scratch whole circuit, code 6), but 19.32 nA at tt (sim idd at tt).
+2. The trip comparator alone, its tail and second-stage devices twice as wide (w = 8 um, a
+   parameter of the cell): delay 15 us only, because the wider device falls in another model bin
+   and does not mirror twice the current.
+3. Kept: a boost port on the comparator. Two more tail units and a second second-stage unit take
+   their gate from it; the trip comparator ties it to pbias, the settled flag's comparator to vdd.
+   release_delay at tt 98.4 mV (sim ramp at tt, 1 ms), supply current 17.66 nA at tt (sim idd at
+   tt), comparator offset -0.51 / -0.88 / -0.20 mV and rise delay 11.3 / 12.9 / 7.3 us at tt /
+   ss_cold / ff_hot (sim comparator_block).
+
+### Corner crossings
+
+Each block's shortest bench was run once outside CI (`make crossings`, schematic) at ff and 70 C
+with VDD at 1.62 V, at ff and 70 C with the passives high, and at ss and 0 C with the passives low:
+
+| bench | ff_hot, 1.62 V | ff_hot, passives high | ss_cold, passives low |
+|---|---|---|---|
+| reference_block (fall_drop_mv) | not run: fixed supply levels | 2.52 mV | 0.06 mV |
+| ladder_unit (ladder_tau_ms, no pairs) | 0.0008 ms | 0.0008 ms | 11.9 ms |
+| duplicator_column (offset_low / high) | -16.0 / -15.0 mV | -15.5 / -14.6 mV | -15.4 / -15.1 mV |
+| divider_track (ratio) | 0.2000 | 0.2000 | 0.2000 |
+| comparator_block (offset, rise delay) | 0.90 mV, 13.6 us | 0.81 mV, 13.2 us | -1.10 mV, 19.0 us |
+| detector_block (threshold, sag delay) | not run: fixed supply levels | no fall on the sag (listed) | 1.183 V, 6.1 us |
+| output_block (rise, fall) | 49 ns, 9 ns | 38 ns, 8 ns | 48 ns, 8 ns |
+| selector_block (fall_pct) | 2.31% | 2.04% | 5.27% |
+| bias (settled, ready) | 0.76 nA at 0.41 V | 0.79 nA at 0.41 V | 0.36 nA at 0.64 V |
+
+The comparator ran unboosted in these runs. Nothing stopped working there that does not fail at
+the regular corners too: the detector's own
+sag path misses at ff_hot with either passives (listed as detector_sag_ff_hot), and the
+selector's move on a fall is largest at ss_cold, as in vsel_coupling.
+
+### Drift
+
+drift reads 67.4 mV at tt and 51.4 mV at ff_hot on the first sign-off of this chain, and 96.6 mV
+at ss_cold (sim drift at ss_cold, 1.6685, 1.6219 and 1.572 V at 0, 27 and 70 C for code 13). At tt
+with VDD held at 1.7 V (scratch whole circuit, 80 ms), vref falls 6.5 mV from 0 to 70 C, vrefcopy
+9.7 mV, vrefbuf 12.5 mV and dup8 16.2 mV: every column adds about 3 mV of negative temperature
+coefficient to the reference's own, and the divider multiplies vsel's 16 mV by five. A reference
+with a positive coefficient of about 0.15 mV/K would cancel the columns; the geometry sweep's
+narrow units all fall with temperature. No attempt at drift has been made on this chain yet; the
+row stays open.
+
 ### Rows recorded as out of reach
 
 - step at ff_hot: 31.4 mV. code_range (420 mV at tt) and step (30 mV at ff_hot) together need the
   trip's ff/tt ratio at most 1.071; the chain gives 1.11 to 1.13 (sim trim at tt and ff_hot). Three
   attempts: the first circuit's 90-unit ladder, 88 units (tt range 401 mV, ff_hot step 29.7 mV, so
   code_range missed), and 83 units (tt 423 mV, ff_hot 31.4 mV).
-- copy_supply (duplicator block, 1 mV): 1.77 to 2.68 mV (`signoff run
+- copy_supply (duplicator block, 1 mV): 1.79 to 2.68 mV extracted (`signoff run
   signoff/dewtrip_duplicator.toml`). Attempts: l = 1 um units for every column, l = 1 um for the
   copies with 0.75 um for the taps, and l = 0.5 um everywhere, kept for release_delay. vrefbuf is a
   copy of a copy, so it carries both columns' slopes.
-- tap_start (ladder block, 1 mV): 1.40 to 10.3 mV, worst at ss_cold (`signoff run
-  signoff/dewtrip_ladder.toml`), while the same ladder in the whole circuit sits within 0.7 mV of
-  its DC at ss_cold after 300 ms. The block bench's reading at 100 us has not been reconciled with
-  that; it stays open.
+- tap_start (ladder block, 1 mV): see "Drawn core".
 
 ## The first circuit
 
