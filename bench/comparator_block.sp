@@ -8,7 +8,7 @@ vsupply supply 0 pwl(0 0 1m {vdd})
 rsupply supply vdd 100
 xbias vdd 0 nbias pbias dewtrip_bias
 vmeter vdd vdd_comparator 0
-xdut vdd_comparator 0 inp inn nbias pbias pbias cmp dewtrip_comparator
+xdut vdd_comparator 0 inp inn nbias pbias cmp dewtrip_comparator
 
 * inputs through 1 MOhm, with the divider's and the selector's load
 * 2 ms: ramp up through inn at 0.4 mV/us, 2.2 ms: step 24 mV below, 2.5 ms: ramp at 10 mV/ms

@@ -10,7 +10,7 @@ xdut vdd 0 vdiv dewtrip_divider
 
 * load: the trip comparator with its bias and the estimated wire
 xbias vdd 0 nbias pbias dewtrip_bias
-xcomparator vdd 0 vdiv inn nbias pbias pbias cmp dewtrip_comparator
+xcomparator vdd 0 vdiv inn nbias pbias cmp dewtrip_comparator
 vinn inn_source 0 0.27
 rinn inn_source inn 1meg
 cinn inn 0 100f

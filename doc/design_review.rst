@@ -5,8 +5,8 @@ The plan was read against the specification by reviewers who had no part in it, 
 they could show was worked as a concrete case. Revision 2 of the plan carries the fixes DR1 to DR12.
 A second reading of the plan found three more cases, SR1 to SR3. The first whole circuit's runs
 gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. The table keeps each case, the fix,
-and the test or run that covers it with its result so far. Results come from the schematic (no
-layout is drawn yet) and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
+and the test or run that covers it with its result so far. Results come from the schematic, or from the
+extracted layout where the reference, the ladder and the duplicator are drawn, and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
 bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
 run outside the repository that the design notes describe.
 
@@ -128,17 +128,17 @@ run outside the repository that the design notes describe.
      - blocker
      - The reference's corner ratio at 27 C was 1.59, so 1.62 V lay outside the code range at ss_cold and ff_hot.
      - 24 narrow units of two stacked lvt devices over a pfet_01v8 diode, all 3 x 1 um: ratio 1.236 (ff_hot over ss_cold) and 1.248 at 27 C in the sweep; ladder and divider set again from vref near 0.52 V.
-     - trim at every corner: trimmed_trip 1.6206 V at tt, 1.6266 V at ss_cold and 1.6327 V at ff_hot, each at 27 C (sim trim).
+     - trim at every corner: trimmed_trip 1.6206 V at tt and 1.6266 V at ss_cold (first sign-off of this chain), 1.6183 V at ff_hot with the core drawn (sim trim at ff_hot), each at 27 C; the README gives the last sign-off.
    * - FL2
      - blocker
      - At ss_cold vref, vrefbuf and the settled flag did not settle within the searches' 6 ms hold, so no static row gave a figure.
      - Holds set from the ladder's settling constant at each process and temperature (242 ms at ss and 0 C); vref precharged from above; settled flag fed from vref.
-     - trimmed_trip at ss_cold (27 C) met; the trim search at ss and 0 C failed in its window stepping, mended (stride halves on a turn); see the README table for the sign-off figures.
+     - Every static row gives a figure at ss_cold once the coarse sweep starts above the detector's threshold at 0.1 V/ms and the windows double their stride until the side turns: untrimmed_in_range 55.7 mV, drift 96.6 mV, brownout_delay 15.8 us, hold_low 0.74 mV (sim at ss_cold); search tests in ``make test``.
    * - FL3
      - major
      - vsel lay about 25 mV above its level at the trip on the 1 ms ramp at tt, and the chain's slope was 0.045.
      - Stacked-source columns (3.3 mV per V of rail a column, 12.6 times their injection at tt); chain slope at vsel about 0.010 (scratch, VDD 1.4 and 1.85 V).
-     - release_delay and function at tt and ff_hot (sign-off); copy_supply of the duplicator block, missed at 1.8 to 2.7 mV and recorded.
+     - release_delay 111.2 mV at tt (sim ramp at tt, core extracted), open; a boosted comparator met it at 98.4 mV but pulsed RSTN at ff_hot on the 10 us ramp and was not kept (notes); copy_supply of the drawn duplicator missed at 1.79 to 2.68 mV and recorded.
    * - FL4
      - major
      - The selector was sixteen NMOS switches.
@@ -178,19 +178,19 @@ run outside the repository that the design notes describe.
      - blocker
      - A long reference top carries 43 pA against 31 fF of junction on vref.
      - Narrow units: 330 pA against about 36 fF of rail-coupled junction at tt, and vref precharged from above.
-     - vref_fall_drop 0.05 to 2.5 mV, met on the schematic (signoff run signoff/dewtrip_reference.toml).
+     - vref_fall_drop 0.72 / 0.05 / 2.52 mV at tt / ss_cold / ff_hot on the extracted layout, met (signoff run signoff/dewtrip_reference.toml, SIGNOFF PASS).
    * - RV3
      - blocker
      - The ladder cannot settle by itself; the pairs left 7 mV at tap 8.
      - Pairs on every node, follower load recounted; the vrefbuf column slews about 4 pF within 0.4 ms at tt.
-     - taps within 0.3 / 0.7 / 0.1 mV of DC in the whole circuit (scratch); tap_start of the ladder block missed at 1.4 to 10.3 mV and open.
+     - With the ladder's nodes as ports for their well diodes, tap_start reads 1.08 / 3.84 / 4.56 mV extracted (signoff run signoff/dewtrip_ladder.toml), open; with the diodes cut off the taps had started 3.4 to 8.7 mV high at tt (scratch whole circuit).
    * - RV4
      - major
      - The whole trip's ratio ff/ss needs 1.274 for untrimmed_in_range with 30 mV steps.
      - Reference with ratio 1.236; range centred between the extremes.
-     - untrimmed_in_range at every corner and on the samples (sign-off).
+     - untrimmed_in_range 55.7 mV at ss_cold and -5.7 mV at ff_hot (sim range, core extracted), 139.8 mV at tt and 43.8 to 246.1 mV on the 30 samples (first sign-off of this chain); the 1.5% was not found and the row is open.
    * - RV5
      - blocker
      - After a dropout the selector's wells, the code pins and the settled flag released RSTN near 1.3 V.
      - PMOS wells on a held rail, decoder enable from VDD, slow copy emptied while VDD is gone, precharge restarted by the timer's reset.
-     - own row dropout_low at every corner, dropouts to 0 V and to 0.5 V (sign-off).
+     - own row dropout_low: met after the drop to 0.5 V at ss_cold and at tt and ff_hot; 401.9 mV at ss_cold on the ramp back after 200 us at 0 V (sim dropout at ss_cold), open.

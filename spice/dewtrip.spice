@@ -49,12 +49,12 @@ xselector vlogic vss dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup
 * supply side
 xdivider vdd vss vdiv dewtrip_divider
 xbias vdd vss nbias pbias dewtrip_bias
-xcomparator vdd vss vdiv vsel nbias pbias pbias cmp dewtrip_comparator
+xcomparator vdd vss vdiv vsel nbias pbias cmp dewtrip_comparator
 xdetector vdd vss gfok dewtrip_detector
 
 * settled flag: a slow copy of vref must pass a copy set just below vref, and a dropout empties the slow copy
 xreplica vcolumns vss vdd vref slow low dewtrip_replica
-xsettled vdd vss slow low nbias pbias vdd vrefok dewtrip_comparator
+xsettled vdd vss slow low nbias pbias vrefok dewtrip_comparator
 
 xoutput vdd vss cmp gfok vrefok rstn dewtrip_output
 

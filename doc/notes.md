@@ -117,8 +117,7 @@ below that, gfok holds RSTN low.
 
 ### Supply current
 
-At 1.8 V and tt the monitor draws 17.66 nA (sim idd at tt, core extracted). Before the trip
-comparator was boosted it drew 15.96 nA: columns 9.6 nA, bias 1.4 nA, the two
+At 1.8 V and tt the monitor draws 15.96 nA (sim idd at tt, core extracted): columns 9.6 nA, bias 1.4 nA, the two
 comparators 3.5 nA, divider 0.9 nA, reference 0.3 nA, detector 0.2 nA (scratch, one probe a
 block). The five-diode divider with the first circuit's 6 x 10 um diodes drew 6.2 nA, because each
 diode sees 0.36 V instead of 0.30 V; its diodes are now 1 x 20 um.
@@ -227,21 +226,25 @@ Results from `signoff run signoff/dewtrip_BLOCK.toml`:
 
 ### Trip comparator speed
 
-With the drawn core, release_delay at tt read 111.2 mV on the chosen code 6 (sim ramp at tt). The
-comparator took 17 us from vdiv crossing vsel to cmp on the 1 ms ramp, about 30 mV of VDD, and vsel
-sat about 5 mV above its settled level while the columns' rail rose (junction injection of about
-18 fF from the rail against 190 pA). Attempts:
+With the drawn core, release_delay at tt reads 111.2 mV on the chosen code 6 (sim ramp at tt). The
+comparator takes 17 us from vdiv crossing vsel to cmp on the 1 ms ramp, about 30 mV of VDD, and vsel
+sits about 5 mV above its settled level while the columns' rail rises (junction injection of about
+18 fF from the rail against 190 pA). Three attempts, none kept:
 
 1. Both comparators at twice the tail and second-stage current, as extra units: delay 11 us,
    release 13.7 mV lower (scratch whole circuit, code 6), but 19.32 nA at tt (sim idd at tt).
 2. The trip comparator alone, its tail and second-stage devices twice as wide (w = 8 um, a
    parameter of the cell): delay 15 us only, because the wider device falls in another model bin
    and does not mirror twice the current.
-3. Kept: a boost port on the comparator. Two more tail units and a second second-stage unit take
-   their gate from it; the trip comparator ties it to pbias, the settled flag's comparator to vdd.
-   release_delay at tt 98.4 mV (sim ramp at tt, 1 ms), supply current 17.66 nA at tt (sim idd at
-   tt), comparator offset -0.51 / -0.88 / -0.20 mV and rise delay 11.3 / 12.9 / 7.3 us at tt /
-   ss_cold / ff_hot (sim comparator_block).
+3. A boost port: two more tail units and a second second-stage unit, on pbias in the trip
+   comparator and on vdd in the settled flag's. release_delay at tt 98.4 mV (sim ramp at tt) on
+   17.66 nA, but at ff_hot the faster comparator answered vsel's swing below vdiv right after the
+   precharge ends on the 10 us ramp, and RSTN pulsed to VDD for 1 us (startup_glitch 1541 mV and
+   hold_low 1501 mV at ff_hot, sign-off on a clean clone; the unboosted cell gives 0.69 and 0.58 mV
+   in the same decks, sim ramp and hold at ff_hot).
+
+The comparator stays as it was, and release_delay at tt stays open at 111.2 mV. A faster trip
+comparator needs the precharge's release at ff_hot to leave vsel above vdiv first.
 
 ### Corner crossings
 
@@ -260,8 +263,7 @@ with VDD at 1.62 V, at ff and 70 C with the passives high, and at ss and 0 C wit
 | selector_block (fall_pct) | 2.31% | 2.04% | 5.27% |
 | bias (settled, ready) | 0.76 nA at 0.41 V | 0.79 nA at 0.41 V | 0.36 nA at 0.64 V |
 
-The comparator ran unboosted in these runs. Nothing stopped working there that does not fail at
-the regular corners too: the detector's own
+Nothing stopped working there that does not fail at the regular corners too: the detector's own
 sag path misses at ff_hot with either passives (listed as detector_sag_ff_hot), and the
 selector's move on a fall is largest at ss_cold, as in vsel_coupling.
 
@@ -275,6 +277,18 @@ coefficient to the reference's own, and the divider multiplies vsel's 16 mV by f
 with a positive coefficient of about 0.15 mV/K would cancel the columns; the geometry sweep's
 narrow units all fall with temperature. No attempt at drift has been made on this chain yet; the
 row stays open.
+
+### Open at ss_cold
+
+- dropout_low: 401.9 mV after 200 us at 0 V (sim dropout at ss_cold; scratch rerun with the nodes
+  saved). When VDD falls to 0 V at 0.1 V/us, cmp, vrefok and RSTN are left at 0.4 to 0.5 V: the
+  output stage loses its gate drive with VDD, and the node keeps its charge until VDD has come back
+  to about 0.5 V, where the logic pulls it low. The drop to 0.5 V and both drops at tt and ff_hot
+  meet the row. A discharge path for RSTN that works with VDD at 0 V has not been tried.
+- sag_delay: 81.6 us on the fall from 1.8 V to 0.5 V (sim sag at ss_cold, scratch rerun with the
+  nodes saved). cmp falls about 16 us after the crossing; with VDD at 0.5 V the output stage then
+  needs about 65 us to take the 1 pF load below 10% of VDD, and gfok stays high because the
+  detector's own sag path does not trip there. The other three falls give 7.3 to 15.4 us.
 
 ### Rows recorded as out of reach
 
