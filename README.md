@@ -30,9 +30,10 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | block | file | function |
 |---|---|---|
 | rails | `spice/dewtrip_quiet.spice` | supply charged from VDD through an lvt device with its well on the rail, held by 1.6 pF through a fall |
-| reference | `spice/dewtrip_reference.spice` (from `spice/reference.tcl`) | 24 units of two stacked pfet_01v8_lvt at zero VGS over a pfet_01v8 diode, vref near 0.52 V |
-| duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`) | zero-VGS stacked-source columns: vref to vrefcopy to vrefbuf, tap k to dup k |
-| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`) | 83 lvt units on vrefbuf, taps at units 54 to 69, a MIM pair on every node |
+| reference | `spice/dewtrip_reference.spice` (from `spice/reference.tcl`), drawn | 24 units of two stacked pfet_01v8_lvt at zero VGS over a pfet_01v8 diode, vref near 0.52 V |
+| duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`), drawn | zero-VGS stacked-source columns: vref to vrefcopy to vrefbuf, tap k to dup k |
+| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`), drawn | 83 lvt units on vrefbuf, taps at units 54 to 69, MIM pairs on nodes 4 to 75; every node is a port for its well diode |
+| well diodes | `spice/dewtrip_*_wells.spice` (from the same scripts) | the n-well diodes of the three drawn cells at their drawn area and perimeter, which extraction does not give |
 | precharge | `spice/dewtrip_precharge.spice` | lifts vref and ties vsel to vrefbuf while gfok is low or a leakage timer runs |
 | decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells, both polarities, enable from VDD |
 | selector | `spice/dewtrip_selector.spice` | sixteen transmission gates from dup k to vsel |
@@ -44,45 +45,63 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | output | `spice/dewtrip_output.spice` | RSTN = cmp AND gfok AND vrefok |
 | top | `spice/dewtrip.spice` | ports vdd, vss, code0 to code3, rstn |
 
+## Layout
+
+`layout/core.tcl` draws the reference, the ladder and the duplicator in Magic, each as a leaf
+cell, with the kit's device generators and wiring painted by the script (`make layout`). Each has
+its own configuration of kind analog (`signoff/dewtrip_reference.toml`, `signoff/dewtrip_ladder.toml`,
+`signoff/dewtrip_duplicator.toml`), and every whole-circuit run in `signoff/dewtrip.toml` simulates
+the three extracted (capacitance only). The other blocks are simulated from their schematics with
+estimated wire loads.
+
+| cell | size (um) | DRC (KLayout, Magic) | LVS | block row, extracted: tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| dewtrip_reference | 22.7 x 29.7 | 0, 0 | match | vref_fall_drop 0.72 / 0.05 / 2.52 mV, met |
+| dewtrip_ladder | 544.0 x 52.1 | 0, 0 | match | tap_start 1.08 / 3.84 / 4.56 mV, open |
+| dewtrip_duplicator | 124.1 x 33.5 | 0, 0 | match | copy_supply 1.92 / 1.76 / 2.68 mV, open |
+
+![drawn core](doc/core.png)
+
 ## Results
 
-Figures from `signoff run signoff/dewtrip.toml` on a clean clone, on the schematic (kit models with
-junction areas, the kit's well diodes, estimated wire loads), run on the tree before the two last
-changes of the design notes' precharge and dropout items; the block rows from `signoff run` of each
-block's configuration. No layout is drawn, so no figure is extracted. Rows marked open stand in
-`signoff/pending` with their reason.
+Figures from `signoff run signoff/dewtrip.toml` in `.ci/run` on a clean clone with an empty HOME
+(3533 s for the whole CI), with the reference, the ladder and the duplicator extracted from their
+layout and the other blocks from their schematics. The hold_low figure at tt comes from that run,
+before the output stage's pull-up was made weaker; the rows that the change bears on were run again
+with `signoff sim` as the table says, and the whole CI has not been run on the final tree. Rows
+marked open stand in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.794 V | - | - | met |
-| function | 1.30 to 1.95 V | 1.794 V | 1.976 V | below 1.95 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6206 V | 1.6266 V | 1.6327 V | met |
-| untrimmed_in_range | at least 0 mV | 139.8 mV | no figure | -10.6 mV | open |
-| untrimmed_in_range_mismatch | at least 0 mV | 43.8 to 246.1 mV, 30 samples | - | - | met |
-| monotonic | at least 0 mV | 27.5 mV | 18.2 mV | 31.3 mV | met |
-| step | at most 30 mV | 28.4 mV | 36.8 mV | 31.4 mV | open |
-| code_range | at least 420 mV | 423.1 mV | - | - | met |
-| drift | at most 50 mV | 67.4 mV | no figure | 51.4 mV | open |
-| startup_glitch | at most 150 mV | 0.41 mV (1 ms) | no figure | 0.27 / 0.69 mV | open |
-| release_delay | at most 100 mV | 121.8 mV | no figure | 25.5 mV | open |
-| brownout_delay | at most 50 us | 19.9 us | no figure | 7.2 us | open |
+| function_typical | 1.30 to 1.95 V | 1.7704 V | - | - | met |
+| function | 1.30 to 1.95 V | 1.7704 V | 1.9797 V | 1.8678 V | open (ss_cold) |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6080 V | 1.6138 V | 1.6227 V | met |
+| untrimmed_in_range | at least 0 mV | 152.9 mV | 41.5 mV | -10.6 mV | open (ff_hot) |
+| untrimmed_in_range_mismatch | at least 0 mV | 72.3 to 209.7 mV, 30 samples | - | - | met |
+| monotonic | at least 0 mV | 28.0 mV | 18.9 mV | 31.3 mV | met |
+| step | at most 30 mV | 28.8 mV | 29.8 mV | 31.5 mV | open (ff_hot) |
+| code_range | at least 420 mV | 425.4 mV | - | - | met |
+| drift | at most 50 mV | 55.9 mV | 94.0 mV | 29.7 mV | open |
+| startup_glitch (10 us / 1 ms) | at most 150 mV | 14.2 / 0.41 mV; 1.24 / 0.31 mV with the weaker pull-up (sim ramp at tt) | 0.88 / 0.51 mV | 0.69 / 0.27 mV | met |
+| release_delay | at most 100 mV | 111.2 mV | 316.3 mV | 18.5 mV | open |
+| brownout_delay | at most 50 us | 22.4 us | 19.5 us | 7.1 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
 | bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
 | supply_current | at most 20 nA | 15.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
-| hold_low (own row) | at most 150 mV | 0.61 mV | no figure | 0.57 mV | open |
-| sag_delay (own row) | at most 50 us | 5.1 to 6.6 us | no figure | 7.1 to 7.6 us | open |
-| vsel_coupling (own row) | at most 2% | up to 4.38% | - | - | open |
-| dropout_low (own row) | at most 150 mV | new measurement | no figure | new measurement | open |
-| vref_fall_drop (block) | at most 3 mV | 0.05 to 2.52 mV over the corners | | | met on the schematic, not drawn |
-| tap_start (block) | at most 1 mV | 1.40 to 10.28 mV over the corners | | | open |
-| copy_supply (block) | -1 to 1 mV | 1.77 to 2.68 mV over the corners | | | open |
+| drift_stretch | at most 25 mV | 55.9 mV | 94.0 mV | 29.7 mV | stretch, missed |
+| hold_low (own row) | at most 150 mV | 162.6 mV in CI; 17.7 mV with the weaker pull-up (sim hold at tt) | 0.74 mV | 0.58 mV; 0.48 mV with the weaker pull-up (sim hold at ff_hot) | met with the weaker pull-up |
+| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 81.6 us | 7.1 to 7.6 us | open (ss_cold, fall to 0.5 V) |
+| vsel_coupling (own row) | at most 2% | 4.12 / 4.32% | 4.04 / 4.13% | 1.78 / 1.62% | open |
+| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.02 / 0.003 mV | 401.3 / 0.006 mV | 0.03 / 0.002 mV | open (ss_cold) |
+| vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
+| tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.84 mV | 4.56 mV | open |
+| copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.76 mV | 2.68 mV | open |
 | model_agreement, logic, flow rows | | not built | | | open |
 
-"No figure" at ss_cold means that the best-code search at ss and 27 C left its windows. On the 10 us
-ramp at tt that run saw an 850 mV RSTN pulse, which the settled flag's hold during the precharge
-removes (0.8 mV, scratch whole circuit); the dropout row counted the fall itself and now counts the
-ramp back. Neither change has been through a whole sign-off run.
+The trip's corner ratio at code 8 and 27 C follows from the trim runs: about 1.115 ff_hot over
+tt and 1.23 ff_hot over ss_cold. The planted faults divider_sixth_unit (spec:function_typical) and
+reference_mid_via (LVS of the reference) were both caught.
 
 ## Use
 
@@ -98,9 +117,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
 | `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |
 
-The sign-off of `signoff/dewtrip.toml` took 3567 s (59 minutes) on a clean clone with an empty HOME
-on the eight-core design machine, before the block configurations were added to `.ci/run`; signoff
-runs up to eight ngspice processes at once.
+`.ci/run` took 3533 s (59 minutes) on a clean clone with an empty HOME on the eight-core design
+machine, above the 30 minutes aimed at; most of it is the trip searches at ss_cold, whose holds
+run for 242 ms of simulated time at 0 C. signoff runs up to eight ngspice processes at once.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
 `tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is

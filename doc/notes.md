@@ -278,6 +278,17 @@ with a positive coefficient of about 0.15 mV/K would cancel the columns; the geo
 narrow units all fall with temperature. No attempt at drift has been made on this chain yet; the
 row stays open.
 
+### Output pull-up
+
+The clean-clone CI with the unboosted comparator gave hold_low 162.6 mV at tt: on the 10 us ramp
+to 1.5 V, gfok rose at about 1.25 V while vrefok, high before the precharge held the low copy,
+had not yet fallen, and cmp was rising, so the NAND's three inputs stood high for about 25 ns and
+the w = 1, l = 0.5 um pull-up took the 1 pF load to 163 mV (scratch rerun with the nodes saved).
+The pull-up is now w = 0.42, l = 2 um: hold_low 17.7 mV at tt and 0.48 mV at ff_hot,
+startup_glitch 1.24 / 0.31 mV at tt and 0.56 / 0.21 mV at ff_hot, brownout_delay 22.4 us at tt
+(sim hold, ramp and fall), and RSTN rises in 0.30 to 0.35 us (sim output_block). The race itself
+remains: vrefok should be low before gfok rises.
+
 ### Open at ss_cold
 
 - dropout_low: 401.9 mV after 200 us at 0 V (sim dropout at ss_cold; scratch rerun with the nodes
