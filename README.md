@@ -73,7 +73,7 @@ marked open stand in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.7704 V | - | - | met |
+| function_typical | 1.30 to 1.95 V | 1.7704 V; 1.7743 V with the weaker pull-up (sim function at tt) | - | - | met |
 | function | 1.30 to 1.95 V | 1.7704 V | 1.9797 V | 1.8678 V | open (ss_cold) |
 | trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6080 V | 1.6138 V | 1.6227 V | met |
 | untrimmed_in_range | at least 0 mV | 152.9 mV | 41.5 mV | -10.6 mV | open (ff_hot) |
@@ -90,7 +90,7 @@ marked open stand in `signoff/pending` with their reason.
 | supply_current | at most 20 nA | 15.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
 | drift_stretch | at most 25 mV | 55.9 mV | 94.0 mV | 29.7 mV | stretch, missed |
-| hold_low (own row) | at most 150 mV | 162.6 mV in CI; 17.7 mV with the weaker pull-up (sim hold at tt) | 0.74 mV | 0.58 mV; 0.48 mV with the weaker pull-up (sim hold at ff_hot) | met with the weaker pull-up |
+| hold_low (own row) | at most 150 mV | 162.6 mV in CI; 17.7 mV with the weaker pull-up (sim hold at tt) | 0.74 mV; 0.56 mV with the weaker pull-up (sim hold at ss_cold) | 0.58 mV; 0.48 mV with the weaker pull-up (sim hold at ff_hot) | met with the weaker pull-up |
 | sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 81.6 us | 7.1 to 7.6 us | open (ss_cold, fall to 0.5 V) |
 | vsel_coupling (own row) | at most 2% | 4.12 / 4.32% | 4.04 / 4.13% | 1.78 / 1.62% | open |
 | dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.02 / 0.003 mV | 401.3 / 0.006 mV | 0.03 / 0.002 mV | open (ss_cold) |
@@ -99,8 +99,8 @@ marked open stand in `signoff/pending` with their reason.
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.76 mV | 2.68 mV | open |
 | model_agreement, logic, flow rows | | not built | | | open |
 
-The trip's corner ratio at code 8 and 27 C follows from the trim runs: about 1.115 ff_hot over
-tt and 1.23 ff_hot over ss_cold. The planted faults divider_sixth_unit (spec:function_typical) and
+At code 8 and 27 C the trip is 1.4696 V at ss, 1.6645 V at tt and 1.8761 V at ff (CI's trim
+runs), a corner ratio of 1.277 ff over ss and 1.127 ff over tt. The planted faults divider_sixth_unit (spec:function_typical) and
 reference_mid_via (LVS of the reference) were both caught.
 
 ## Use
