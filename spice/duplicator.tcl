@@ -26,7 +26,7 @@ set buffer_units 48
 # tap columns: two units, so that vsel settles from the precharge within about 0.1 ms at tt
 set tap_units 2
 
-# n-well area (um2) and perimeter (um) as drawn by layout/duplicator.tcl, which prints them: one
+# n-well area (um2) and perimeter (um) as drawn by layout/core.tcl, which prints them: one
 # well a column on its output, the rail's well under every source, and the three dummy followers'
 # wells, which sit on vss and so carry no bias
 set well_figures {

@@ -19,7 +19,7 @@ if {![string is integer -strict $units] || ![string is integer -strict $first_ta
 set device_w 1
 set device_l 0.5
 
-# the drawn well of a unit with its n-tap, as layout/ladder.tcl prints it. the row ends in a dummy
+# the drawn well of a unit with its n-tap, as layout/core.tcl prints it. the row ends in a dummy
 # unit on each rail, so vss has one well and vref two
 set well_area 4.3
 set well_perim 8.3

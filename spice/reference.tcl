@@ -19,7 +19,7 @@ set ad [format %.4g [expr {$width * $strip / 2}]]
 set pd [format %.4g [expr {$width + $strip}]]
 set geometry "w=$width l=$length ad=$ad as=$ad pd=$pd ps=$pd"
 
-# the drawn n-wells of layout/reference.tcl: two on the rail under the lvt rows and one on vref
+# the drawn n-wells of layout/core.tcl: two on the rail under the lvt rows and one on vref
 # under the diodes (width x height um, as the draw proc prints them)
 set wells {
     vdd {18.71 8.33 18.71 8.33}
