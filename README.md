@@ -64,36 +64,34 @@ estimated wire loads.
 
 ## Results
 
-Figures from `signoff run signoff/dewtrip.toml` in `.ci/run` on a clean clone with an empty HOME
-(3533 s for the whole CI), with the reference, the ladder and the duplicator extracted from their
-layout and the other blocks from their schematics. The hold_low figure at tt comes from that run,
-before the output stage's pull-up was made weaker; the rows that the change bears on were run again
-with `signoff sim` as the table says, and the whole CI has not been run on the final tree. Rows
-marked open stand in `signoff/pending` with their reason.
+Figures from `bash .ci/run` on a clean clone of 11edc3a with an empty HOME (4181 s, every
+configuration SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from
+their layout and the other blocks from their schematics. Rows marked open stand in
+`signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.7704 V; 1.7743 V with the weaker pull-up (sim function at tt) | - | - | met |
-| function | 1.30 to 1.95 V | 1.7704 V | 1.9797 V | 1.8678 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6080 V | 1.6138 V | 1.6227 V | met |
-| untrimmed_in_range | at least 0 mV | 152.9 mV | 41.5 mV | -10.6 mV | open (ff_hot) |
-| untrimmed_in_range_mismatch | at least 0 mV | 72.3 to 209.7 mV, 30 samples | - | - | met |
-| monotonic | at least 0 mV | 28.0 mV | 18.9 mV | 31.3 mV | met |
-| step | at most 30 mV | 28.8 mV | 29.8 mV | 31.5 mV | open (ff_hot) |
-| code_range | at least 420 mV | 425.4 mV | - | - | met |
-| drift | at most 50 mV | 55.9 mV | 94.0 mV | 29.7 mV | open |
-| startup_glitch (10 us / 1 ms) | at most 150 mV | 14.2 / 0.41 mV; 1.24 / 0.31 mV with the weaker pull-up (sim ramp at tt) | 0.88 / 0.51 mV | 0.69 / 0.27 mV | met |
-| release_delay | at most 100 mV | 111.2 mV | 316.3 mV | 18.5 mV | open |
-| brownout_delay | at most 50 us | 22.4 us | 19.5 us | 7.1 us | met |
+| function_typical | 1.30 to 1.95 V | 1.7743 V | - | - | met |
+| function | 1.30 to 1.95 V | 1.7743 V | 1.9796 V | 1.8731 V | open (ss_cold) |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6092 V | 1.6150 V | 1.6240 V | met |
+| untrimmed_in_range | at least 0 mV | 152.1 mV | 45.1 mV | -12.1 mV | open (ff_hot) |
+| untrimmed_in_range_mismatch | at least 0 mV | 71.3 to 209.1 mV, 30 samples | - | - | met |
+| monotonic | at least 0 mV | 28.0 mV | 18.8 mV | 31.4 mV | met |
+| step | at most 30 mV | 28.9 mV | 30.1 mV | 31.5 mV | open |
+| code_range | at least 420 mV | 426.8 mV | - | - | met |
+| drift | at most 50 mV | 63.3 mV | 96.6 mV | 29.6 mV | open |
+| startup_glitch (10 us / 1 ms) | at most 150 mV | 1.24 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.21 mV | met |
+| release_delay | at most 100 mV | 112.1 mV | 314.4 mV | 19.1 mV | open |
+| brownout_delay | at most 50 us | 22.4 us | 19.6 us | 7.1 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
 | bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
 | supply_current | at most 20 nA | 15.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 55.9 mV | 94.0 mV | 29.7 mV | stretch, missed |
-| hold_low (own row) | at most 150 mV | 162.6 mV in CI; 17.7 mV with the weaker pull-up (sim hold at tt) | 0.74 mV; 0.56 mV with the weaker pull-up (sim hold at ss_cold) | 0.58 mV; 0.48 mV with the weaker pull-up (sim hold at ff_hot) | met with the weaker pull-up |
-| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 81.6 us | 7.1 to 7.6 us | open (ss_cold, fall to 0.5 V) |
+| drift_stretch | at most 25 mV | 63.3 mV | 96.6 mV | 29.6 mV | stretch, missed |
+| hold_low (own row) | at most 150 mV | 17.7 mV | 0.56 mV | 0.48 mV | met |
+| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.4 to 88.1 us | 7.1 to 7.6 us | open (ss_cold, fall to 0.5 V) |
 | vsel_coupling (own row) | at most 2% | 4.12 / 4.32% | 4.04 / 4.13% | 1.78 / 1.62% | open |
-| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.02 / 0.003 mV | 401.3 / 0.006 mV | 0.03 / 0.002 mV | open (ss_cold) |
+| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.02 / 0.002 mV | 453.5 / 0.006 mV | 0.02 / 0.002 mV | open (ss_cold) |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.84 mV | 4.56 mV | open |
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.76 mV | 2.68 mV | open |
@@ -117,7 +115,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
 | `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` took 3533 s (59 minutes) on a clean clone with an empty HOME on the eight-core design
+`.ci/run` took 4181 s (70 minutes) on a clean clone with an empty HOME on the eight-core design
 machine, above the 30 minutes aimed at; most of it is the trip searches at ss_cold, whose holds
 run for 242 ms of simulated time at 0 C. signoff runs up to eight ngspice processes at once.
 
