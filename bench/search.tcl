@@ -34,6 +34,11 @@ namespace eval search {
     variable coarse_low 1.22
     variable coarse_high 2.2
     variable coarse_back 1000.0
+
+    # benches on the same netlist and corner share the chosen code through build/search. A waiting
+    # bench looks for the record every 2 s, up to 3600 times
+    variable shared_folder [file join build search]
+    variable shared_polls 3600
 }
 
 proc search::setting {name} {
@@ -312,11 +317,106 @@ proc search::target {} {
 # the code chosen at 27 C and its trip point at the run's temperature, both reported
 
 proc search::chosen {temp} {
-    set code [best_code [target] 27]
-    set trip [trip $code $temp]
+    lassign [shared chosen_t$temp {
+        set code [best_code [target] 27]
+        list $code [trip $code $temp]
+    }] code trip
     report best_code $code
     report trip_v $trip
     list $code $trip
+}
+
+proc search::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# what a shared search depends on: the corner's header without the bench's own parameters, the
+# cells, the top and these scripts. Comment lines name the bench and are left out
+
+proc search::shared_key {name} {
+    variable root
+    set text $name
+    foreach line [split [read_text [setting HEADER]] "\n"] {
+        if {[string match "\\**" $line]} {
+            continue
+        }
+        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> parameter]
+                && [string toupper $parameter] ne "VDD"
+                && [info exists ::env(SIGNOFF_[string toupper $parameter])]} {
+            continue
+        }
+        append text "\n" $line
+    }
+    foreach path [list [setting NETLIST] [file join $root spice dewtrip.spice] \
+            [file join $root bench search.tcl] [file join $root bench measure.tcl]] {
+        foreach line [split [read_text $path] "\n"] {
+            if {![string match "\\**" $line]} {
+                append text "\n" $line
+            }
+        }
+    }
+    lindex [exec sha256sum << $text] 0
+}
+
+# the first bench to ask runs the script and writes its two numbers with its run folder; the others
+# wait for that record. A lock names the searching process, and a lock whose process has gone is
+# taken over, so a search that failed is run again by the next bench and fails there in its own log
+
+proc search::shared {name script} {
+    variable shared_folder
+    variable shared_polls
+    set folder [file join [pwd] $shared_folder]
+    file mkdir $folder
+    set record [file join $folder [shared_key $name]]
+    set lock $record.lock
+
+    for {set poll 0} {$poll < $shared_polls} {incr poll} {
+        if {[file exists $record]} {
+            return [shared_read $record $name]
+        }
+        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
+            puts $handle [pid]
+            close $handle
+            if {[catch {uplevel 1 $script} value options]} {
+                file delete -force $lock
+                return -options $options $value
+            }
+            if {[llength $value] != 2 || ![measure::finite [lindex $value 0]] || ![measure::finite [lindex $value 1]]} {
+                file delete -force $lock
+                error "search: shared search $name gave '$value', not two numbers"
+            }
+            set handle [open $record.part w]
+            puts $handle $value
+            puts $handle [setting DIR]
+            close $handle
+            file rename -force $record.part $record
+            file delete -force $lock
+            return $value
+        }
+        if {![catch {string trim [read_text $lock]} owner] && [string is integer -strict $owner]
+                && ![file exists /proc/$owner]} {
+            file delete -force $lock
+            continue
+        }
+        after 2000
+    }
+    error "search: no record of $name after $shared_polls looks at $record"
+}
+
+proc search::shared_read {record name} {
+    set lines [split [string trim [read_text $record]] "\n"]
+    set value [lindex $lines 0]
+    if {[llength $lines] != 2 || [llength $value] != 2
+            || ![measure::finite [lindex $value 0]] || ![measure::finite [lindex $value 1]]} {
+        error "search: shared record $record of $name is garbled: '[join $lines { | }]'"
+    }
+    set handle [open [file join [setting DIR] shared.txt] a]
+    puts $handle "$name: $value from the search in [lindex $lines 1]"
+    close $handle
+    return $value
 }
 
 proc search::report {name value} {

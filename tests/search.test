@@ -22,6 +22,40 @@ proc linear {first step} {
     lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$first + $step * $code}}
 }
 
+# shared chosen code: a project folder of its own, a header and a cell netlist as signoff writes them
+
+proc shared_setup {name {header_extra ""} {cells "xcell a b dummy"}} {
+    set folder [makeDirectory shared_$name]
+    file delete -force [file join $folder build]
+    set ::shared_back [pwd]
+    cd $folder
+    set header [file join $folder header.spice]
+    set handle [open $header w]
+    puts $handle "* tt bottom=0.5"
+    puts $handle ".option seed=1"
+    puts $handle ".param vdd=1.8"
+    puts $handle ".param bottom=0.5"
+    if {$header_extra ne ""} {
+        puts $handle $header_extra
+    }
+    close $handle
+    set netlist [file join $folder cells.spice]
+    set handle [open $netlist w]
+    puts $handle "* The cells of bench $name"
+    puts $handle $cells
+    close $handle
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_BOTTOM) 0.5
+    set ::shared_runs 0
+}
+
+proc shared_cleanup {} {
+    cd $::shared_back
+    unset -nocomplain ::env(SIGNOFF_BOTTOM)
+}
+
 test best-linear "nearest code on an even ladder" -setup {
     fake_trips [linear 1.40 0.03]
 } -body {
@@ -114,10 +148,11 @@ test sweep-rise-first "the sweep rises to the window's top before it falls" -set
 
 test chosen-reports "the chosen code and its trip point are reported and returned" -setup {
     fake_trips [linear 1.40 0.03]
+    shared_setup chosen
 } -body {
     lassign [search::chosen 27] code trip
     list $code [format %.3f $trip]
-} -output "best_code = 7\ntrip_v = 1.61\n" -result {7 1.610}
+} -cleanup shared_cleanup -output "best_code = 7\ntrip_v = 1.61\n" -result {7 1.610}
 
 test hold-process "the hold follows the process and falls with temperature" -setup {
     set ::env(SIGNOFF_PROCESS) ss
@@ -297,5 +332,81 @@ test setting-missing "a bench run outside signoff stops" -setup {
 } -body {
     search::setting DIR
 } -returnCodes error -match glob -result {*not set*}
+
+test shared-once "a second bench reads the first one's record and runs no search" -setup {
+    shared_setup once
+} -body {
+    set first [search::shared chosen_t27 {incr ::shared_runs; list 7 1.6123}]
+    set second [search::shared chosen_t27 {incr ::shared_runs; list 9 1.7}]
+    list $first $second $::shared_runs
+} -cleanup shared_cleanup -result {{7 1.6123} {7 1.6123} 1}
+
+test shared-bench-parameter "a bench's own parameter and comment lines leave the key alone" -setup {
+    shared_setup bench
+} -body {
+    set first [search::shared_key chosen_t0]
+    set handle [open $::env(SIGNOFF_HEADER) w]
+    puts $handle "* tt bottom=0.0"
+    puts $handle ".option seed=1"
+    puts $handle ".param vdd=1.8"
+    puts $handle ".param bottom=0.0"
+    close $handle
+    expr {$first eq [search::shared_key chosen_t0]}
+} -cleanup shared_cleanup -result 1
+
+test shared-seed "another seed, another supply, another cell or another temperature is another key" -setup {
+    shared_setup keys
+} -body {
+    set keys [list [search::shared_key chosen_t0] [search::shared_key chosen_t70]]
+    foreach {from to} {{seed=1} {seed=2} {vdd=1.8} {vdd=1.62}} {
+        set text [search::read_text $::env(SIGNOFF_HEADER)]
+        set handle [open $::env(SIGNOFF_HEADER) w]
+        puts -nonewline $handle [string map [list $from $to] $text]
+        close $handle
+        lappend keys [search::shared_key chosen_t0]
+    }
+    set handle [open $::env(SIGNOFF_NETLIST) a]
+    puts $handle "xother a b dummy"
+    close $handle
+    lappend keys [search::shared_key chosen_t0]
+    llength [lsort -unique $keys]
+} -cleanup shared_cleanup -result 5
+
+test shared-stale-lock "a lock whose process has gone is taken over" -setup {
+    shared_setup stale
+    set record [file join build search [search::shared_key chosen_t27]]
+    file mkdir [file dirname $record]
+    set handle [open $record.lock w]
+    puts $handle 999999999
+    close $handle
+} -body {
+    list [search::shared chosen_t27 {incr ::shared_runs; list 3 1.59}] $::shared_runs [file exists $record.lock]
+} -cleanup shared_cleanup -result {{3 1.59} 1 0}
+
+test shared-garbled "a garbled record stops the bench and shows its text" -setup {
+    shared_setup garbled
+    set record [file join build search [search::shared_key chosen_t27]]
+    file mkdir [file dirname $record]
+    set handle [open $record w]
+    puts $handle "7 nan"
+    puts $handle "/some/run"
+    close $handle
+} -body {
+    search::shared chosen_t27 {list 7 1.6}
+} -cleanup shared_cleanup -returnCodes error -match glob -result {*garbled: '7 nan | /some/run'}
+
+test shared-failed "a failed search leaves neither lock nor record, and the next bench searches again" -setup {
+    shared_setup failed
+} -body {
+    catch {search::shared chosen_t27 {error "search: no trip"}} message
+    set again [search::shared chosen_t27 {incr ::shared_runs; list 5 1.61}]
+    list $message [glob -nocomplain -tails -directory [file join build search] *.lock] $again $::shared_runs
+} -cleanup shared_cleanup -result {{search: no trip} {} {5 1.61} 1}
+
+test shared-not-numbers "a search that gives no pair of numbers writes no record" -setup {
+    shared_setup numbers
+} -body {
+    search::shared chosen_t27 {list 5}
+} -cleanup shared_cleanup -returnCodes error -result {search: shared search chosen_t27 gave '5', not two numbers}
 
 cleanupTests

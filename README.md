@@ -42,7 +42,7 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | comparator | `spice/dewtrip_comparator.spice` | two-stage lvt PMOS comparator, cmp high when inp > inn |
 | replica | `spice/dewtrip_replica.spice` | a slow and a low copy of vref; the settled flag vrefok rises when slow passes low; a dropout empties slow |
 | detector | `spice/dewtrip_detector.spice` | stacked-PMOS glitch-free supply detector, gfok, with a fast sag path |
-| output | `spice/dewtrip_output.spice` | RSTN = cmp AND gfok AND vrefok |
+| output | `spice/dewtrip_output.spice` | RSTN = cmp AND gfok AND vrefok, with a clamp fed from the last supply peak that holds RSTN low once VDD has collapsed |
 | top | `spice/dewtrip.spice` | ports vdd, vss, code0 to code3, rstn |
 
 ## Layout
@@ -89,9 +89,9 @@ their layout and the other blocks from their schematics. Rows marked open stand 
 | supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
 | drift_stretch | at most 25 mV | 63.3 mV | 96.6 mV | 29.6 mV | stretch, missed |
 | hold_low (own row) | at most 150 mV | 17.7 mV | 0.56 mV | 0.48 mV | met |
-| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.4 to 88.1 us | 7.1 to 7.6 us | open (ss_cold, fall to 0.5 V) |
+| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.4 to 15.5 us, 11.1 us after the clamp (sim sag at ss_cold) | 7.1 to 7.6 us | met with the dropout clamp |
 | vsel_coupling (own row) | at most 2% | 4.12 / 4.32% | 4.04 / 4.13% | 1.78 / 1.62% | open |
-| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.02 / 0.002 mV | 453.5 / 0.006 mV | 0.02 / 0.002 mV | open (ss_cold) |
+| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.02 / 0.002 mV | 0.005 / 0.006 mV after the clamp (sim dropout at ss_cold) | 0.02 / 0.002 mV | met with the dropout clamp |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.84 mV | 4.56 mV | open |
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.76 mV | 2.68 mV | open |

@@ -163,6 +163,14 @@ at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_co
 - At ss_cold the trip depends on the hold's history by up to about 10 mV: held at 1.274 V, code 0
   at ss and 27 C toggled three times in the first 9 ms, and a window from 1.234 V did not rise up to
   1.284 V while one from 1.254 V rose at 1.286 V.
+- A bench at ss_cold spent about 9 of its 12 to 14 minutes choosing the code, and ten benches a
+  corner chose the same one (clean-clone CI, 3533 s). The benches that report the chosen code now
+  share it: the first to ask runs the search and leaves the code and its trip under build/search,
+  keyed by the corner's header, the cells, the top and the search scripts, and the others wait for
+  that record and name its run folder in their shared.txt. Because the waiting benches sleep, CI
+  runs sixteen benches at once on the eight cores. hold and fall at ff_hot gave code 0, a trip of
+  1.6005 V, hold_low 0.48 mV and brownout_delay 7.13 us with one search between them (sim hold
+  and fall at ff_hot), as each gave with its own search before.
 
 ### Selector, decoder and detector
 
@@ -289,20 +297,41 @@ startup_glitch 1.24 / 0.31 mV at tt and 0.56 / 0.21 mV at ff_hot, brownout_delay
 (sim hold, ramp and fall), and RSTN rises in 0.30 to 0.35 us (sim output_block). The race itself
 remains: vrefok should be low before gfok rises.
 
-### Open at ss_cold
+### Dropout clamp
 
-- dropout_low: 401.9 mV after 200 us at 0 V (sim dropout at ss_cold; scratch rerun with the nodes
-  saved). When VDD falls to 0 V at 0.1 V/us, cmp, vrefok and RSTN are left at 0.4 to 0.5 V: the
-  output stage loses its gate drive with VDD, and the node keeps its charge until VDD has come back
-  to about 0.5 V, where the logic pulls it low. The drop to 0.5 V and both drops at tt and ff_hot
-  meet the row. A discharge path for RSTN that works with VDD at 0 V has not been tried.
-- sag_delay: 81.6 us on the fall from 1.8 V to 0.5 V (sim sag at ss_cold, scratch rerun with the
-  nodes saved). cmp falls about 16 us after the crossing; with VDD at 0.5 V the output stage then
-  needs about 65 us to take the 1 pF load below 10% of VDD, and gfok stays high because the
-  detector's own sag path does not trip there. The other three falls give 7.3 to 15.4 us.
+When VDD collapsed at 0.1 V/us at ss_cold, RSTN was left near 0.5 V: dropout_low read 453.5 mV
+after 200 us at 0 V, and sag_delay 88.1 us on the fall from 1.8 V to 0.5 V (clean-clone CI).
+A scratch rerun with the nodes saved, the whole circuit at code 13, showed the cause. The
+detector's sag path pulls sense low at about 0.8 V, but the buffers after it, the NAND and the
+output inverter need a threshold of VDD to move, so gfok, cmp, vrefok and RSTN follow VDD down
+through their pull-ups and stay at 0.2 to 0.6 V once VDD has gone. The comparator alone takes
+about 16 us, which the whole fall lasts.
+
+The output stage now holds its own supply peak on a 0.2 pF MIM through a long lvt diode. A
+pfet_01v8 from that peak, gated by VDD, turns on once VDD lies a threshold below the peak and
+drives a pull-down on RSTN with up to the peak's voltage, whatever VDD has become. A weak nfet,
+also gated by VDD, holds the clamp off while VDD stands near its peak. On a ramp the peak lags
+VDD, so the clamp stays off at start-up. Block deck of the detector, comparator and output stage
+(scratch, vsel held at 0.324 V), falls from 1.8 V:
+
+| fall | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| to 0 V: RSTN on the way back, while VDD < trip - 50 mV | 0.006 mV | 0.026 mV | 0.04 mV |
+| to 0.5 V: from the crossing to RSTN below 10% of VDD | 6.4 us | 10.4 us | 7.2 us |
+
+On the whole circuit, dropout_low at ss_cold reads 0.005 mV after the drop to 0 V (sim dropout at
+ss_cold), and sag_delay 11.1 us on the fall from 1.8 V to 0.5 V (sim sag at ss_cold). The supply
+current at tt stays 15.96 nA (sim idd at tt).
 
 ### Rows recorded as out of reach
 
+- function and release_delay at ss_cold: 1.980 V and 314.4 mV (clean-clone CI). The release
+  waits for the settled flag, which rises 60 to 70 ms after power-up because every node of the
+  chain slews on 1 to 23 pA there and its own junctions inject ten times that while the rail rises
+  (start-up timeline above). Shortening that wait needs about a hundred times the chain's current
+  at ss_cold, which at tt would be far over 20 nA. The attempts are those under "Precharge and the
+  settled flag": a longer slow copy, both copies fed from vref, every node lifted while gfok is
+  low, and the kept lift of vref alone.
 - step at ff_hot: 31.4 mV. code_range (420 mV at tt) and step (30 mV at ff_hot) together need the
   trip's ff/tt ratio at most 1.071; the chain gives 1.11 to 1.13 (sim trim at tt and ff_hot). Three
   attempts: the first circuit's 90-unit ladder, 88 units (tt range 401 mV, ff_hot step 29.7 mV, so
