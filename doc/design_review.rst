@@ -115,7 +115,9 @@ run outside the repository that the design notes describe.
        The comparator's cmp is not held high by its capacitor: it falls below VDD/2 within 23 us
        on a sag to 0.5 V at ss_cold (comparator bench, scratch).
      - sag_delay, a row of the project's configuration, falls to 1.0 V and 0.5 V at every corner:
-       5.4 us for both depths at tt; no figure at ss_cold and ff_hot (sign-off).
+       5.4 us for both depths at tt; no figure at ss_cold and ff_hot (sign-off). Later 88.1 us at
+       ss_cold on the fall from 1.8 V to 0.5 V, where the logic loses its drive with VDD; with the
+       output stage's dropout clamp 11.1 and 7.4 us from 1.8 and 1.98 V (sim sag at ss_cold), met.
    * - SR3
      - major
      - The deep n-well of each NMOS follower, tied to VDD, couples VDD into its output, and the
@@ -193,4 +195,4 @@ run outside the repository that the design notes describe.
      - blocker
      - After a dropout the selector's wells, the code pins and the settled flag released RSTN near 1.3 V.
      - PMOS wells on a held rail, decoder enable from VDD, slow copy emptied while VDD is gone, precharge restarted by the timer's reset.
-     - own row dropout_low: met after the drop to 0.5 V at ss_cold and at tt and ff_hot; 401.9 mV at ss_cold on the ramp back after 200 us at 0 V (sim dropout at ss_cold), open.
+     - own row dropout_low: met after the drop to 0.5 V at ss_cold and at tt and ff_hot; 401.9 mV at ss_cold on the ramp back after 200 us at 0 V (sim dropout at ss_cold), until the output stage got a clamp fed from the last supply peak: 0.005 mV after the drop to 0 V and 0.006 mV after the drop to 0.5 V at ss_cold (sim dropout at ss_cold), met.
