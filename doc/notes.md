@@ -251,8 +251,19 @@ sits about 5 mV above its settled level while the columns' rail rises (junction 
    hold_low 1501 mV at ff_hot, sign-off on a clean clone; the unboosted cell gives 0.69 and 0.58 mV
    in the same decks, sim ramp and hold at ff_hot).
 
-The comparator stays as it was, and release_delay at tt stays open at 111.2 mV. A faster trip
-comparator needs the precharge's release at ff_hot to leave vsel above vdiv first.
+4. The divider's top capacitor 4% larger (14.3 um square). On the 1 ms ramp at tt, vdiv lay
+   6.2 mV below its ratio when it crossed vsel, because the diodes carry too little during the ramp
+   to correct the capacitive ratio (block deck of the divider and comparator, scratch: 0.1963 of
+   VDD at 0.85 ms, 0.1995 with the larger top; at ss_cold 0.1988 and 0.2051). release_delay at tt
+   fell to 83.6 mV, but startup_glitch at ff_hot on the 10 us ramp rose to 859.9 mV (sim ramp at
+   tt and ff_hot). There the precharge ends at 6.1 us with VDD at 1.2 V, vsel undershoots its level
+   by 11 mV for about 20 us, and the faster vdiv crossed it at 1.46 V, below the trip point less
+   50 mV. With the equal top unit that crossing lies at 1.59 V, 40 mV above the limit (scratch rerun
+   with the nodes saved). Reverted.
+
+The comparator and the divider stay as they were, and release_delay at tt stays open at 111.2 mV.
+A faster trip comparator or divider needs the precharge's release at ff_hot to leave vsel above
+vdiv first.
 
 ### Corner crossings
 
