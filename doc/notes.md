@@ -288,14 +288,86 @@ selector's move on a fall is largest at ss_cold, as in vsel_coupling.
 
 ### Drift
 
-drift reads 67.4 mV at tt and 51.4 mV at ff_hot on the first sign-off of this chain, and 96.6 mV
-at ss_cold (sim drift at ss_cold, 1.6685, 1.6219 and 1.572 V at 0, 27 and 70 C for code 13). At tt
-with VDD held at 1.7 V (scratch whole circuit, 80 ms), vref falls 6.5 mV from 0 to 70 C, vrefcopy
-9.7 mV, vrefbuf 12.5 mV and dup8 16.2 mV: every column adds about 3 mV of negative temperature
-coefficient to the reference's own, and the divider multiplies vsel's 16 mV by five. A reference
-with a positive coefficient of about 0.15 mV/K would cancel the columns; the geometry sweep's
-narrow units all fall with temperature. No attempt at drift has been made on this chain yet; the
-row stays open.
+drift reads 63.3 mV at tt (sim drift at tt, code 6 at 1.6394, 1.6087 and 1.5761 V at 0, 27 and
+70 C), 96.6 mV at ss_cold (code 13 at 1.6685, 1.6219 and 1.572 V) and 29.6 mV at ff_hot, core
+extracted. The trip falls with temperature at every corner.
+
+Scratch whole circuit, core extracted, VDD ramped in 1 ms to 1.7 V and held. The nodes are read at
+80 ms at tt (code 6), at 300 ms at ss and 0 C and at 120 ms at ss and 70 C (code 13):
+
+| node | tt 0 C | tt 70 C | change | ss 0 C | ss 70 C | change |
+|---|---|---|---|---|---|---|
+| vref | 0.5230 V | 0.5166 V | -6.4 mV | 0.4672 V | 0.4593 V | -7.9 mV |
+| vrefcopy | 0.4999 V | 0.4902 V | -9.7 mV | 0.4460 V | 0.4356 V | -10.4 mV |
+| vrefbuf | 0.4776 V | 0.4651 V | -12.5 mV | 0.4255 V | 0.4129 V | -12.6 mV |
+| tap | 0.3426 V | 0.3355 V | -7.1 mV | 0.3392 V | 0.3275 V | -11.7 mV |
+| vsel | 0.3277 V | 0.3184 V | -9.3 mV | 0.3306 V | 0.3104 V | -20.2 mV |
+
+Five times the fall of vsel is 46.5 mV at tt and 101 mV at ss. The other 17 mV at tt lie between
+vsel and RSTN, almost all of them at 70 C. The divider gave 0.3400 V at 1.7 V at both temperatures,
+so the comparator is the likely place, which was not examined further. Three causes show in scratch
+operating points of the blocks on a 1.7 V rail:
+
+- A column's fall from 0 to 70 C follows its offset whatever its follower's geometry, about 0.25 mV
+  per mV of offset and none near -11 mV. The table gives a copy column of 12 units with its input at
+  0.50 V.
+
+| follower (W x L um) | offset at tt | 0 to 70 C, tt / ss / ff |
+|---|---|---|
+| 10 x 0.5, as drawn | -22.9 mV | -2.9 / -2.7 / -3.7 mV |
+| 8 x 0.5 | -14.9 mV | -0.9 / -0.8 / -1.3 mV |
+| 14 x 0.6 | -9.1 mV | +0.4 / +1.0 / -0.8 mV |
+| 10 x 0.55 | -8.5 mV | +0.5 / +1.1 / -0.4 mV |
+| 10 x 0.6 | +3.0 mV | +3.5 / +3.8 / +3.1 mV |
+| 10 x 0.7 | +19.9 mV | +8.4 / +8.4 / +8.9 mV |
+
+- The reference behaves alike. A sweep of each row's length (upper 0.8 to 1.5 um, lower 0.5 to 1 um,
+  diodes 0.8 to 1.2 um, 100 geometries of 24 units at w = 3 um) found no vref within 6 mV of 0.521 V
+  that falls less than the drawn cell's 6.3 mV, except with upper devices of l = 1.2 um or more,
+  whose ff/ss ratio at 27 C exceeds 1.268. The fall shrinks as vref rises, about 0.28 mV per mV.
+  Lower rows at l = 0.8, 0.7, 0.6 and 0.5 um give 0.5271, 0.5306, 0.5341 and 0.5377 V, falling 4.3,
+  3.4, 2.5 and 1.7 mV.
+- At ss and 0 C the fifteen off pfet_01v8 switches of the selector leak into vsel about as much as
+  the selected column's source carries, near 1 pA. The selected column's offset at ss and 0 C is
+  +5.7 mV with the selector and -14.8 mV without it or without only its off pfet switches (DC, code
+  13). The lift is 2.3 mV at 27 C and none at 70 C. In the whole circuit it reaches about 7 mV
+  within 300 ms at ss and 0 C (tap to vsel -8.6 mV, against -17.1 mV at 70 C), about 35 mV of trip.
+
+Every millivolt that the chain gains from 0 to 70 C thus costs about 4 mV of working level at vref
+or vrefbuf. All trips move with that level, and a flatter trip raises the ff_hot trips against the
+ss_cold ones, so both work against untrimmed_in_range at ff_hot. Three attempts, none kept:
+
+1. Reference lower rows at l = 0.6 um, drawn at a finger pitch of their own. `signoff run
+   signoff/dewtrip_reference.toml` passed with DRC 0, an LVS match and the planted fault caught.
+   vref was 0.5346, 0.4798 and 0.5965 V on 493, 5.9 and 40 700 pA at tt, ss_cold and ff_hot, fall
+   drop 0.60, 0.06 and 1.93 mV. vref rose 2.6% at tt, and ff_hot over ss_cold went from 1.235 to
+   1.243 (ff/ss at 27 C 1.2466 against 1.2476, scratch). drift 43.6 mV at tt (sim drift at tt, code
+   5 at 1.6433, 1.6243 and 1.5997 V) and 84.9 mV at ss_cold (sim drift at ss_cold, code 12 at
+   1.6579, 1.6129 and 1.5729 V). Code 1 then trips at 1.6874 V at ff_hot, so untrimmed_in_range
+   moves from -12.1 to -67.4 mV there (bench/range.tcl on that run's extracted netlist at ff_hot,
+   nominal, scratch). Taps one or two ladder units lower (k0 = 53 or 52) would put the trips back
+   and leave the ratio's cost, near 9 mV at ff_hot. That was not run. The reference draws 0.16 nA
+   more at tt. Supply current, trim, the ramp and the duplicator block were not run on this change.
+2. Three units a tap column, to carry the selector's leak at ss and 0 C. In the whole circuit at ss
+   and 0 C (scratch, schematic duplicator in both runs, code 13, 300 ms) vsel sat at 0.3297 V
+   against 0.3326 V, about 1 mV of it from the third follower gate on each tap's capacitor pair,
+   which the ladder's pair ratios do not count. The DC lift fell from 20.4 to 15.3 mV, and the
+   columns drew 1.6 nA more at tt (scratch). drift 92.0 mV at ss_cold and 69.2 mV at tt, against
+   99.6 and 72.2 mV with two units in the same flow (bench/drift.tcl on the extracted netlist of sim
+   drift, its duplicator replaced by the schematic, scratch). That flow gives 8.9 mV more at tt and
+   3.0 mV more at ss_cold than the extracted duplicator, mostly at 0 C, where the taps still sit
+   near their capacitor pairs' ratio. Not kept, because 3 mV at tt and 7.6 mV at ss_cold do not pay
+   for 1.6 nA and a tap start that the ladder does not count.
+3. Buffer column followers of 10 x 0.55 um, which raise vrefbuf by 14 mV (3%), within the room that
+   code_range and step leave. drift 60.1 mV at tt (code 4) and 93.7 mV at ss_cold (code 12) in the
+   same flow, against 72.2 and 99.6 mV. Code 1 then trips at 1.6943 V at ff_hot, and
+   untrimmed_in_range reads -74.3 mV there (bench/range.tcl in the same flow, nominal). Not kept,
+   for the first attempt's reason, with less gain at ss_cold. Supply current, trim and the
+   duplicator block were not run on it.
+
+The row stays open. What remains is a higher working level with the ladder lowered to match, as in
+the first attempt with k0 at 53 or 52, and a selector whose off switches do not leak into vsel at ss
+and 0 C.
 
 ### Output pull-up
 
