@@ -365,9 +365,18 @@ ss_cold ones, so both work against untrimmed_in_range at ff_hot. Three attempts,
    for the first attempt's reason, with less gain at ss_cold. Supply current, trim and the
    duplicator block were not run on it.
 
+The selector's lift is gate-induced drain leakage of its off pfet_01v8 switches, whose gates and
+n-wells sit on the held rail about 1.5 V above vsel: 0.17 pA a switch at ss and 0 C, about the same
+at 27 C and 0.24 pA at 70 C (scratch operating point of one switch with its drain at 0.33 V). A
+pfet_01v8_lvt of l = 0.35 um leaks 0.0015 pA there, and a pfet_01v8 of l = 0.5 um 0.034 pA. The lift
+holds the ss_cold trips about 35 mV up. With the first tap on node 53, code 14 trips 15.4 mV above
+1.62 V at ss_cold and code 1 19.4 mV below it at ff_hot (sim range), so without the lift
+untrimmed_in_range would miss by about 20 mV at ss_cold, or by about 1 mV at each extreme with the
+range centred again. The switches stay as drawn for now, and the find is listed.
+
 The row stays open. What remains is a higher working level with the ladder lowered to match, as in
 the first attempt with k0 at 53 or 52, and a selector whose off switches do not leak into vsel at ss
-and 0 C.
+and 0 C, together with a smaller corner ratio to keep untrimmed_in_range.
 
 ### Output pull-up
 
