@@ -274,7 +274,7 @@ namespace eval layout::ladder {
 
     # unit row
     variable units 83
-    variable first_tap 54
+    variable first_tap 53
     variable well_gap 1.27
     variable bar 0.2
 

@@ -3,7 +3,7 @@
 # units (M) and first_tap (k0) place tap k at b = (k0 + k) / M of vref.
 
 set units [expr {[llength $argv] > 0 ? [lindex $argv 0] : 83}]
-set first_tap [expr {[llength $argv] > 1 ? [lindex $argv 1] : 54}]
+set first_tap [expr {[llength $argv] > 1 ? [lindex $argv 1] : 53}]
 set here [file dirname [file normalize [info script]]]
 set output [expr {[llength $argv] > 2 ? [lindex $argv 2] : [file join $here dewtrip_ladder.spice]}]
 

@@ -32,7 +32,7 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | rails | `spice/dewtrip_quiet.spice` | supply charged from VDD through an lvt device with its well on the rail, held by 1.6 pF through a fall |
 | reference | `spice/dewtrip_reference.spice` (from `spice/reference.tcl`), drawn | 24 units of two stacked pfet_01v8_lvt at zero VGS over a pfet_01v8 diode, vref near 0.52 V |
 | duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`), drawn | zero-VGS stacked-source columns: vref to vrefcopy to vrefbuf, tap k to dup k |
-| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`), drawn | 83 lvt units on vrefbuf, taps at units 54 to 69, MIM pairs on nodes 4 to 75; every node is a port for its well diode |
+| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`), drawn | 83 lvt units on vrefbuf, taps on nodes 53 to 68, MIM pairs on nodes 4 to 75; every node is a port for its well diode |
 | well diodes | `spice/dewtrip_*_wells.spice` (from the same scripts) | the n-well diodes of the three drawn cells at their drawn area and perimeter, which extraction does not give |
 | precharge | `spice/dewtrip_precharge.spice` | lifts vref and ties vsel to vrefbuf while gfok is low or a leakage timer runs |
 | decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells, both polarities, enable from VDD |
@@ -57,7 +57,7 @@ estimated wire loads.
 | cell | size (um) | DRC (KLayout, Magic) | LVS | block row, extracted: tt / ss_cold / ff_hot |
 |---|---|---|---|---|
 | dewtrip_reference | 22.7 x 29.7 | 0, 0 | match | vref_fall_drop 0.72 / 0.05 / 2.52 mV, met |
-| dewtrip_ladder | 544.0 x 52.1 | 0, 0 | match | tap_start 1.08 / 3.84 / 4.56 mV, open |
+| dewtrip_ladder | 544.0 x 52.1 | 0, 0 | match | tap_start 1.08 / 3.70 / 4.51 mV, open |
 | dewtrip_duplicator | 124.1 x 33.5 | 0, 0 | match | copy_supply 1.92 / 1.76 / 2.68 mV, open |
 
 ![drawn core](doc/core.png)

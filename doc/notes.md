@@ -55,7 +55,7 @@ its output; the gain is the same for every tap, so the steps stay even.
 
 ### Ladder
 
-- 83 units of pfet_01v8_lvt 1 x 0.5 um, taps at units 54 to 69, every unit in its own n-well on its
+- 83 units of pfet_01v8_lvt 1 x 0.5 um, taps on nodes 53 to 68, every unit in its own n-well on its
   upper node, every node with a MIM pair in its ratio. The first revision kept the units above the
   taps in one well on vref, and their body bias put the taps' DC ratio 8% below the pairs' (tap 8
   at 0.672 against 0.728, scratch .op).
@@ -72,6 +72,13 @@ its output; the gain is the same for every tap, so the steps stay even.
   300 ms and within 0.1 mV at ff_hot (scratch whole circuit, codes 0, 7 and 15).
 - With the taps on their DC the steps at tt run 27.5 to 28.4 mV (sim trim at tt), where the first
   circuit's ran 22.5 to 32.4 mV.
+- The first tap moved from node 54 to node 53, one step down for every code. With node 54, code 1
+  tripped 12.1 mV above 1.62 V at ff_hot (untrimmed_in_range -12.1 mV, with 152.1 mV at tt and
+  45.1 mV at ss_cold). With node 53 the row reads 180.2 mV at tt, 15.4 mV at ss_cold and 19.4 mV
+  at ff_hot (sim range at each corner, core extracted). Code 1 trips at 1.4398, 1.3033 and 1.6005 V
+  and code 14 at 1.8088, 1.6355 and 2.0095 V, so code 14 at ss_cold now holds the least margin.
+  At tt the steps run 27.98 to 28.83 mV, the code range is 426.0 mV and code 7 trims to 1.6093 V
+  (sim trim at tt, core extracted). Trim was not rerun at ss_cold or ff_hot.
 
 ### Precharge and the settled flag
 
@@ -199,7 +206,7 @@ Results from `signoff run signoff/dewtrip_BLOCK.toml`:
 | cell | size (um) | devices | DRC (KLayout, Magic) | LVS | row, extracted: tt / ss_cold / ff_hot |
 |---|---|---|---|---|---|
 | dewtrip_reference | 22.7 x 29.7 | 76 and 8 shorted dummies | 0, 0 | match | vref_fall_drop 0.72 / 0.05 / 2.52 mV (met) |
-| dewtrip_ladder | 544.0 x 52.1 | 83 units, 144 MIM, 2 dummies | 0, 0 | match | tap_start 1.08 / 3.84 / 4.56 mV (open) |
+| dewtrip_ladder | 544.0 x 52.1 | 83 units, 144 MIM, 2 dummies | 0, 0 | match | tap_start 1.08 / 3.70 / 4.51 mV (open) |
 | dewtrip_duplicator | 124.1 x 33.5 | 276 and 18 shorted dummies | 0, 0 | match | copy_supply 1.92 / 1.79 / 2.68 mV (open) |
 
 - Matching: the reference's lvt source and diode rows stand in A B B A order about one centre line,
@@ -211,16 +218,15 @@ Results from `signoff run signoff/dewtrip_BLOCK.toml`:
   configurations leave it out of their cell lists, because a listed cell without a layout keeps the
   row off the extracted netlist; their benches include it.
 - The ladder's wells sit on its internal nodes, so every node is a port of the ladder (vref,
-  vrefbuf, vss, tap0 to tap15, then n1 to n53 and n70 to n82). With only the taps as ports the
+  vrefbuf, vss, tap0 to tap15, then n1 to n52 and n69 to n82). With only the taps as ports the
   companion's diodes hung on floating nodes, every internal node lacked about 4.9 fF, and the taps
   started 3.4 to 8.7 mV above their DC at tt and settled over about 40 ms (scratch whole circuit,
   taps saved at 2 to 160 ms).
 - The ladder's pair ratios count the drawn wells and a fit of Magic's wiring capacitance to each
   node (worst difference from the extraction 0.34 fF). Nodes 76 to 82 then need more than 250 fF and
-  have no pair; 72 pairs load vrefbuf with 3.70 pF.
-- tap_start stays open: at ss_cold the follower gates still lag at 100 us (tap8 1.4 mV and tap15
-  3.9 mV low, back by 1 ms), and the nodes near vref without a pair start about 100 mV low and pull
-  tap15 down for about 1 ms.
+  have no pair; 72 pairs load vrefbuf with 3.72 pF.
+- tap_start stays open at 1.08 / 3.70 / 4.51 mV with the first tap on node 53 (3.84 and 4.56 mV at
+  ss_cold and ff_hot with node 54). Its causes and three attempts are under "Taps at start-up".
 - Failures met while drawing: latch-up spacing (LU.3) from the lower devices to the rail's only
   n-tap, fixed by a second tap row; metal1 enclosure of tap contacts; capacitor spacing capm.11;
   an odd unit pitch off the 5 nm grid, which broke connectivity; `magic::gencell` called twice with
@@ -231,6 +237,54 @@ Results from `signoff run signoff/dewtrip_BLOCK.toml`:
   devices, fixed by clearing the cell first.
 - The planted layout fault `reference_mid_via` puts the lower rows' via to the mid column on the
   drain bus, a sign slip; LVS finds mid and vref shorted.
+
+### Taps at start-up
+
+Scratch copies of the ladder_block deck from the sign-off run folder (extracted ladder, first tap on
+node 53, every tap and the nodes near the taps saved to 3 ms) split tap_start into three parts.
+
+- The MIM corner. The kit's MIM density is 1.778, 2.00 and 2.231 fF/um2 at ff_hot, tt and ss_cold,
+  and a node's wiring, its well and the follower gates do not follow it. tap0 has 42.6 fF of MIM
+  and about 15 fF of wiring (8.4 fF extracted), well and gates on its lower side, but 96.8 fF of MIM
+  and 4.9 fF of wiring on its upper side. Every node therefore starts low at ff_hot and high at
+  ss_cold. Nodes 48 to 52 sit 4.5 to 4.6 mV low at ff_hot and 4.5 to 4.7 mV high at ss_cold at
+  100 us, and within 1 mV at tt.
+- The follower gates at ss_cold. At 20 us the taps sit 5.5 mV (tap0) to 8.7 mV (tap15) below their
+  neighbouring nodes, and they come back over about 1 ms as the column outputs rise.
+- The nodes without a pair. At tt, nodes 76 to 82 start 85 to 266 mV low at 20 us and drain node 75
+  (35 mV low at 100 us), which pulls tap15 3.3 mV low at 3 ms. This comes after the row's 100 us
+  point. At ss_cold the units are too slow to carry it to the taps by then.
+
+A pair on nodes 76 to 82 was sized with the generator's own formulas and not drawn: node 76 needs a
+261 fF pair, node 80 795 fF and node 81 1.65 pF. Node 82 has no solution, because the bottom plate
+of an upper capacitor puts about 1/74 of its value on the node's lower side, more than the 1/82
+that node may carry. Nodes 76 to 81 would add 3.8 pF to vrefbuf.
+
+Three attempts, each generated, drawn (`make layout`) and checked with `signoff run
+signoff/dewtrip_ladder.toml` (extracted, DRC 0 and LVS match in every case):
+
+| attempt | tap_start tt / ss_cold / ff_hot | vrefbuf load | cell (um) |
+|---|---|---|---|
+| first tap on node 53, as kept | 1.08 / 3.70 / 4.51 mV | 3.72 pF | 544.0 x 52.1 |
+| 1. tap pairs of 300 fF instead of 150 fF, past the 250 fF cut-off | 1.18 / 1.54 / 2.92 mV | 5.47 pF | 594.7 x 54.6 |
+| 2. every pair doubled, taps 300 fF and other nodes 120 fF | 1.18 / 1.54 / 2.10 mV | 6.44 pF | 594.7 x 54.6 |
+| 3. follower gates counted as 3 fF instead of 2 fF | 3.34 / 3.16 / 3.54 mV | 3.72 pF | 544.0 x 52.1 |
+
+- In 1 the taps start 0.6 to 3.7 mV low at ff_hot, but their neighbours, still at 60 fF, pull them
+  to 2.1 to 2.9 mV low by 100 us (scratch).
+- In 2 the worst nodes at ff_hot are 69 to 75, whose lower capacitor is the kit's minimum and about
+  half of their lower side (node 69 4.7 mV low at 20 us). At ss_cold the follower lag remains
+  (tap15 1.55 mV low at 100 us, scratch).
+- 3 takes about 1 fF off each tap's lower capacitor and lifts the worst tap at tt from 1.08 to
+  3.34 mV. It trades tt against the other corners and brings none of them under 1 mV.
+
+None is kept. 1 and 2 still miss the row at ff_hot, and they slow vrefbuf at ss_cold. On its 23 pA
+there, its slew C*swing/I over 0.48 V grows from 78 ms to 114 and 134 ms and its settling constant
+C*n*UT/I from 4.9 ms to 7.3 and 8.6 ms (n = 1.3). The slow copy of the settled flag takes about
+100 ms, so vrefbuf could then still be rising when the flag comes up. The added MIM carries no
+junction, so the injection from the rising rail stays as it was. Meeting 1 mV needs a tap's lower side to carry about the same share of fixed
+capacitance as its upper side (now about 0.26 against 0.05), and the follower lag at ss_cold
+removed as well.
 
 ### Trip comparator speed
 
@@ -432,7 +486,8 @@ current at tt stays 15.96 nA (sim idd at tt).
   signoff/dewtrip_duplicator.toml`). Attempts: l = 1 um units for every column, l = 1 um for the
   copies with 0.75 um for the taps, and l = 0.5 um everywhere, kept for release_delay. vrefbuf is a
   copy of a copy, so it carries both columns' slopes.
-- tap_start (ladder block, 1 mV): see "Drawn core".
+- tap_start (ladder block, 1 mV): three attempts under "Taps at start-up", best 1.18 / 1.54 /
+  2.10 mV with every pair doubled, which was not kept.
 
 ## The first circuit
 
