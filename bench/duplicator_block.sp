@@ -6,7 +6,7 @@
 .include ../spice/dewtrip_ladder_wells.spice
 
 * working levels in the monitor at tt
-.param vref_v=0.52 top_v=0.48 units=88 first_tap=56
+.param vref_v=0.52 top_v=0.48 units=83 first_tap=53
 
 * at ss_cold the outputs settle within 0.05 mV about 60 ms after power-up and 40 ms after the step,
 * so each level is held for 150 ms

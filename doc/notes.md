@@ -78,7 +78,10 @@ its output; the gain is the same for every tap, so the steps stay even.
   at ff_hot (sim range at each corner, core extracted). Code 1 trips at 1.4398, 1.3033 and 1.6005 V
   and code 14 at 1.8088, 1.6355 and 2.0095 V, so code 14 at ss_cold now holds the least margin.
   At tt the steps run 27.98 to 28.83 mV, the code range is 426.0 mV and code 7 trims to 1.6093 V
-  (sim trim at tt, core extracted). Trim was not rerun at ss_cold or ff_hot.
+  (sim trim at tt, core extracted). On 30 mismatch samples at tt the margin runs 97.4 to 176.0 mV
+  (sim range at tt with 30 samples), against 71.3 to 209.1 mV with node 54 in the clean-clone CI.
+  At ff_hot the steps run 31.38 to 31.59 mV, the code range is 472.0 mV and the trim at 27 C
+  gives 1.6238 V (sim trim at ff_hot). Trim at ss_cold was not rerun.
 
 ### Precharge and the settled flag
 
@@ -207,7 +210,7 @@ Results from `signoff run signoff/dewtrip_BLOCK.toml`:
 |---|---|---|---|---|---|
 | dewtrip_reference | 22.7 x 29.7 | 76 and 8 shorted dummies | 0, 0 | match | vref_fall_drop 0.72 / 0.05 / 2.52 mV (met) |
 | dewtrip_ladder | 544.0 x 52.1 | 83 units, 144 MIM, 2 dummies | 0, 0 | match | tap_start 1.08 / 3.70 / 4.51 mV (open) |
-| dewtrip_duplicator | 124.1 x 33.5 | 276 and 18 shorted dummies | 0, 0 | match | copy_supply 1.92 / 1.79 / 2.68 mV (open) |
+| dewtrip_duplicator | 124.1 x 33.5 | 276 and 18 shorted dummies | 0, 0 | match | copy_supply 1.92 / 1.75 / 2.68 mV (open) |
 
 - Matching: the reference's lvt source and diode rows stand in A B B A order about one centre line,
   the ladder's units in one row with a dummy at each end, the duplicator's columns side by side with
@@ -225,6 +228,9 @@ Results from `signoff run signoff/dewtrip_BLOCK.toml`:
 - The ladder's pair ratios count the drawn wells and a fit of Magic's wiring capacitance to each
   node (worst difference from the extraction 0.34 fF). Nodes 76 to 82 then need more than 250 fF and
   have no pair; 72 pairs load vrefbuf with 3.72 pF.
+- The duplicator block's bench still set its tap inputs for the 88-unit ladder with its first tap
+  on node 56. It now follows the ladder (83 units, node 53), and copy_supply reads 1.92 / 1.75 /
+  2.68 mV, as before within 0.04 mV.
 - tap_start stays open at 1.08 / 3.70 / 4.51 mV with the first tap on node 53 (3.84 and 4.56 mV at
   ss_cold and ff_hot with node 54). Its causes and three attempts are under "Taps at start-up".
 - Failures met while drawing: latch-up spacing (LU.3) from the lower devices to the rail's only
