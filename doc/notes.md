@@ -82,6 +82,12 @@ its output; the gain is the same for every tap, so the steps stay even.
   (sim range at tt with 30 samples), against 71.3 to 209.1 mV with node 54 in the clean-clone CI.
   At ff_hot the steps run 31.38 to 31.59 mV, the code range is 472.0 mV and the trim at 27 C
   gives 1.6238 V (sim trim at ff_hot). Trim at ss_cold was not rerun.
+  The ramp bench now chooses code 7 at tt and code 1 at ff_hot. release_delay reads 112.0 mV at tt
+  and 18.9 mV at ff_hot, and startup_glitch 6.99 / 0.31 mV at tt and 0.56 / 0.21 mV at ff_hot on
+  the 10 us / 1 ms ramps (sim ramp at tt and ff_hot). With node 54 the 10 us ramp at tt gave
+  1.24 mV. hold_low reads 20.4 mV at tt and 0.48 mV at ff_hot (sim hold), against 17.7 and
+  0.48 mV with node 54. The other whole-circuit benches and every bench at ss_cold other than range
+  were not rerun.
 
 ### Precharge and the settled flag
 
