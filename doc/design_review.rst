@@ -190,7 +190,7 @@ run outside the repository that the design notes describe.
      - major
      - The whole trip's ratio ff/ss needs 1.274 for untrimmed_in_range with 30 mV steps.
      - Reference with ratio 1.236; range centred between the extremes.
-     - untrimmed_in_range 55.7 mV at ss_cold and -5.7 mV at ff_hot (sim range, core extracted), 139.8 mV at tt and 43.8 to 246.1 mV on the 30 samples (first sign-off of this chain); the 1.5% was not found and the row is open.
+     - untrimmed_in_range 55.7 mV at ss_cold and -5.7 mV at ff_hot (sim range, core extracted), 139.8 mV at tt and 43.8 to 246.1 mV on the 30 samples (first sign-off of this chain); the 1.5% was not found. With the first tap moved from node 54 to node 53 the row reads 180.2 / 15.6 / 19.5 mV at tt / ss_cold / ff_hot and 97.4 to 176.0 mV on the 30 samples (clean-clone CI of 7add33c), met.
    * - RV5
      - blocker
      - After a dropout the selector's wells, the code pins and the settled flag released RSTN near 1.3 V.

@@ -64,42 +64,43 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of 11edc3a with an empty HOME (4181 s, every
+Figures from `bash .ci/run` on a clean clone of 7add33c with an empty HOME (3041 s, every
 configuration SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from
 their layout and the other blocks from their schematics. Rows marked open stand in
 `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.7743 V | - | - | met |
-| function | 1.30 to 1.95 V | 1.7743 V | 1.9796 V | 1.8731 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6092 V | 1.6150 V | 1.6240 V | met |
-| untrimmed_in_range | at least 0 mV | 152.1 mV | 45.1 mV | -12.1 mV | open (ff_hot) |
-| untrimmed_in_range_mismatch | at least 0 mV | 71.3 to 209.1 mV, 30 samples | - | - | met |
-| monotonic | at least 0 mV | 28.0 mV | 18.8 mV | 31.4 mV | met |
-| step | at most 30 mV | 28.9 mV | 30.1 mV | 31.5 mV | open |
-| code_range | at least 420 mV | 426.8 mV | - | - | met |
-| drift | at most 50 mV | 63.3 mV | 96.6 mV | 29.6 mV | open |
-| startup_glitch (10 us / 1 ms) | at most 150 mV | 1.24 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.21 mV | met |
-| release_delay | at most 100 mV | 112.1 mV | 314.4 mV | 19.1 mV | open |
-| brownout_delay | at most 50 us | 22.4 us | 19.6 us | 7.1 us | met |
+| function_typical | 1.30 to 1.95 V | 1.7466 V | - | - | met |
+| function | 1.30 to 1.95 V | 1.7466 V | 1.9789 V | 1.8406 V | open (ss_cold) |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6133 V | 1.6239 V | met |
+| untrimmed_in_range | at least 0 mV | 180.2 mV | 15.6 mV | 19.5 mV | met |
+| untrimmed_in_range_mismatch | at least 0 mV | 97.4 to 176.0 mV, 30 samples | - | - | met |
+| monotonic | at least 0 mV | 28.0 mV | 20.2 mV | 31.4 mV | met |
+| step | at most 30 mV | 28.8 mV | 27.3 mV | 31.6 mV | open (ff_hot) |
+| code_range | at least 420 mV | 426.0 mV | - | - | met |
+| drift | at most 50 mV | 63.5 mV | 91.1 mV | 29.8 mV | open |
+| startup_glitch (10 us / 1 ms) | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.21 mV | met |
+| release_delay | at most 100 mV | 112.0 mV | 319.8 mV | 18.9 mV | open |
+| brownout_delay | at most 50 us | 22.4 us | 19.5 us | 7.1 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
-| bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
+| bias_running | at least 0.1 nA | 0.46 nA | 0.37 nA | 0.79 nA | met |
 | supply_current | at most 20 nA | 15.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 63.3 mV | 96.6 mV | 29.6 mV | stretch, missed |
-| hold_low (own row) | at most 150 mV | 17.7 mV | 0.56 mV | 0.48 mV | met |
-| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.4 to 15.5 us, 11.1 us after the clamp (sim sag at ss_cold) | 7.1 to 7.6 us | met with the dropout clamp |
-| vsel_coupling (own row) | at most 2% | 4.12 / 4.32% | 4.04 / 4.13% | 1.78 / 1.62% | open |
-| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.02 / 0.002 mV | 0.005 / 0.006 mV after the clamp (sim dropout at ss_cold) | 0.02 / 0.002 mV | met with the dropout clamp |
+| drift_stretch | at most 25 mV | 63.5 mV | 91.1 mV | 29.8 mV | stretch, missed |
+| hold_low (own row) | at most 150 mV | 19.6 mV | 0.55 mV | 0.48 mV | met |
+| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.1 to 7.6 us | met |
+| vsel_coupling (own row) | at most 2% | 4.15 / 4.34% | 4.05 / 4.14% | 1.76 / 1.62% | open |
+| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.04 / 0.002 mV | met |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
-| tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.84 mV | 4.56 mV | open |
-| copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.76 mV | 2.68 mV | open |
+| tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
+| copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | open |
 | model_agreement, logic, flow rows | | not built | | | open |
 
-At code 8 and 27 C the trip is 1.4696 V at ss, 1.6645 V at tt and 1.8761 V at ff (CI's trim
-runs), a corner ratio of 1.277 ff over ss and 1.127 ff over tt. The planted faults divider_sixth_unit (spec:function_typical) and
-reference_mid_via (LVS of the reference) were both caught.
+At code 8 and 27 C the trip is 1.4460 V at ss, 1.6376 V at tt and 1.8464 V at ff (CI's trim
+runs), a corner ratio of 1.277 ff over ss and 1.128 ff over tt. The planted faults
+divider_sixth_unit (spec:function_typical) and reference_mid_via (LVS of the reference) were both
+caught.
 
 ## Use
 
@@ -115,9 +116,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
 | `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` took 4181 s (70 minutes) on a clean clone with an empty HOME on the eight-core design
-machine, above the 30 minutes aimed at; most of it is the trip searches at ss_cold, whose holds
-run for 242 ms of simulated time at 0 C. signoff runs up to eight ngspice processes at once.
+`.ci/run` took 3041 s (51 minutes) on a clean clone with an empty HOME on the eight-core design
+machine, still above the 30 minutes aimed at; most of it is the trip searches at ss_cold, whose
+holds run for 242 ms of simulated time at 0 C. The benches of one corner share the chosen code
+through `build/search`, and `signoff run` takes sixteen benches at once, since those waiting for a
+shared search sleep.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
 `tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is
