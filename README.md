@@ -116,8 +116,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
 | `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` took 3041 s (51 minutes) on a clean clone with an empty HOME on the eight-core design
-machine, still above the 30 minutes aimed at; most of it is the trip searches at ss_cold, whose
+`.ci/run` took 3041 s (51 minutes) on a clean clone of 7add33c and 2757 s (46 minutes) on one of
+e52e636, which gave the same figures, each with an empty HOME on the eight-core design machine,
+still above the 30 minutes aimed at; most of it is the trip searches at ss_cold, whose
 holds run for 242 ms of simulated time at 0 C. The benches of one corner share the chosen code
 through `build/search`, and `signoff run` takes sixteen benches at once, since those waiting for a
 shared search sleep.
