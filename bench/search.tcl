@@ -48,6 +48,13 @@ proc search::setting {name} {
     return $::env(SIGNOFF_$name)
 }
 
+proc search::read_text {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc search::corner_temp {} {
     setting TEMP
 }
@@ -134,9 +141,7 @@ proc search::run_ngspice {deck log} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "search: ngspice failed on $deck ($message); see $log"
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $log]
     foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
         if {[regexp $pattern $text found]} {
             error "search: ngspice reported '$found' on $deck; see $log"
@@ -326,13 +331,6 @@ proc search::chosen {temp} {
     list $code $trip
 }
 
-proc search::read_text {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # what a shared search depends on: the corner's header without the bench's own parameters, the
 # cells, the top and these scripts. Comment lines name the bench and are left out
 
@@ -384,7 +382,7 @@ proc search::shared {name script} {
                 file delete -force $lock
                 return -options $options $value
             }
-            if {[llength $value] != 2 || ![measure::finite [lindex $value 0]] || ![measure::finite [lindex $value 1]]} {
+            if {![shared_pair $value]} {
                 file delete -force $lock
                 error "search: shared search $name gave '$value', not two numbers"
             }
@@ -406,11 +404,14 @@ proc search::shared {name script} {
     error "search: no record of $name after $shared_polls looks at $record"
 }
 
+proc search::shared_pair {value} {
+    expr {[llength $value] == 2 && [measure::finite [lindex $value 0]] && [measure::finite [lindex $value 1]]}
+}
+
 proc search::shared_read {record name} {
     set lines [split [string trim [read_text $record]] "\n"]
     set value [lindex $lines 0]
-    if {[llength $lines] != 2 || [llength $value] != 2
-            || ![measure::finite [lindex $value 0]] || ![measure::finite [lindex $value 1]]} {
+    if {[llength $lines] != 2 || ![shared_pair $value]} {
         error "search: shared record $record of $name is garbled: '[join $lines { | }]'"
     }
     set handle [open [file join [setting DIR] shared.txt] a]

@@ -24,7 +24,7 @@ proc linear {first step} {
 
 # shared chosen code: a project folder of its own, a header and a cell netlist as signoff writes them
 
-proc shared_setup {name {header_extra ""} {cells "xcell a b dummy"}} {
+proc shared_setup {name} {
     set folder [makeDirectory shared_$name]
     file delete -force [file join $folder build]
     set ::shared_back [pwd]
@@ -35,14 +35,11 @@ proc shared_setup {name {header_extra ""} {cells "xcell a b dummy"}} {
     puts $handle ".option seed=1"
     puts $handle ".param vdd=1.8"
     puts $handle ".param bottom=0.5"
-    if {$header_extra ne ""} {
-        puts $handle $header_extra
-    }
     close $handle
     set netlist [file join $folder cells.spice]
     set handle [open $netlist w]
     puts $handle "* The cells of bench $name"
-    puts $handle $cells
+    puts $handle "xcell a b dummy"
     close $handle
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) $netlist
