@@ -1,0 +1,3 @@
++timescale+1ns/1ps
+rtl/dewtrip_decoder.sv
+model/dewtrip.sv
