@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/dewtrip.toml
-DEBIAN_PACKAGES := tclsh:tcl patch:patch rsync:rsync
+DEBIAN_PACKAGES := tclsh:tcl patch:patch rsync:rsync tcldocstrip:tcllib
 
-.PHONY: all setup test tt layout crossings signoff lock clean
+.PHONY: all setup test tt layout crossings signoff lock clean equivalence flow logic
 
 all: test
 
@@ -13,7 +13,7 @@ setup:
 	if [ -n "$$missing" ]; then \
 	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing; \
 	fi
-	@for tool in ngspice signoff magic; do \
+	@for tool in ngspice signoff magic iverilog vvp yosys openroad klayout; do \
 	    command -v $$tool >/dev/null 2>&1 || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; \
 	done
 	@[ -n "$$PDK_ROOT" ] && [ -d "$$PDK_ROOT/sky130A" ] || { echo "setup: PDK_ROOT does not hold sky130A" >&2; exit 1; }
@@ -35,6 +35,18 @@ layout: setup
 	@for cell in $${LAYOUT_BLOCKS:-reference ladder duplicator}; do \
 	    [ -s build/layout/dewtrip_$$cell.gds ] || { echo "layout: dewtrip_$$cell.gds was not written" >&2; tail -n 30 build/layout/core.log; exit 1; }; \
 	done
+
+# the decoder's cell netlist against its SystemVerilog source
+equivalence: setup
+	tclsh rtl/equivalence.tcl
+
+# the decoder through the stock OpenROAD flow in build/flow, timed at the slow and fast corners
+flow: setup
+	tclsh flow/run.tcl
+
+# the decoder's self-checking bench and reset test around the real-number model
+logic: setup
+	tclsh bench/logic.tcl
 
 signoff: setup layout
 	mkdir -p build
