@@ -47,14 +47,20 @@ module logic_tb;
     endfunction
 
     function automatic real expected_trip(input int k, input real celsius);
-        real vrefbuf, dup, lift, divider, offset;
+        real vrefbuf, dup, lift, divider, offset, slope, bow, excess, gain;
         vrefbuf = quadratic(dut.vref_c0, dut.vref_c1, dut.vref_c2, celsius)
                 + quadratic(dut.buffer_c0, dut.buffer_c1, dut.buffer_c2, celsius);
         dup = dut.column_gain * dut.ratio[k] * vrefbuf + quadratic(dut.column_c0, dut.column_c1, dut.column_c2, celsius);
         lift = quadratic(dut.lift_c0, dut.lift_c1, dut.lift_c2, celsius);
         divider = quadratic(dut.divider_c0, dut.divider_c1, dut.divider_c2, celsius);
         offset = quadratic(dut.offset_c0, dut.offset_c1, dut.offset_c2, celsius);
-        return (dup + lift - dut.slope * dut.level + offset) / (divider - dut.slope);
+        slope = quadratic(dut.slope_c0, dut.slope_c1, dut.slope_c2, celsius);
+        bow = quadratic(dut.bow_c0, dut.bow_c1, dut.bow_c2, celsius);
+
+        // divider * (level + x) = dup + lift + offset + slope x + bow x^2, the root near the line's
+        excess = dup + lift + offset - divider * dut.level;
+        gain = divider - slope;
+        return dut.level + 2.0 * excess / (gain + $sqrt(gain * gain - 4.0 * bow * excess));
     endfunction
 
     function automatic real expected_settle(input real celsius);

@@ -7,9 +7,10 @@ namespace eval model {
     variable codes {1 5 10 14}
     variable temps {0 27 70}
 
-    # the chain is read at the target, where the trims that matter lie, and at the nominal supply
-    variable level 1.62
-    variable upper 1.8
+    # the chain is held at three levels that span the codes' trip points at every corner. Taps and
+    # columns are read at the middle one, the target
+    variable levels {1.4 1.62 1.9}
+    variable reference 1
 
     # the chain runs with the mid code selected; the selector's lift is the same for every code
     variable chain_code 8
@@ -85,22 +86,38 @@ proc model::need {found names context} {
     }
 }
 
-# chain: ramp to the target, hold, creep to the nominal supply, hold, then a brown-out fall
+# chain: ramp to the lowest level, hold, creep to each next level at the sweep's rate and hold
+# there, then a brown-out fall. Every node is read at the end of each hold
 
 proc model::chain {temp} {
-    variable level
-    variable upper
+    variable levels
     variable chain_code
     set hold [search::hold_time $temp]
-    set first [expr {1e-3 + $hold}]
-    set climb [expr {$first + ($upper - $level) / 100.0}]
-    set second [expr {$climb + $hold}]
-    set fall [expr {$second + ($upper - 0.5) / 1e5}]
+    set points [list 0 0 1e-3 [lindex $levels 0]]
+    set dense [list 0 1e-3 5e-6]
+    set ends {}
+    set time 1e-3
+    set previous [lindex $levels 0]
+    foreach level $levels {
+        if {$level != $previous} {
+            set start $time
+            set time [expr {$time + ($level - $previous) / 100.0}]
+            lappend points $time $level
+            lappend dense $start $time 10e-6
+        }
+        set time [expr {$time + $hold}]
+        lappend points $time $level
+        lappend ends $time
+        set previous $level
+    }
+    set top $time
+    set fall [expr {$top + ($previous - 0.5) / 1e5}]
     set stop [expr {$fall + 100e-6}]
-    set points [list 0 0 1e-3 $level $first $level $climb $upper $second $upper $fall 0.5 $stop 0.5]
-    set points [search::dense $points 0 1e-3 5e-6]
-    set points [search::dense $points $first $climb 10e-6]
-    set points [search::dense $points [expr {$second - 10e-6}] $stop 1e-6]
+    lappend points $fall 0.5 $stop 0.5
+    lappend dense [expr {$top - 10e-6}] $stop 1e-6
+    foreach {from to interval} $dense {
+        set points [search::dense $points $from $to $interval]
+    }
     set pwl {}
     foreach {t v} $points {
         lappend pwl "[format %.9g $t] [format %.9g $v]"
@@ -110,7 +127,7 @@ proc model::chain {temp} {
     set name chain_t$temp
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
-    puts $handle "* $name: the trip chain at $temp C, held at $level V and $upper V"
+    puts $handle "* $name: the trip chain at $temp C, held at [join $levels {, }] V"
     puts $handle ".include \"[search::setting HEADER]\""
     puts $handle ".include \"[search::setting NETLIST]\""
     puts $handle [chain_subckt]
@@ -125,23 +142,39 @@ proc model::chain {temp} {
     puts $handle ".control"
     puts $handle "set numdgt=9"
     puts $handle "run"
-    puts $handle [join [find_lines [node_list] $first low] "\n"]
-    puts $handle [join [find_lines {vsel vdiv} $second high] "\n"]
+    set index 0
+    foreach time $ends {
+        puts $handle [join [find_lines [node_list] $time l$index] "\n"]
+        incr index
+    }
     puts $handle "let half = 0.5 * v(vdd)"
     puts $handle "meas tran gfok_rise_v find v(vdd) when v(xchain.gfok)=half rise=1"
     puts $handle "meas tran gfok_rise_t when v(xchain.gfok)=half rise=1"
-    puts $handle "meas tran vrefok_rise_t when v(xchain.vrefok)=half rise=last to=[format %.9g $second]"
-    puts $handle "meas tran gfok_fall_v find v(vdd) when v(xchain.gfok)=half fall=1 from=[format %.9g $second]"
+    puts $handle "meas tran vrefok_rise_t when v(xchain.vrefok)=half rise=last to=[format %.9g [lindex $ends 0]]"
+    puts $handle "meas tran gfok_fall_v find v(vdd) when v(xchain.gfok)=half fall=1 from=[format %.9g $top]"
+    puts $handle "meas tran vrefok_fall_v find v(vdd) when v(xchain.vrefok)=half fall=1 from=[format %.9g $top]"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
 
     set found [figures [search::run_ngspice $deck [file join $folder $name.log]]]
-    set names {vdd_low vdd_high vsel_high vdiv_high gfok_rise_v gfok_rise_t vrefok_rise_t gfok_fall_v}
-    foreach node [node_list] {
-        lappend names ${node}_low
+    set names {gfok_rise_v gfok_rise_t vrefok_rise_t}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        foreach node [list vdd {*}[node_list]] {
+            lappend names ${node}_l$index
+        }
     }
     need $found $names "the chain at $temp C"
+
+    # the chain is certified again from scratch once gfok or the settled flag falls; at ss and 0 C
+    # the detector alone holds gfok through the fall (the replica empties the slow copy instead)
+    set falls [lmap name {gfok_fall_v vrefok_fall_v} {
+        expr {[dict exists $found $name] ? [dict get $found $name] : -Inf}
+    }]
+    if {[tcl::mathfunc::max {*}$falls] == -Inf} {
+        error "model: neither gfok nor the settled flag fell on the chain's fall at $temp C"
+    }
+    dict set found certified_fall_v [tcl::mathfunc::max {*}$falls]
     dict set found hold $hold
     return $found
 }
@@ -149,7 +182,9 @@ proc model::chain {temp} {
 # comparator with its bias and the output stage: offset from a slow triangle, delays from ramps
 
 proc model::comparator {temp common} {
-    variable level
+    variable levels
+    variable reference
+    set level [lindex $levels $reference]
     variable slow_rate
     variable rise_rate
     variable fall_rate
@@ -229,11 +264,14 @@ proc model::response {found span rise_start fall_start} {
     dict create offset $offset delay_rise $delay_rise delay_fall $delay_fall
 }
 
-# exact quadratic in dT = T - 27 through three points
+# exact quadratic through three points, as coefficients of powers of x - centre
 
-proc model::quadratic {temps values} {
-    lassign [lmap t $temps {expr {$t - 27.0}}] x0 x1 x2
-    lassign $values y0 y1 y2
+proc model::fit3 {xs ys centre} {
+    if {[llength $xs] != 3 || [llength $ys] != 3} {
+        error "model: a quadratic needs three points, not [llength $xs]"
+    }
+    lassign [lmap x $xs {expr {$x - $centre}}] x0 x1 x2
+    lassign $ys y0 y1 y2
     set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
     set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
     set c2 [expr {($d12 - $d01) / ($x2 - $x0)}]
@@ -274,72 +312,83 @@ proc model::unselected {} {
 
 # the model's parameters from the block runs, one dict a temperature
 
-proc model::parameters {chains comparators} {
+proc model::parameters {chains comparators corner_temp} {
     variable temps
-    variable level
-    variable upper
+    variable levels
+    variable reference
     variable chain_code
-    set at27 [lsearch -exact $temps 27]
+    set here [lsearch -exact $temps $corner_temp]
+    if {$here < 0} {
+        error "model: the run's temperature $corner_temp C is not one of the block runs' ($temps)"
+    }
+    set at "_l$reference"
     set parameters [dict create]
 
     foreach temp $temps chain $chains comparator $comparators {
-        set vdd_low [dict get $chain vdd_low]
-        set vdd_high [dict get $chain vdd_high]
-        lappend vref [dict get $chain vref_low]
-        lappend buffer [expr {[dict get $chain vrefbuf_low] - [dict get $chain vref_low]}]
+        lappend vref [dict get $chain vref$at]
+        lappend buffer [expr {[dict get $chain vrefbuf$at] - [dict get $chain vref$at]}]
         set pairs {}
         foreach k [unselected] {
-            lappend pairs [list [dict get $chain tap${k}_low] [dict get $chain dup${k}_low]]
+            lappend pairs [list [dict get $chain tap$k$at] [dict get $chain dup$k$at]]
         }
         lappend gains [lindex [line $pairs] 0]
-        set divider_low [expr {[dict get $chain vdiv_low] / $vdd_low}]
-        lappend divider $divider_low
 
-        # the divider's own bow against vdd counts with the chain's slope, since both move the trip
-        set vsel_slope [expr {([dict get $chain vsel_high] - [dict get $chain vsel_low]) / ($vdd_high - $vdd_low)}]
-        set vdiv_slope [expr {([dict get $chain vdiv_high] - [dict get $chain vdiv_low]) / ($vdd_high - $vdd_low)}]
-        lappend slopes [expr {$vsel_slope - ($vdiv_slope - $divider_low)}]
+        # vsel against vdd about the middle level. The divider's own bow against its ratio counts
+        # with the chain's, since both move the trip
+        set middle [dict get $chain vdd$at]
+        set divider_here [expr {[dict get $chain vdiv$at] / $middle}]
+        lappend divider $divider_here
+        set supplies {}
+        set effective {}
+        for {set index 0} {$index < [llength $levels]} {incr index} {
+            set supply [dict get $chain vdd_l$index]
+            lappend supplies $supply
+            lappend effective [expr {[dict get $chain vsel_l$index] - ([dict get $chain vdiv_l$index] - $divider_here * $supply)}]
+        }
+        lassign [fit3 $supplies $effective $middle] -> slope bow
+        lappend slopes $slope
+        lappend bows $bow
+        lappend middles $middle
+
         lappend offset [dict get $comparator offset]
         lappend delay_rise [dict get $comparator delay_rise]
         lappend delay_fall [dict get $comparator delay_fall]
         lappend detector_rise [dict get $chain gfok_rise_v]
-        lappend detector_fall [dict get $chain gfok_fall_v]
+        lappend detector_fall [dict get $chain certified_fall_v]
         lappend settle [expr {max(1e-6, [dict get $chain vrefok_rise_t] - [dict get $chain gfok_rise_t])}]
-        lappend chain_levels $vdd_low
     }
 
-    # one gain for every temperature, each temperature with its own offset. The selected column
-    # carries the selector's leakage, so it stays out of the fit and gives the lift instead
-    set column_gain [lindex $gains $at27]
-    foreach temp $temps chain $chains {
+    # one gain, each temperature with its own offset. The selected column carries the selector's
+    # leakage, so it stays out of the fit and gives the lift instead
+    set column_gain [lindex $gains $here]
+    foreach chain $chains {
         set sum 0.0
         foreach k [unselected] {
-            set sum [expr {$sum + [dict get $chain dup${k}_low] - $column_gain * [dict get $chain tap${k}_low]}]
+            set sum [expr {$sum + [dict get $chain dup$k$at] - $column_gain * [dict get $chain tap$k$at]}]
         }
         set intercept [expr {$sum / 15.0}]
         lappend column $intercept
-        set expected [expr {$column_gain * [dict get $chain tap${chain_code}_low] + $intercept}]
-        lappend lift [expr {[dict get $chain vsel_low] - $expected}]
+        set expected [expr {$column_gain * [dict get $chain tap$chain_code$at] + $intercept}]
+        lappend lift [expr {[dict get $chain vsel$at] - $expected}]
     }
 
-    set chain27 [lindex $chains $at27]
-    set vrefbuf27 [dict get $chain27 vrefbuf_low]
-    foreach name {vref buffer column lift divider offset} {
-        lassign [quadratic $temps [set $name]] c0 c1 c2
+    foreach name {vref buffer column lift slope bow divider offset} list {vref buffer column lift slopes bows divider offset} {
+        lassign [fit3 $temps [set $list] 27.0] c0 c1 c2
         dict set parameters ${name}_c0 $c0
         dict set parameters ${name}_c1 $c1
         dict set parameters ${name}_c2 $c2
     }
+
+    # figures without a temperature law are taken at the run's own temperature
+    set chain [lindex $chains $here]
     for {set k 0} {$k < 16} {incr k} {
-        dict set parameters ratio$k [expr {[dict get $chain27 tap${k}_low] / $vrefbuf27}]
+        dict set parameters ratio$k [expr {[dict get $chain tap$k$at] / [dict get $chain vrefbuf$at]}]
     }
     dict set parameters column_gain $column_gain
-    dict set parameters slope [lindex $slopes $at27]
-    dict set parameters level [lindex $chain_levels $at27]
-    dict set parameters delay_rise [lindex $delay_rise $at27]
-    dict set parameters delay_fall [lindex $delay_fall $at27]
-    dict set parameters detector_rise [lindex $detector_rise $at27]
-    dict set parameters detector_fall [lindex $detector_fall $at27]
+    dict set parameters level [lindex $middles $here]
+    foreach name {delay_rise delay_fall detector_rise detector_fall} {
+        dict set parameters $name [lindex [set $name] $here]
+    }
 
     # settling time is leakage-bound, so its logarithm is fitted as a line in temperature
     set points {}
@@ -357,7 +406,8 @@ proc model::write_parameters {path parameters corner} {
     for {set k 0} {$k < 16} {incr k} {
         lappend names ratio$k
     }
-    lappend names column_gain column_c0 column_c1 column_c2 lift_c0 lift_c1 lift_c2 slope level \
+    lappend names column_gain column_c0 column_c1 column_c2 lift_c0 lift_c1 lift_c2 \
+        slope_c0 slope_c1 slope_c2 bow_c0 bow_c1 bow_c2 level \
         divider_c0 divider_c1 divider_c2 offset_c0 offset_c1 offset_c2 delay_rise delay_fall \
         detector_rise detector_fall settle_27 settle_kelvin
     set handle [open $path w]
@@ -405,6 +455,7 @@ proc model::model_trips {params parameters codes temp hold} {
 # whole-circuit trips at the run's temperature, never fed into the fit
 
 proc model::main {} {
+    variable reference
     variable temps
     variable codes
     variable chain_code
@@ -417,12 +468,12 @@ proc model::main {} {
     foreach block_temp $temps {
         set chain [chain $block_temp]
         lappend chains $chain
-        lappend comparators [comparator $block_temp [dict get $chain vsel_low]]
+        lappend comparators [comparator $block_temp [dict get $chain vsel_l$reference]]
     }
-    set parameters [parameters $chains $comparators]
+    set parameters [parameters $chains $comparators $temp]
     set path [file join $folder dewtrip.params]
     write_parameters $path $parameters $corner
-    foreach name {vref_c0 slope divider_c0 offset_c0 column_gain delay_rise delay_fall detector_rise settle_27} {
+    foreach name {vref_c0 slope_c0 bow_c0 divider_c0 offset_c0 column_gain delay_rise delay_fall detector_rise settle_27} {
         search::report $name [dict get $parameters $name]
     }
 

@@ -16,7 +16,9 @@ module dewtrip #(
     real ratio [0:15];
     real column_gain, column_c0, column_c1, column_c2;
     real lift_c0, lift_c1, lift_c2;
-    real slope, level;
+    real slope_c0, slope_c1, slope_c2;
+    real bow_c0, bow_c1, bow_c2;
+    real level;
     real divider_c0, divider_c1, divider_c2;
     real offset_c0, offset_c1, offset_c2;
     real delay_rise, delay_fall;
@@ -101,7 +103,12 @@ module dewtrip #(
         lift_c0 = take("lift_c0");
         lift_c1 = take("lift_c1");
         lift_c2 = take("lift_c2");
-        slope = take("slope");
+        slope_c0 = take("slope_c0");
+        slope_c1 = take("slope_c1");
+        slope_c2 = take("slope_c2");
+        bow_c0 = take("bow_c0");
+        bow_c1 = take("bow_c1");
+        bow_c2 = take("bow_c2");
         level = take("level");
         divider_c0 = take("divider_c0");
         divider_c1 = take("divider_c1");
@@ -168,7 +175,7 @@ module dewtrip #(
     end
 
     // signal path
-    real dT, vref, vrefbuf, ratio_selected, tap, dup, lift, vsel, divider, vdiv, offset;
+    real dT, vref, vrefbuf, ratio_selected, tap, dup, lift, slope, bow, vsel, divider, vdiv, offset;
     bit  above;
 
     // the ratio is picked outside the path below because Icarus warns on @* over an array
@@ -182,7 +189,9 @@ module dewtrip #(
         tap = ratio_selected * vrefbuf;
         dup = column_gain * tap + column_c0 + column_c1 * dT + column_c2 * dT * dT;
         lift = lift_c0 + lift_c1 * dT + lift_c2 * dT * dT;
-        vsel = dup + lift + slope * (vdd - level);
+        slope = slope_c0 + slope_c1 * dT + slope_c2 * dT * dT;
+        bow = bow_c0 + bow_c1 * dT + bow_c2 * dT * dT;
+        vsel = dup + lift + slope * (vdd - level) + bow * (vdd - level) * (vdd - level);
         divider = divider_c0 + divider_c1 * dT + divider_c2 * dT * dT;
         vdiv = vdd * divider;
         offset = offset_c0 + offset_c1 * dT + offset_c2 * dT * dT;

@@ -88,6 +88,19 @@ test trip-two-codes "codes in the order given, each at its own trip" -body {
         [expr {[string first model_trip_c15 $output] < [string first model_trip_c3 $output]}]
 } -result {2 1 1 1}
 
+# vsel bows up 0.5 V per V squared about 1.62 V: 0.5 x^2 - 0.16 x - 0.0192 = 0 gives x = -0.092982
+test trip-bow "code 3 with the chain's bow, 27 mV above the straight chain's trip" -body {
+    figure [trip_run [variant bow {set bow_c0 0.5}] +codes=3 +temp=27 +low=1.45 +high=1.60 +hold=3e-3] model_trip_c3
+} -match near -result {1.527018 0.0001}
+
+# the slope's temperature term alone: at 77 C the gain 1 / (0.2005 - 0.045) takes the trip from
+# 1.485378 V to 1.481049 V
+test trip-slope-temperature "a slope that grows with temperature takes the trip further from the level" -body {
+    set straight [figure [trip_run $exact +codes=3 +temp=77 +low=1.40 +high=1.60 +hold=3e-3] model_trip_c3]
+    set steeper [figure [trip_run [variant steeper {set slope_c1 1e-4}] +codes=3 +temp=77 +low=1.40 +high=1.60 +hold=3e-3] model_trip_c3]
+    expr {$steeper - $straight}
+} -match near -result {-0.004329 0.0001}
+
 test trip-hot "code 3 at 77 C, every temperature term in" -body {
     figure [trip_run $exact +codes=3 +temp=77 +low=1.45 +high=1.55 +hold=3e-3] model_trip_c3
 } -match near -result {1.485378 0.0001}
@@ -145,8 +158,8 @@ test params-missing-file "a missing parameter file fails" -body {
 } -returnCodes error -match glob -result {*cannot read the parameter file*}
 
 test params-missing-name "a missing name fails" -body {
-    trip_run [variant no_slope {drop slope {}}] +codes=3 {*}$window
-} -returnCodes error -match glob -result {*gives no value for slope*}
+    trip_run [variant no_slope {drop slope_c0 {}}] +codes=3 {*}$window
+} -returnCodes error -match glob -result {*gives no value for slope_c0*}
 
 test params-missing-ratio "a missing ratio fails" -body {
     trip_run [variant no_ratio {drop ratio15 {}}] +codes=3 {*}$window
@@ -169,7 +182,7 @@ test params-unknown "an unknown name fails" -body {
 } -returnCodes error -match glob -result {*unknown name ratio16*}
 
 test params-extra-field "a third field on a line fails" -body {
-    trip_run [variant extra {set slope {0.04 0.05}}] +codes=3 {*}$window
+    trip_run [variant extra {set slope_c0 {0.04 0.05}}] +codes=3 {*}$window
 } -returnCodes error -match glob -result {*not a name and a value*}
 
 test params-none "no parameter file given fails" -body {

@@ -23,29 +23,40 @@ customMatch values {apply {{expected actual} {
     return 1
 }}}
 
-# chain figures of a known law, as the chain run prints them
+# chain figures of a known law, as the chain run prints them at its three levels
 proc known_chain {temp} {
     set dT [expr {$temp - 27.0}]
     set vref [expr {0.52 - 1e-4 * $dT + 2e-7 * $dT * $dT}]
     set vrefbuf [expr {$vref - 0.048 - 5e-5 * $dT}]
-    set chain [dict create vref_low $vref vrefbuf_low $vrefbuf vrefcopy_low 0.49 vdd_low 1.62 vdd_high 1.8]
-    for {set k 0} {$k < 16} {incr k} {
-        set tap [expr {(0.63 + 0.012 * $k) * $vrefbuf}]
-        dict set chain tap${k}_low $tap
-        dict set chain dup${k}_low [expr {0.95 * $tap + 0.002 - 3e-5 * $dT}]
+    set chain [dict create]
+    foreach index {0 1 2} supply {1.4 1.62 1.9} {
+        set at _l$index
+        set x [expr {$supply - 1.62}]
+        dict set chain vdd$at $supply
+        dict set chain vref$at $vref
+        dict set chain vrefbuf$at $vrefbuf
+        dict set chain vrefcopy$at 0.49
+        for {set k 0} {$k < 16} {incr k} {
+            set tap [expr {(0.63 + 0.012 * $k) * $vrefbuf}]
+            dict set chain tap$k$at $tap
+            dict set chain dup$k$at [expr {0.95 * $tap + 0.002 - 3e-5 * $dT}]
+        }
+
+        # the selected column sits 4 mV above its line at 1.62 V; vsel rises 20 mV per V with a bow
+        # of 0.3 V per V squared, plus 1 mV per V at 70 C
+        set slope [expr {0.02 + 1e-3 * $dT / 43.0}]
+        set line8 [expr {0.95 * (0.63 + 0.012 * 8) * $vrefbuf + 0.002 - 3e-5 * $dT}]
+        set vsel [expr {$line8 + 0.004 + $slope * $x + 0.3 * $x * $x}]
+        dict set chain vsel$at $vsel
+        if {$index == 1} {
+            dict set chain dup8$at $vsel
+        }
+
+        # the divider bows 1 mV per V above its ratio of a fifth
+        dict set chain vdiv$at [expr {0.2 * $supply + 0.001 * $x}]
     }
-
-    # the selected column sits 4 mV above its line, and vsel rises 20 mV per V
-    set vsel [expr {[dict get $chain dup8_low] + 0.004}]
-    dict set chain dup8_low $vsel
-    dict set chain vsel_low $vsel
-    dict set chain vsel_high [expr {$vsel + 0.02 * 0.18}]
-
-    # the divider bows 1 mV per V above its ratio of a fifth
-    dict set chain vdiv_low [expr {1.62 * 0.2}]
-    dict set chain vdiv_high [expr {1.8 * 0.2 + 0.001 * 0.18}]
     dict set chain gfok_rise_v 1.1
-    dict set chain gfok_fall_v 0.95
+    dict set chain certified_fall_v 0.95
     dict set chain gfok_rise_t 0.7e-3
     dict set chain vrefok_rise_t [expr {0.7e-3 + 1e-3 * exp((27.0 - $temp) / 20.0)}]
     return $chain
@@ -54,14 +65,22 @@ proc known_chain {temp} {
 proc known_parameters {} {
     set chains [lmap temp {0 27 70} {known_chain $temp}]
     set comparators [lmap temp {0 27 70} {dict create offset [expr {-1e-3 + 1e-5 * ($temp - 27)}] delay_rise 2e-5 delay_fall 1e-5}]
-    model::parameters $chains $comparators
+    model::parameters $chains $comparators 27
 }
 
 # fits
 
-test quadratic-known "coefficients of 1 + 2 dT + 3 dT^2 back from three temperatures" -body {
-    model::quadratic {0 27 70} [lmap t {0 27 70} {expr {1 + 2 * ($t - 27) + 3 * ($t - 27) ** 2}}]
+test fit3-known "coefficients of 1 + 2 dT + 3 dT^2 back from three temperatures" -body {
+    model::fit3 {0 27 70} [lmap t {0 27 70} {expr {1 + 2 * ($t - 27) + 3 * ($t - 27) ** 2}}] 27
 } -match values -result {1 2 3}
+
+test fit3-order "the same coefficients from the points in another order" -body {
+    model::fit3 {70 0 27} [lmap t {70 0 27} {expr {1 + 2 * ($t - 27) + 3 * ($t - 27) ** 2}}] 27
+} -match values -result {1 2 3}
+
+test fit3-count "two points are not a quadratic" -body {
+    model::fit3 {0 27} {1 2} 27
+} -returnCodes error -match glob -result "*three points*"
 
 test line-known "gain and intercept of y = 2x - 1" -body {
     model::line {{0 -1} {1 1} {3 5}}
@@ -87,9 +106,26 @@ test parameters-lift "the selected column's lift above its line" -body {
     dict get [known_parameters] lift_c0
 } -match near -result {0.004 1e-9}
 
-test parameters-slope "chain slope less the divider's bow" -body {
-    dict get [known_parameters] slope
-} -match near -result {0.019 1e-9}
+test parameters-slope "chain slope less the divider's bow, at 27 C and its temperature term" -body {
+    set parameters [known_parameters]
+    list [dict get $parameters slope_c0] [dict get $parameters slope_c1] [dict get $parameters bow_c0]
+} -match values -result [list 0.019 [expr {1e-3 / 43.0}] 0.3]
+
+test parameters-level "the chain's middle level" -body {
+    dict get [known_parameters] level
+} -match near -result {1.62 1e-12}
+
+test parameters-temperature "a run at 70 C takes its untempered figures from the 70 C block runs" -body {
+    set chains [lmap temp {0 27 70} {known_chain $temp}]
+    set comparators [lmap temp {0 27 70} {dict create offset 0 delay_rise [expr {1e-5 + 1e-7 * $temp}] delay_fall 1e-5}]
+    dict get [model::parameters $chains $comparators 70] delay_rise
+} -match near -result {1.7e-5 1e-12}
+
+test parameters-stray-temperature "a run at a temperature without block runs fails" -body {
+    set chains [lmap temp {0 27 70} {known_chain $temp}]
+    set comparators [lrepeat 3 [dict create offset 0 delay_rise 1e-5 delay_fall 1e-5]]
+    model::parameters $chains $comparators 85
+} -returnCodes error -match glob -result "*85 C*"
 
 test parameters-ratio "tap ratios against vrefbuf" -body {
     set parameters [known_parameters]
@@ -107,9 +143,9 @@ test parameters-delays "rise and fall delays keep their sides" -body {
 } -match values -result {2e-5 1e-5}
 
 test parameters-missing "a chain without a tap fails" -body {
-    set chains [lmap temp {0 27 70} {dict remove [known_chain $temp] tap3_low}]
+    set chains [lmap temp {0 27 70} {dict remove [known_chain $temp] tap3_l1}]
     set comparators [lrepeat 3 [dict create offset 0 delay_rise 1e-5 delay_fall 1e-5]]
-    model::parameters $chains $comparators
+    model::parameters $chains $comparators 27
 } -returnCodes error -match glob -result *
 
 # comparator response
