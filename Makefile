@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/dewtrip.toml
 DEBIAN_PACKAGES := tclsh:tcl patch:patch rsync:rsync tcldocstrip:tcllib
 
-.PHONY: all setup test tt layout crossings signoff lock clean equivalence flow logic
+.PHONY: all setup test tt layout crossings signoff lock clean equivalence flow logic plots
 
 all: test
 
@@ -47,6 +47,11 @@ flow: setup
 # the decoder's self-checking bench and reset test around the real-number model
 logic: setup
 	tclsh bench/logic.tcl
+
+# datasheet plots from the last whole sign-off run, outside CI
+plots: setup
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox; }
+	tclsh doc/plot.tcl build/signoff/dewtrip
 
 signoff: setup layout
 	mkdir -p build

@@ -1,0 +1,2 @@
+* tt
+.temp 27

@@ -1,0 +1,2 @@
+* tt
+.param vdd=1.8

@@ -1,0 +1,312 @@
+# Dewtrip datasheet
+
+Dewtrip is a brown-out and power-on reset monitor for the 1.8 V domain of a low-power
+microcontroller on SKY130 (sky130A). It holds the active-low reset RSTN low while VDD rises from
+0 V, releases it once VDD passes a trip point that a static 4-bit code trims to 1.62 V, and pulls it
+low again when VDD sags below that point. The monitor runs on nanoamperes from the supply that it
+watches.
+
+The trip point is set by comparing VDD/5 with a selected fraction of a leakage reference. A
+two-transistor reference (vref near 0.52 V at tt) is copied onto a ladder of 83 leakage units, and
+the code selects one of sixteen taps through transmission gates. A multiple voltage duplicator
+carries the reference and every tap to the selector through zero-VGS columns, so no high-impedance
+node of the ladder sees switch leakage. The technique follows "248pW, 0.11mV/°C Glitch-Free
+Programmable Voltage Detector With Multiple Voltage Duplicator for Energy Harvesting" (Someya et
+al.), Sections II and III. RSTN is the AND of the trip comparator, a glitch-free stacked-PMOS supply
+detector and a settled flag, which confirms that the tap chain has reached its level after
+power-up.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd | supply, input | monitored supply and the monitor's own supply, 0 V to 1.98 V |
+| vss | ground | |
+| code0 | input | trim code, least significant bit |
+| code1, code2 | input | trim code |
+| code3 | input | trim code, most significant bit |
+| rstn | output | reset, active low, at VDD once VDD lies above the trip point |
+
+The code pins are static and belong to the VDD domain. They must follow VDD from 0 V, so each is
+tied to vdd or vss, directly or through a resistor of up to 10 kOhm as in every testbench, and the
+code cannot come from a register that RSTN clears. RSTN is specified into 1 pF, into which it rises
+in 0.30 to 0.35 us (sim output_block). Its pull-up is a weak PMOS (w = 0.42 um, l = 2 um), and no
+resistive load on RSTN has been simulated.
+
+## Operation
+
+### Power-up
+
+While VDD rises from 0 V, the output stage holds RSTN near VSS. The supply detector keeps its output
+low below about 1.1 V (1.099, 1.184 and 1.172 V on the 1 ms ramp at tt, ss_cold and ff_hot, sim
+detector_block), and RSTN stays low on the ramps and holds of the rows startup_glitch and
+hold_low. Above that level the reference, its copies and the selected tap rise on leakage
+currents, and the settled flag holds RSTN low until they have reached their levels. RSTN is then
+released when VDD/5 passes the selected tap.
+
+At tt and ff_hot the chain settles within the 1 ms ramp, and RSTN is released shortly after VDD
+passes the trip point. At ss_cold the chain slews on 1 to 23 pA, and the release waits for the
+settled flag long after the ramp has reached 1.98 V. This wait is recorded as out of reach within
+the 20 nA budget at tt, and RSTN stays low throughout it.
+
+| 1 ms ramp from 0 V to 1.98 V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| code chosen at 27 C | 7 | 15 | 1 |
+| trip point of that code at the corner's temperature | 1.6088 V | 1.6597 V | 1.6005 V |
+| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.869 ms | 60.5 ms | 0.818 ms |
+| VDD at release | 1.721 V | 1.979 V | 1.619 V |
+
+Runs: sim ramp at each corner with `--at ramp_us=1000`. The notes (doc/notes.md, start-up
+timeline) give 60 to 70 ms for the settled flag at ss_cold on ramps of 1 ms and 10 us.
+
+![start-up at tt](ramp_tt.png)
+![start-up at ss_cold](ramp_ss_cold.png)
+![start-up at ff_hot](ramp_ff_hot.png)
+
+### Brown-out
+
+When VDD falls through the trip point, the comparator pulls RSTN low (brownout_delay and
+sag_delay). The tap chain and the reference run from held rails, each charged from VDD and held by
+MIM capacitors, so a fast fall does not move the trip point while the comparator answers. On a slow
+fall the rails droop with their loads and the tap chain follows them, so the falling trip lies lower
+than on the 0.1 V/us fall. The function bench prints that level (fall_v, on a 1 mV/us fall) without
+a limit.
+
+Two paths pull RSTN low when the supply collapses. The detector's sag path pulls its output low once
+VDD falls about 0.6 V below its last peak. An output clamp, fed from the last supply peak held on a
+MIM capacitor, pulls RSTN low once VDD lies a threshold below that peak, whatever VDD has become.
+After a drop to 0 V or to 0.5 V, RSTN stays low on the ramp back until VDD is again within 50 mV of
+the trip point (dropout_low). At ff_hot the detector alone does not pull its output low on a fall
+from 1.8 V to 1.0 V (detector_block), and the comparator's path covers that case in the whole
+monitor (sag_delay).
+
+Runs of the plots: sim fall at each corner, VDD from 1.8 V to 1.5 V at 0.1 V/us.
+
+![brown-out at tt](fall_tt.png)
+![brown-out at ss_cold](fall_ss_cold.png)
+![brown-out at ff_hot](fall_ff_hot.png)
+
+## Trim
+
+### Codes
+
+Tap k lies on node 53 + k of the 83-unit ladder, at (53 + k)/83 of vrefbuf, the buffered copy of
+vref. The trip point of a code is the mean of the VDD levels at which RSTN crosses VDD/2 on a
+rising and a falling sweep at 0.1 mV/us, after power-up and a settling hold. The trip points below
+were measured at 27 C.
+
+| code | tap node | tap ratio | trip at tt (V) | trip at ss_cold (V) | trip at ff_hot (V) |
+|---|---|---|---|---|---|
+| 0 | 53 | 0.6386 | 1.4118 | 1.2472 | 1.5922 |
+| 1 | 54 | 0.6506 | 1.4398 | 1.2684 | 1.6239 |
+| 2 | 55 | 0.6627 | 1.4686 | 1.3037 | 1.6557 |
+| 3 | 56 | 0.6747 | 1.4966 | 1.3210 | 1.6873 |
+| 4 | 57 | 0.6867 | 1.5247 | 1.3496 | 1.7191 |
+| 5 | 58 | 0.6988 | 1.5528 | 1.3720 | 1.7509 |
+| 6 | 59 | 0.7108 | 1.5810 | 1.3975 | 1.7827 |
+| 7 | 60 | 0.7229 | 1.6093 | 1.4214 | 1.8145 |
+| 8 | 61 | 0.7349 | 1.6376 | 1.4460 | 1.8464 |
+| 9 | 62 | 0.7470 | 1.6660 | 1.4703 | 1.8783 |
+| 10 | 63 | 0.7590 | 1.6944 | 1.4943 | 1.9102 |
+| 11 | 64 | 0.7711 | 1.7229 | 1.5188 | 1.9422 |
+| 12 | 65 | 0.7831 | 1.7515 | 1.5428 | 1.9742 |
+| 13 | 66 | 0.7952 | 1.7802 | 1.5660 | 2.0062 |
+| 14 | 67 | 0.8072 | 1.8090 | 1.5904 | 2.0383 |
+| 15 | 68 | 0.8193 | 1.8378 | 1.6133 | 2.0704 |
+
+Runs: sim trim at tt, ss_cold and ff_hot, each with `--at temp=27`. The steps run 27.98 to
+28.85 mV at tt and 31.64 to 32.10 mV at ff_hot. At ss and 27 C the whole range lies below 1.62 V,
+and code 15 is the best code, 6.7 mV low. There the trip of a code also depends on the hold's
+history by up to about 10 mV, which shows as uneven steps (17.3 to 35.4 mV). At ff_hot codes 13 to
+15 trip above the supply range. The rows monotonic, step and code_range judge the steps at the
+corners' own temperatures.
+
+![trip against code](trim.png)
+
+The best code is the one whose trip lies nearest 1.62 V at 27 C. It is code 7 at tt, code 15 at
+ss_cold and code 1 at ff_hot. At that code the trip falls from 0 C to 70 C at every corner, by the
+peak-to-peak figures of the row drift.
+
+| corner and best code | trip at 0 C | trip at 27 C | trip at 70 C |
+|---|---|---|---|
+| tt, code 7 | 1.6396 V | 1.6088 V | 1.5761 V |
+| ss_cold, code 15 | 1.6597 V | 1.6142 V | 1.5686 V |
+| ff_hot, code 1 | 1.6303 V | 1.6239 V | 1.6005 V |
+
+Runs: sim drift at each corner. Each run measures its own trip points, so the figures at 27 C
+differ from the code table by up to 1 mV.
+
+![trip against temperature](drift.png)
+
+### Trim at test
+
+The code is chosen once, at 27 C, and held on the code pins from then on. A tester runs these
+steps:
+
+1. Drive VDD through at most 100 Ohm and tie the code pins through 10 kOhm, so that they follow
+   VDD from 0 V.
+2. Ramp VDD from 0 V to 1.62 V in 1 ms and hold it for 54 ms, twice the settling time of the tap
+   chain at the slow process and 27 C.
+3. Step the code from 0 upwards and read RSTN about 5 ms after each step. RSTN high means that
+   the code trips below 1.62 V. The last code that reads high and the next code bracket 1.62 V.
+   Where every code reads low, the pair is codes 0 and 1, and where every code reads high, codes
+   14 and 15.
+4. Measure the trip point of each code of the pair. Power up as in step 2, but to 25 mV below
+   the expected trip, then sweep VDD 50 mV up and back down at 0.1 mV/us, and take the mean of
+   the VDD levels at which RSTN crosses VDD/2 rising and falling. The falling sweep runs 0.1 V below the foot of the
+   rising one, because the falling crossing lies lower. If both trips lie on the same side of
+   1.62 V, move the pair one code that way and measure again.
+5. Program the code whose trip lies nearer 1.62 V.
+
+Steps 4 and 5 are those of the sign-off benches (bench/search.tcl). The benches find the pair
+from coarse sweeps of codes 0 and 15 up to 2.2 V, above the supply range, instead of step 3.
+The static read of step 3 and its 5 ms settle, about four settling constants of vsel at the slow
+process and 27 C as estimated from the start-up timeline in doc/notes.md, have not been
+simulated.
+
+## Electrical characteristics
+
+VDD runs from 0 V to 1.98 V and the temperature from 0 to 70 C. The figures are judged at three
+corners. Every bench drives VDD itself, and the supply current is held at 1.8 V.
+
+| corner | process | temperature | resistors and capacitors |
+|---|---|---|---|
+| tt | tt | 27 C | typical |
+| ss_cold | ss | 0 C | high |
+| ff_hot | ff | 70 C | low |
+
+Every row below is one of the specification's rows (signoff/dewtrip.limits.toml), one of the
+project's own rows (signoff/dewtrip.toml) or a drawn block's row (signoff/dewtrip_*.limits.toml).
+The source column says what was simulated.
+
+| source | what was simulated |
+|---|---|
+| core extracted | the whole monitor, with the reference, the ladder and the duplicator extracted from their layout (capacitance only) and the other blocks from their schematics with estimated wire loads |
+| layout | the drawn block alone, extracted |
+| schematic | the block alone, from its schematic |
+| model | the real-number model |
+
+The figures come from `bash .ci/run` on a clean clone of 7add33c. The best code is the one chosen
+at 27 C at each corner. Rows with one figure hold at tt alone.
+
+| row | description | limit | tt | ss_cold | ff_hot | source | state |
+|---|---|---|---|---|---|---|---|
+| function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7466 V | | | core extracted | met |
+| function | the same at every corner | 1.30 to 1.95 V | 1.7466 V | 1.9789 V | 1.8406 V | core extracted | not met at ss_cold |
+| trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6093 V | 1.6133 V | 1.6239 V | core extracted | met |
+| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14 | at least 0 mV | 180.2 mV | 15.6 mV | 19.5 mV | core extracted | met |
+| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 97.4 to 176.0 mV | | | core extracted | met |
+| monotonic | smallest step between adjacent codes | at least 0 mV | 28.0 mV | 20.2 mV | 31.4 mV | core extracted | met |
+| step | largest step between adjacent codes | at most 30 mV | 28.8 mV | 27.3 mV | 31.6 mV | core extracted | not met at ff_hot |
+| code_range | trip of code 15 less that of code 0 | at least 420 mV | 426.0 mV | | | core extracted | met |
+| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 63.5 mV | 91.1 mV | 29.8 mV | core extracted | not met at tt and ss_cold |
+| drift_stretch | stretch bound of drift | at most 25 mV | 63.5 mV | 91.1 mV | 29.8 mV | core extracted | stretch, missed |
+| startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.21 mV | core extracted | met |
+| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 112.0 mV | 319.8 mV | 18.9 mV | core extracted | not met at tt and ss_cold |
+| brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 22.4 us | 19.5 us | 7.1 us | core extracted | met |
+| bias_startup | VDD at which the bias current reaches half its settled value, 1 ms ramp | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | schematic | met |
+| bias_running | settled bias current | at least 0.1 nA | 0.46 nA | 0.37 nA | 0.79 nA | schematic | met |
+| supply_current | supply current at 1.8 V | at most 20 nA | 15.96 nA | | | core extracted | met |
+| supply_current_stretch | stretch bound of supply_current | at most 5 nA | 15.96 nA | | | core extracted | stretch, missed |
+| hold_low | highest RSTN on a 10 us ramp to 1.50 V held for 5 ms | at most 150 mV | 19.6 mV | 0.55 mV | 0.48 mV | core extracted | met |
+| sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.1 to 7.6 us | core extracted | met |
+| vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 4.15 / 4.34% | 4.05 / 4.14% | 1.76 / 1.62% | core extracted | not met at tt and ss_cold |
+| dropout_low | highest RSTN on the ramp back after a drop to 0 V / 0.5 V, until VDD is within 50 mV of the trip | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.04 / 0.002 mV | core extracted | met |
+| vref_fall_drop | drop of vref 50 us after a fall from 1.98 V to 1.5 V at 0.1 V/us | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | layout | met |
+| tap_start | largest tap error 100 us after the ladder's top is driven up, against its DC level | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | layout | not met |
+| copy_supply | largest change of a column's output between VDD = 1.62 V and 1.98 V | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | layout | not met |
+| model_agreement | model against the extracted trip at four codes | at most 10 mV | | | | model | not yet run |
+| logic_bench | failed checks of the decoder's self-checking bench | 0 | | | | | not yet run |
+| logic_reset | unknown outputs in the decoder's Icarus reset test | 0 | | | | | not yet run |
+| flow_setup_slack | worst slack at the slow corner, 5% derate | at least 0 ns | | | | | not yet run |
+| flow_hold_slack | worst slack at the fast corner, 5% derate | at least 0 ns | | | | | not yet run |
+| flow_violations | routing and DRC violations of the routed decoder | 0 | | | | | not yet run |
+
+The runs of the plots in this datasheet, on the same circuit, give the figures of release_delay,
+brownout_delay, drift and trimmed_trip within the last digit shown here, and startup_glitch on the
+1 ms ramp of 0.31, 0.37 and 0.20 mV.
+
+### Rows not met
+
+The stretch rows gate nothing. Every other row that is not met stands in signoff/pending with
+its reason, and no release is cut while one does.
+
+| row | reason |
+|---|---|
+| function, release_delay at ss_cold | The release waits for the settled flag, because every node of the tap chain slews on 1 to 23 pA and its own junctions inject ten times that while the rail rises. A hundredfold faster chain would draw far more than 20 nA at tt. Out of reach, with the attempts recorded in doc/notes.md. |
+| release_delay at tt | The comparator takes 17 us to answer on the 1 ms ramp, and vsel sits about 5 mV high while the rail rises. Of four recorded attempts, the faster ones pulse RSTN on the 10 us ramp at ff_hot. |
+| step at ff_hot | Together with code_range it needs a trip ratio of ff_hot over tt of at most 1.071, and the reference gives 1.11 to 1.13. Out of reach after three attempts. |
+| drift at tt and ss_cold | Each millivolt that the chain gains from 0 to 70 C costs about 4 mV of working level at vref or vrefbuf, which raises ff_hot against ss_cold and breaks untrimmed_in_range. The selector's off switches also lift vsel by about 7 mV at ss and 0 C. The best figures, 43.6 and 84.9 mV, came with the reference's lower rows at l = 0.6 um, which moved untrimmed_in_range at ff_hot to -67 mV. |
+| vsel_coupling | The comparator's input charge follows its tail on a supply fall. Three attempts are recorded. |
+| tap_start | The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, which moves every node by about 4.5 mV. At ss_cold the follower gates also lag. The best attempt, 2.10 mV at ff_hot with every pair doubled, was not kept because it slows vrefbuf at ss_cold. |
+| copy_supply | Columns of l = 0.5 um move 3.3 mV per volt of rail, and vrefbuf carries two of them. Longer units miss release_delay at tt. |
+| model_agreement | The real-number model's agreement with the transistors has not been run in sign-off. |
+| logic and flow rows | The decoder's SystemVerilog source, bench, reset test and flow have not been run in sign-off. |
+
+## Supply current
+
+At 1.8 V, 27 C and tt the monitor draws the current of the row supply_current, below the 20 nA
+limit and above the 5 nA stretch bound. One probe a block (scratch, doc/notes.md) divides it as
+follows.
+
+| block | current at 1.8 V, tt |
+|---|---|
+| duplicator columns | 9.6 nA |
+| the two comparators | 3.5 nA |
+| bias | 1.4 nA |
+| divider | 0.9 nA |
+| reference | 0.3 nA |
+| detector | 0.2 nA |
+
+Leakage sets most of it, so the current grows steeply with temperature and process. It is specified
+at tt alone, and no figure at ss_cold or ff_hot has been taken.
+
+## Behavioural model
+
+`model/dewtrip.sv` is a real-number SystemVerilog model of the monitor for chip-level simulation.
+Its ports are vdd (real), temp (real), code0 to code3 and rstn. Its parameters come from a file for
+each corner, written by `bench/model.tcl` from simulations of the transistors at that corner. Its
+agreement with the transistors (model_agreement) has not yet been run, so no figure of this
+datasheet comes from the model.
+
+## Layout
+
+The reference, the ladder and the duplicator are drawn in Magic by `layout/core.tcl` (`make
+layout`, GDS in build/layout). Each is a leaf cell with its own sign-off configuration, and each
+passes DRC in KLayout and Magic with no error and matches its schematic in netgen. Magic extracts no
+n-well diode, so each cell has a schematic companion (dewtrip_reference_wells, dewtrip_ladder_wells,
+dewtrip_duplicator_wells) that holds the diodes of its drawn wells. The other blocks are not drawn
+yet.
+
+| cell | size (um) | DRC (KLayout, Magic) | LVS |
+|---|---|---|---|
+| dewtrip_reference | 22.7 x 29.7 | 0, 0 | match |
+| dewtrip_ladder | 544.0 x 52.1 | 0, 0 | match |
+| dewtrip_duplicator | 124.1 x 33.5 | 0, 0 | match |
+
+| cell | pins, in the order of the subcircuit | layers |
+|---|---|---|
+| dewtrip_reference | vdd, vss, vref | vdd and vss on metal1, vref on metal2, at the lower edge |
+| dewtrip_ladder | vref, vrefbuf, vss, tap0 to tap15, n1 to n52, n69 to n82 | vref and the taps on metal2, vrefbuf on metal4, vss on metal3, the other nodes on metal1 for the well cell |
+| dewtrip_duplicator | vdd, vss, vref, tap0 to tap15, vrefcopy, vrefbuf, dup0 to dup15 | vdd and vss on metal1 at the left edge, the inputs on metal2 and the outputs on metal3 at the lower edge |
+
+In the reference the lvt source and diode rows stand in A B B A order about one centre line. The
+ladder's units lie in one row with a dummy at each end, and the duplicator's columns stand side by
+side with three dummy columns that shield neighbouring inputs.
+
+![drawn core](core.png)
+
+## Plots
+
+The plots are drawn by `tclsh doc/plot.tcl FOLDER ...` with gnuplot, where each FOLDER is the
+output of `signoff run signoff/dewtrip.toml` (build/signoff/dewtrip), the output of one or more
+`signoff sim` runs, or a single run folder. The script takes the trim runs at 27 C, the drift runs,
+the 1 ms ramps and the falls from 1.8 V to 1.5 V that it finds, and fails when a run lacks a
+figure or a waveform that its plot needs. The plots here were drawn from these runs:
+
+| plot | run |
+|---|---|
+| trim.png | `signoff sim signoff/dewtrip.toml trim --corner C --at temp=27` at tt, ss_cold and ff_hot |
+| drift.png | `signoff sim signoff/dewtrip.toml drift --corner C` at tt, ss_cold and ff_hot |
+| ramp_tt.png, ramp_ss_cold.png, ramp_ff_hot.png | `signoff sim signoff/dewtrip.toml ramp --corner C --at ramp_us=1000` |
+| fall_tt.png, fall_ss_cold.png, fall_ff_hot.png | `signoff sim signoff/dewtrip.toml fall --corner C` |
