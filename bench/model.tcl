@@ -86,48 +86,56 @@ proc model::need {found names context} {
     }
 }
 
-# chain: ramp to the lowest level, hold, creep to each next level at the sweep's rate and hold
-# there, then a brown-out fall. Every node is read at the end of each hold
+# chain: one run a level, each a 1 ms ramp from 0 V and a hold, as the trip search's window foot
+# sees it, because at the hold's end the taps still remember how the supply got there (about 1 mV
+# higher after a creep from 1.4 V to 1.62 V than after a ramp from 0 V, at tt). The middle run ends
+# in a brown-out fall
 
 proc model::chain {temp} {
     variable levels
+    variable reference
+    set found [dict create hold [search::hold_time $temp]]
+    set index 0
+    foreach level $levels {
+        set found [dict merge $found [chain_run $temp $level $index [expr {$index == $reference}]]]
+        incr index
+    }
+
+    # the chain is certified again from scratch once gfok or the settled flag falls; at ss and 0 C
+    # the detector alone holds gfok through the fall (the replica empties the slow copy instead)
+    set falls [lmap name {gfok_fall_v vrefok_fall_v} {
+        expr {[dict exists $found $name] ? [dict get $found $name] : -Inf}
+    }]
+    if {[tcl::mathfunc::max {*}$falls] == -Inf} {
+        error "model: neither gfok nor the settled flag fell on the chain's fall at $temp C"
+    }
+    dict set found certified_fall_v [tcl::mathfunc::max {*}$falls]
+    return $found
+}
+
+proc model::chain_run {temp level index with_fall} {
     variable chain_code
     set hold [search::hold_time $temp]
-    set points [list 0 0 1e-3 [lindex $levels 0]]
-    set dense [list 0 1e-3 5e-6]
-    set ends {}
-    set time 1e-3
-    set previous [lindex $levels 0]
-    foreach level $levels {
-        if {$level != $previous} {
-            set start $time
-            set time [expr {$time + ($level - $previous) / 100.0}]
-            lappend points $time $level
-            lappend dense $start $time 10e-6
-        }
-        set time [expr {$time + $hold}]
-        lappend points $time $level
-        lappend ends $time
-        set previous $level
+    set end [expr {1e-3 + $hold}]
+    set points [list 0 0 1e-3 $level $end $level]
+    set stop $end
+    if {$with_fall} {
+        set fall [expr {$end + ($level - 0.5) / 1e5}]
+        set stop [expr {$fall + 100e-6}]
+        lappend points $fall 0.5 $stop 0.5
+        set points [search::dense $points [expr {$end - 10e-6}] $stop 1e-6]
     }
-    set top $time
-    set fall [expr {$top + ($previous - 0.5) / 1e5}]
-    set stop [expr {$fall + 100e-6}]
-    lappend points $fall 0.5 $stop 0.5
-    lappend dense [expr {$top - 10e-6}] $stop 1e-6
-    foreach {from to interval} $dense {
-        set points [search::dense $points $from $to $interval]
-    }
+    set points [search::dense $points 0 1e-3 5e-6]
     set pwl {}
     foreach {t v} $points {
         lappend pwl "[format %.9g $t] [format %.9g $v]"
     }
 
     set folder [search::setting DIR]
-    set name chain_t$temp
+    set name chain_t${temp}_l$index
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
-    puts $handle "* $name: the trip chain at $temp C, held at [join $levels {, }] V"
+    puts $handle "* $name: the trip chain at $temp C, held at [format %.4f $level] V"
     puts $handle ".include \"[search::setting HEADER]\""
     puts $handle ".include \"[search::setting NETLIST]\""
     puts $handle [chain_subckt]
@@ -142,40 +150,26 @@ proc model::chain {temp} {
     puts $handle ".control"
     puts $handle "set numdgt=9"
     puts $handle "run"
-    set index 0
-    foreach time $ends {
-        puts $handle [join [find_lines [node_list] $time l$index] "\n"]
-        incr index
+    puts $handle [join [find_lines [node_list] $end l$index] "\n"]
+    set names {}
+    foreach node [list vdd {*}[node_list]] {
+        lappend names ${node}_l$index
     }
-    puts $handle "let half = 0.5 * v(vdd)"
-    puts $handle "meas tran gfok_rise_v find v(vdd) when v(xchain.gfok)=half rise=1"
-    puts $handle "meas tran gfok_rise_t when v(xchain.gfok)=half rise=1"
-    puts $handle "meas tran vrefok_rise_t when v(xchain.vrefok)=half rise=last to=[format %.9g [lindex $ends 0]]"
-    puts $handle "meas tran gfok_fall_v find v(vdd) when v(xchain.gfok)=half fall=1 from=[format %.9g $top]"
-    puts $handle "meas tran vrefok_fall_v find v(vdd) when v(xchain.vrefok)=half fall=1 from=[format %.9g $top]"
+    if {$with_fall} {
+        puts $handle "let half = 0.5 * v(vdd)"
+        puts $handle "meas tran gfok_rise_v find v(vdd) when v(xchain.gfok)=half rise=1"
+        puts $handle "meas tran gfok_rise_t when v(xchain.gfok)=half rise=1"
+        puts $handle "meas tran vrefok_rise_t when v(xchain.vrefok)=half rise=last to=[format %.9g $end]"
+        puts $handle "meas tran gfok_fall_v find v(vdd) when v(xchain.gfok)=half fall=1 from=[format %.9g $end]"
+        puts $handle "meas tran vrefok_fall_v find v(vdd) when v(xchain.vrefok)=half fall=1 from=[format %.9g $end]"
+        lappend names gfok_rise_v gfok_rise_t vrefok_rise_t
+    }
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
 
     set found [figures [search::run_ngspice $deck [file join $folder $name.log]]]
-    set names {gfok_rise_v gfok_rise_t vrefok_rise_t}
-    for {set index 0} {$index < [llength $levels]} {incr index} {
-        foreach node [list vdd {*}[node_list]] {
-            lappend names ${node}_l$index
-        }
-    }
-    need $found $names "the chain at $temp C"
-
-    # the chain is certified again from scratch once gfok or the settled flag falls; at ss and 0 C
-    # the detector alone holds gfok through the fall (the replica empties the slow copy instead)
-    set falls [lmap name {gfok_fall_v vrefok_fall_v} {
-        expr {[dict exists $found $name] ? [dict get $found $name] : -Inf}
-    }]
-    if {[tcl::mathfunc::max {*}$falls] == -Inf} {
-        error "model: neither gfok nor the settled flag fell on the chain's fall at $temp C"
-    }
-    dict set found certified_fall_v [tcl::mathfunc::max {*}$falls]
-    dict set found hold $hold
+    need $found $names "the chain at $temp C and $level V"
     return $found
 }
 
@@ -314,7 +308,6 @@ proc model::unselected {} {
 
 proc model::parameters {chains comparators corner_temp} {
     variable temps
-    variable levels
     variable reference
     variable chain_code
     set here [lsearch -exact $temps $corner_temp]
@@ -340,7 +333,7 @@ proc model::parameters {chains comparators corner_temp} {
         lappend divider $divider_here
         set supplies {}
         set effective {}
-        for {set index 0} {$index < [llength $levels]} {incr index} {
+        foreach index {0 1 2} {
             set supply [dict get $chain vdd_l$index]
             lappend supplies $supply
             lappend effective [expr {[dict get $chain vsel_l$index] - ([dict get $chain vdiv_l$index] - $divider_here * $supply)}]

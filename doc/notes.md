@@ -184,7 +184,7 @@ at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_co
   share it: the first to ask runs the search and leaves the code and its trip under build/search,
   keyed by the corner's header, the cells, the top and the search scripts, and the others wait for
   that record and name its run folder in their shared.txt. Because the waiting benches sleep, CI
-  runs sixteen benches at once on the eight cores. hold and fall at ff_hot gave code 0, a trip of
+  runs sixteen benches at once on the eight cores. hold and fall at ff_hot gave code 0 (code 1 since the first tap moved to node 53), a trip of
   1.6005 V, hold_low 0.48 mV and brownout_delay 7.13 us with one search between them (sim hold
   and fall at ff_hot), as each gave with its own search before.
 
