@@ -45,6 +45,26 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | output | `spice/dewtrip_output.spice` | RSTN = cmp AND gfok AND vrefok, with a clamp fed from the last supply peak that holds RSTN low once VDD has collapsed |
 | top | `spice/dewtrip.spice` | ports vdd, vss, code0 to code3, rstn |
 
+The datasheet is `doc/datasheet.md`.
+
+## Model and logic
+
+`model/dewtrip.sv` is a real-number SystemVerilog model of the whole monitor for chip-level
+simulation, with the top's ports (vdd and temp as reals) and the trip point as a function of code,
+temperature and the chain's slope against VDD, the response delays, the detector and the settled
+flag. Its parameters for a corner come from one file, which `bench/model.tcl` writes from block runs
+at that corner (the chain held at three levels, the comparator with its output stage) at 0, 27 and
+70 C. The same bench then compares the model's trip points with the whole circuit's at codes 1, 5,
+10 and 14. `model/dewtrip_tt.params` is the file of the typical corner, written by that bench.
+
+`rtl/dewtrip_decoder.sv` is the trim decoder's source. `tests/decoder.test` proves the kit-cell
+netlist `spice/dewtrip_decoder.spice` equal to it in Yosys (`rtl/netlist.tcl` reads the netlist as
+a cell-level design, `rtl/equivalence.tcl` runs the proof). `bench/logic.tcl` runs the
+self-checking bench and the power-up reset test around the model and the decoder in Icarus, and
+`flow/run.tcl` takes the decoder through the stock sky130hd OpenROAD flow and times it at
+ss_n40C_1v60 (setup) and ff_n40C_1v95 (hold) with a 5% derate. The flow lays out a synthesis of
+the source, which the proof ties to the hand-written netlist.
+
 ## Layout
 
 `layout/core.tcl` draws the reference, the ladder and the duplicator in Magic, each as a leaf
@@ -95,7 +115,12 @@ their layout and the other blocks from their schematics. Rows marked open stand 
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | open |
-| model_agreement, logic, flow rows | | not built | | | open |
+| model_agreement (model) | at most 10 mV | 1.32 mV | 10.63 mV | 2.01 mV | open (ss_cold) |
+| logic_bench (model and decoder) | 0 | 0 | - | - | met |
+| logic_reset (model and decoder) | 0 | 0 | - | - | met |
+| flow_setup_slack (ss_n40C_1v60, routed) | at least 0 ns | 2.357 ns | - | - | met |
+| flow_hold_slack (ff_n40C_1v95, routed) | at least 0 ns | 0.252 ns | - | - | met |
+| flow_violations (router, antenna, KLayout) | 0 | 0 | - | - | met |
 
 At code 8 and 27 C the trip is 1.4460 V at ss, 1.6376 V at tt and 1.8464 V at ff (CI's trim
 runs), a corner ratio of 1.277 ff over ss and 1.128 ff over tt. The planted faults
@@ -111,7 +136,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | command | what it does |
 |---|---|
 | `make tt` | runs the whole circuit at the typical corner and prints the VDD at which RSTN is released on the 1 ms ramp (release_v) and at which it falls again on a 1 mV/us fall (fall_v) |
-| `make test` | runs the tests of the measurement and search scripts |
+| `make test` | runs the tests of the measurement, search, model, logic, flow and plot scripts, and the decoder's equivalence proof |
+| `make equivalence` | proves in Yosys that the decoder's cell netlist equals its SystemVerilog source |
+| `make logic` | runs the decoder's self-checking bench and reset test around the model in Icarus |
+| `make flow` | runs the decoder through the stock OpenROAD flow in `build/flow` and prints both slacks and the violation count |
+| `make plots` | redraws the datasheet's plots with gnuplot from `build/signoff/dewtrip`, outside CI |
 | `make layout` | draws the reference, the ladder and the duplicator with `layout/core.tcl` in Magic and writes their GDS to `build/layout` |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
 | `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |

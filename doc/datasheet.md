@@ -215,12 +215,12 @@ at 27 C at each corner. Rows with one figure hold at tt alone.
 | vref_fall_drop | drop of vref 50 us after a fall from 1.98 V to 1.5 V at 0.1 V/us | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | layout | met |
 | tap_start | largest tap error 100 us after the ladder's top is driven up, against its DC level | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | layout | not met |
 | copy_supply | largest change of a column's output between VDD = 1.62 V and 1.98 V | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | layout | not met |
-| model_agreement | model against the extracted trip at four codes | at most 10 mV | | | | model | not yet run |
-| logic_bench | failed checks of the decoder's self-checking bench | 0 | | | | | not yet run |
-| logic_reset | unknown outputs in the decoder's Icarus reset test | 0 | | | | | not yet run |
-| flow_setup_slack | worst slack at the slow corner, 5% derate | at least 0 ns | | | | | not yet run |
-| flow_hold_slack | worst slack at the fast corner, 5% derate | at least 0 ns | | | | | not yet run |
-| flow_violations | routing and DRC violations of the routed decoder | 0 | | | | | not yet run |
+| model_agreement | largest difference of the model's trip from the whole circuit's at codes 1, 5, 10 and 14 | at most 10 mV | 1.32 mV | 10.63 mV | 2.01 mV | model against core extracted | not met at ss_cold |
+| logic_bench | failed checks of the self-checking bench around the model and the decoder | 0 | 0 | | | model and decoder source | met |
+| logic_reset | unknown outputs in the Icarus power-up and reset test | 0 | 0 | | | model and decoder source | met |
+| flow_setup_slack | worst setup slack of the routed decoder at ss_n40C_1v60, 5% derate | at least 0 ns | 2.357 ns | | | routed decoder | met |
+| flow_hold_slack | worst hold slack of the routed decoder at ff_n40C_1v95, 5% derate | at least 0 ns | 0.252 ns | | | routed decoder | met |
+| flow_violations | routing, antenna and KLayout DRC violations of the routed decoder | 0 | 0 | | | routed decoder | met |
 
 The runs of the plots in this datasheet, on the same circuit, give the figures of release_delay,
 brownout_delay, drift and trimmed_trip within the last digit shown here, and startup_glitch on the
@@ -240,8 +240,7 @@ its reason, and no release is cut while one does.
 | vsel_coupling | The comparator's input charge follows its tail on a supply fall. Three attempts are recorded. |
 | tap_start | The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, which moves every node by about 4.5 mV. At ss_cold the follower gates also lag. The best attempt, 2.10 mV at ff_hot with every pair doubled, was not kept because it slows vrefbuf at ss_cold. |
 | copy_supply | Columns of l = 0.5 um move 3.3 mV per volt of rail, and vrefbuf carries two of them. Longer units miss release_delay at tt. |
-| model_agreement | The real-number model's agreement with the transistors has not been run in sign-off. |
-| logic and flow rows | The decoder's SystemVerilog source, bench, reset test and flow have not been run in sign-off. |
+| model_agreement at ss_cold | At code 5 the held chain and the comparator put the model within 0.02 mV of vsel at 1.40 V, yet the whole circuit trips 9.4 mV higher. At ss_cold the held rails keep their level through the falling half of the measuring sweep, so the measured trip depends on where the sweep turns. Four attempts are recorded in doc/notes.md. |
 
 ## Supply current
 
@@ -264,10 +263,34 @@ at tt alone, and no figure at ss_cold or ff_hot has been taken.
 ## Behavioural model
 
 `model/dewtrip.sv` is a real-number SystemVerilog model of the monitor for chip-level simulation.
-Its ports are vdd (real), temp (real), code0 to code3 and rstn. Its parameters come from a file for
-each corner, written by `bench/model.tcl` from simulations of the transistors at that corner. Its
-agreement with the transistors (model_agreement) has not yet been run, so no figure of this
-datasheet comes from the model.
+It is compiled with the decoder's source through `model/dewtrip.f` (timescale 1 ns / 1 ps), for
+example `iverilog -g2012 -c model/dewtrip.f top.sv`, and reads its parameter file from `+params=PATH`
+or from its string parameter PARAMS. It stops at time 0 on a missing, repeated, unknown or garbled
+entry.
+
+| port | type | description |
+|---|---|---|
+| vdd | input real | supply in volts |
+| temp | input real | temperature in C |
+| code0 to code3 | input logic | trim code |
+| rstn | output logic | reset, active low, 0 from time 0 and never unknown |
+
+The model compares VDD/5 with the selected tap's copy. With dT = T - 27 C and each coefficient
+group a quadratic in dT, vsel = column_gain x ratio(k) x vrefbuf(T) + column(T) + lift(T) +
+slope(T) (VDD - level) + bow(T) (VDD - level)^2, vdiv = divider(T) VDD, and the comparator decides
+high once vdiv - vsel exceeds offset(T). Its decision reaches RSTN after delay_rise or delay_fall
+and is dropped when it reverses sooner. RSTN also waits for the detector (detector_rise, with
+hysteresis down to detector_fall) and for a settled flag that rises settle_27 exp((27 - T) /
+settle_kelvin) after the detector, and falls with it.
+
+`bench/model.tcl` writes the file of a corner from block runs at that corner's process at 0, 27 and
+70 C: the tap chain (the monitor without its output stage) held at 1.4, 1.62 and 1.9 V after a 1 ms
+ramp, and the comparator with its bias and output stage. Figures without a temperature law (tap
+ratios, delays and detector levels) are those of the corner's own temperature, so the file is
+exact at that temperature and follows the temperature laws elsewhere. `model/dewtrip_tt.params` is
+the typical corner's file. The model's trip points agree with the whole circuit's within 1.32 mV at
+tt and 2.01 mV at ff_hot, and within 10.63 mV at ss_cold (sim model at each corner), where the
+measured trip itself depends on the measuring sweep (Rows not met).
 
 ## Layout
 

@@ -501,6 +501,91 @@ current at tt stays 15.96 nA (sim idd at tt).
 - tap_start (ladder block, 1 mV): three attempts under "Taps at start-up", best 1.18 / 1.54 /
   2.10 mV with every pair doubled, which was not kept.
 
+## Real-number model
+
+`model/dewtrip.sv` follows the trip law of the plan's signal path. vref, the column offsets, the
+selector's lift, the divider ratio and the comparator's offset each carry a quadratic in T - 27 C,
+the ladder carries one ratio a tap, and vsel moves with VDD about the target by a slope and a bow,
+each with its own quadratic in temperature. RSTN is the AND of the comparator's decision (inertial
+delays for a rise and a fall), a detector with hysteresis and a settled flag that rises a settling
+time after the detector and falls with it. The model reads every coefficient from a parameter file
+and stops on a missing, repeated, unknown or garbled entry. It carries no timescale directive and is
+compiled through `model/dewtrip.f` at 1 ns / 1 ps. Icarus 13 misreads `$isunknown` of a
+concatenation, so the reset test checks each output on its own.
+
+`bench/model.tcl` writes the file from block runs at 0, 27 and 70 C at the run's process, then
+measures the model's trip points in Icarus on the transistor search's sweep law and compares them
+with the whole circuit's at codes 1, 5, 10 and 14, whose trips never enter the fit.
+
+| block run | figures |
+|---|---|
+| the top without its output stage (chain), code 8, a 1 ms ramp to a level and a hold as long as the trip search's | vref, vrefbuf, every tap and column output, vsel and vdiv; gfok's rise, the settled flag's rise and the fall at which either drops on a 0.1 V/us fall to 0.5 V |
+| the same at the trips of codes 1 and 14 estimated from the first run | the slope and bow of vsel against VDD, less the divider's own bow |
+| comparator with its bias and the output stage, inn at the chain's vsel | offset from a triangle at 20 mV/ms, the rise delay on a ramp at 0.4 mV/us and the fall delay on one at 20 mV/us |
+
+The selected column carries the off switches' leakage, so it is left out of the column fit and its
+excess over the fitted line is the selector's lift. Figures without a temperature law (tap ratios,
+delays, detector levels) are taken at the run's own temperature.
+
+Attempts, each `sim model` at the three corners (worst difference at tt / ss_cold / ff_hot):
+
+1. The chain at 1.62 V after a ramp and at 1.80 V after a creep, one linear slope taken at 27 C:
+   4.33 / 9.73 / 17.10 mV. At ff_hot the error grew with the code (-17.1 mV at code 1 to +9.2 mV at
+   code 14), because the chain's slope is 0.013 at 70 C against 0.021 at 27 C.
+2. Three levels (1.4, 1.62 and 1.9 V) reached by creeping at 0.1 mV/us, a slope and a bow each with
+   a temperature law: 6.56 / 13.76 / 2.04 mV. At tt the taps read about 1 mV higher at 1.62 V
+   after the creep from 1.4 V than after a ramp from 0 V (the hold is two settling constants, so
+   the taps still remember their path), and the codes' gain read 2% high.
+3. Each level its own run from 0 V: 1.32 / 10.63 / 2.01 mV. At ss_cold the selected column's lift
+   rises from about 6 mV at 1.4 V to about 29 mV at 1.9 V, because the off switches' gate-induced
+   leak grows with the supply, and the quadratic through 1.4, 1.62 and 1.9 V sagged 1 to 2 mV of
+   vsel below the chain between the codes' trips (error +3.5, -9.4, -10.6 and +6.1 mV).
+4. The outer levels at the trips of codes 1 and 14 estimated from the run at 1.62 V: 1.17 / 13.54 /
+   1.93 mV. At ss_cold they fell at 1.34 and 1.67 V (code 14 estimated below 1.62 V, so the upper
+   level took the least spread of 50 mV), and the quadratic through the knee of the lift above
+   1.62 V sagged further at codes 5 and 10 (-13.5 and -9.5 mV). Not kept.
+
+The third attempt is kept, since its worst figure over the corners is the least. At ss_cold its
+miss does not come from the fit: at code 5 the chain held at 1.40 V (the level of that code's trip)
+gives vsel within 0.02 mV of the model's, and with the comparator's offset the model trips at
+1.3924 V, while the whole circuit trips at 1.4018 V in a window from 1.366 to 1.416 V. At ss_cold
+the held rails keep their level through the falling half of the 0.1 mV/us sweep, so the measured
+trip depends on where the window turns (R4-2 of the plan's review, up to 33 mV between the range
+and drift benches). The model bench sweeps one wide window and its model holds no rail, so the two
+can only meet once the trip at ss_cold no longer depends on the window. model_agreement stays in
+`signoff/pending` with 10.63 mV at ss_cold.
+
+### Decoder logic and flow
+
+The cell netlist `spice/dewtrip_decoder.spice` is proven equal to `rtl/dewtrip_decoder.sv` in Yosys
+(`tclsh rtl/equivalence.tcl`, run by `tests/decoder.test`). `rtl/netlist.tcl` turns the subcircuit
+into a structural Verilog module of the same cells, with pin orders from the kit's SPICE and supply
+pins from the Liberty's pg_pin groups, so the level shifter keeps only A and X. The well diode is
+left out, vdd becomes vdd_on where it reaches a logic pin, and the select pins become the buses sel
+and sel_b. Swapped selects, a predecode input of the wrong polarity, a predecode gate without the
+enable and a complement taken from the wrong select each make the proof fail.
+
+`tclsh flow/run.tcl` runs the stock sky130hd flow on the source to `make finish` and the platform's
+KLayout DRC, and times the routed design with the flow's extracted SPEF in OpenSTA, one corner a
+session, with a 5% derate: setup at ss_n40C_1v60 and hold at ff_n40C_1v95. The decoder's rail sits
+within a few mV of VDD and the selects must hold down to the lowest trimmed trip, and at 1.60 V the
+-40 C library is the slower one (2.36 ns of setup slack against 2.67 ns at 100 C). The 10 ns
+virtual clock only bounds paths that are static in use. Left to itself the resizer buffered the
+pins with a delay cell (clkdlybuf4s15_1), which cost about 0.8 ns of setup slack at the slow corner,
+so the pin buffers are buf_2. `make lvs` is not run, because KLayout stops on a pin count mismatch in
+the platform's CDL. Note that the flow lays out a fresh synthesis of the source (49 cells with
+buffered pins), not the hand-written netlist with its level shifters, which the platform lists as
+don't-use. The two are tied by the logic proof alone.
+
+### Datasheet runs
+
+sim trim at tt, ss_cold and ff_hot with `--at temp=27`, sim drift, sim ramp (`--at ramp_us=1000`)
+and sim fall at each corner gave the figures of the clean-clone CI of 7add33c within its last
+digit, except startup_glitch on the 1 ms ramp at ff_hot (0.20 mV against 0.21 mV). At ss and 27 C
+the whole code range lies below 1.62 V (code 15 at 1.6133 V), and the steps there run 17.3 to
+35.4 mV. At ss_cold RSTN was released 60.5 ms after the start of the 1 ms ramp. `doc/plot.tcl`
+draws the datasheet's plots from these runs.
+
 ## The first circuit
 
 ### Device benches
