@@ -187,6 +187,11 @@ at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_co
   runs sixteen benches at once on the eight cores. hold and fall at ff_hot gave code 0 (code 1 since the first tap moved to node 53), a trip of
   1.6005 V, hold_low 0.48 mV and brownout_delay 7.13 us with one search between them (sim hold
   and fall at ff_hot), as each gave with its own search before.
+- The first clean-clone CI with the model bench (de4a837, 4631 s) failed: with sixteen benches on
+  the eight cores, trim at tt and 27 C and at ss_cold, ramp and fall at ss_cold and model at
+  ss_cold each passed signoff's 30 minutes a run and gave no figure. The model bench alone takes
+  about 18 minutes at ss_cold on a free core. The whole-circuit search benches now have an hour a
+  run (`minutes = 60`), until each bench's own faster search brings them back under 15 minutes.
 
 ### Selector, decoder and detector
 
