@@ -84,9 +84,10 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of 7add33c with an empty HOME (3041 s, every
-configuration SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from
-their layout and the other blocks from their schematics. Rows marked open stand in
+Figures from `bash .ci/run` on a clean clone of b020be9 with an empty HOME (every configuration
+SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
+and the other blocks from their schematics. They agree within the last digit shown with those of
+the earlier clean-clone CI of 7add33c in every row that both ran. Rows marked open stand in
 `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
@@ -100,7 +101,7 @@ their layout and the other blocks from their schematics. Rows marked open stand 
 | step | at most 30 mV | 28.8 mV | 27.3 mV | 31.6 mV | open (ff_hot) |
 | code_range | at least 420 mV | 426.0 mV | - | - | met |
 | drift | at most 50 mV | 63.5 mV | 91.1 mV | 29.8 mV | open |
-| startup_glitch (10 us / 1 ms) | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.21 mV | met |
+| startup_glitch (10 us / 1 ms) | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.20 mV | met |
 | release_delay | at most 100 mV | 112.0 mV | 319.8 mV | 18.9 mV | open |
 | brownout_delay | at most 50 us | 22.4 us | 19.5 us | 7.1 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
@@ -123,9 +124,10 @@ their layout and the other blocks from their schematics. Rows marked open stand 
 | flow_violations (router, antenna, KLayout) | 0 | 0 | - | - | met |
 
 At code 8 and 27 C the trip is 1.4460 V at ss, 1.6376 V at tt and 1.8464 V at ff (CI's trim
-runs), a corner ratio of 1.277 ff over ss and 1.128 ff over tt. The planted faults
-divider_sixth_unit (spec:function_typical) and reference_mid_via (LVS of the reference) were both
-caught.
+runs), a corner ratio of 1.277 ff over ss and 1.128 ff over tt. Every planted fault was caught
+in that run: divider_sixth_unit and comparator_short_input (the model's comparator offset, near
+0.14 V) by spec:function_typical, decoder_no_enable by spec:logic_bench, and reference_mid_via by
+the reference's LVS.
 
 ## Use
 
@@ -145,12 +147,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
 | `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` took 3041 s (51 minutes) on a clean clone of 7add33c and 2757 s (46 minutes) on one of
-e52e636, which gave the same figures, each with an empty HOME on the eight-core design machine,
-still above the 30 minutes aimed at; most of it is the trip searches at ss_cold, whose
-holds run for 242 ms of simulated time at 0 C. The benches of one corner share the chosen code
-through `build/search`, and `signoff run` takes sixteen benches at once, since those waiting for a
-shared search sleep.
+`.ci/run` took 5747 s (96 minutes) on a clean clone of b020be9 with an empty HOME on the eight-core design
+machine, far above the 30 minutes aimed at. Most of it is the 30 mismatch samples and the trip
+searches at ss_cold, whose holds run for 242 ms of simulated time at 0 C, and the model bench,
+which takes about 18 minutes at ss_cold on a free core. The benches of one corner share the chosen
+code through `build/search`, and `signoff run` takes sixteen benches at once, since those waiting
+for a shared search sleep. The whole-circuit search benches have an hour a run (`minutes = 60`),
+because at ss_cold they passed the default 30 minutes beside the other benches.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
 `tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is

@@ -186,8 +186,9 @@ The source column says what was simulated.
 | schematic | the block alone, from its schematic |
 | model | the real-number model |
 
-The figures come from `bash .ci/run` on a clean clone of 7add33c. The best code is the one chosen
-at 27 C at each corner. Rows with one figure hold at tt alone.
+The figures come from `bash .ci/run` on a clean clone of b020be9, which gave the figures of
+the earlier one of 7add33c within the last digit shown in every row that both ran. The best code is the one chosen at 27 C at
+each corner. Rows with one figure hold at tt alone.
 
 | row | description | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|---|
@@ -201,7 +202,7 @@ at 27 C at each corner. Rows with one figure hold at tt alone.
 | code_range | trip of code 15 less that of code 0 | at least 420 mV | 426.0 mV | | | core extracted | met |
 | drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 63.5 mV | 91.1 mV | 29.8 mV | core extracted | not met at tt and ss_cold |
 | drift_stretch | stretch bound of drift | at most 25 mV | 63.5 mV | 91.1 mV | 29.8 mV | core extracted | stretch, missed |
-| startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.21 mV | core extracted | met |
+| startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.20 mV | core extracted | met |
 | release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 112.0 mV | 319.8 mV | 18.9 mV | core extracted | not met at tt and ss_cold |
 | brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 22.4 us | 19.5 us | 7.1 us | core extracted | met |
 | bias_startup | VDD at which the bias current reaches half its settled value, 1 ms ramp | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | schematic | met |
@@ -289,7 +290,7 @@ ramp, and the comparator with its bias and output stage. Figures without a tempe
 ratios, delays and detector levels) are those of the corner's own temperature, so the file is
 exact at that temperature and follows the temperature laws elsewhere. `model/dewtrip_tt.params` is
 the typical corner's file. The model's trip points agree with the whole circuit's within 1.32 mV at
-tt and 2.01 mV at ff_hot, and within 10.63 mV at ss_cold (sim model at each corner), where the
+tt and 2.01 mV at ff_hot, and within 10.63 mV at ss_cold (sim model at each corner and CI), where the
 measured trip itself depends on the measuring sweep (Rows not met).
 
 ## Layout
