@@ -10,7 +10,59 @@ if {[info exists env(LAYOUT_BLOCKS)] && $env(LAYOUT_BLOCKS) ne ""} {
     set blocks $env(LAYOUT_BLOCKS)
 }
 
+namespace eval layout {}
+
+proc layout::grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# rectangle on the 5 nm grid, mirrored about y = 0 for side -1
+proc layout::rect {layer x1 y1 x2 y2 {side 1}} {
+    set y1 [expr {$side * $y1}]
+    set y2 [expr {$side * $y2}]
+    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($y1, $y2)}]]um \
+        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# box shrunk to one point, where the kit's generator puts the next device
+proc layout::origin {x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+}
+
+# via cut centred on x y, with a pad of width by height on the metals below and above
+proc layout::via {cut x y width {height {}}} {
+    if {$height eq ""} {
+        set height $width
+    }
+    lassign [dict get {via1 {metal1 metal2 0.26} via2 {metal2 metal3 0.28} via3 {metal3 metal4 0.32}} $cut] lower upper size
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]
+    }
+    rect $cut [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
+}
+
+# tap of kind nsub or psub from diffusion up to metal1; contact, local and metal are the {x y}
+# insets of the contacts, local interconnect and metal1 from the diffusion's edges
+proc layout::tap {kind x1 y1 x2 y2 contact {local {0 0}} {metal {0 0}}} {
+    lassign [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] x1 y1 x2 y2
+    rect ${kind}diff $x1 $y1 $x2 $y2
+    foreach layer [list ${kind}diffcont locali viali metal1] inset [list $contact $local $contact $metal] {
+        lassign $inset dx dy
+        rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]
+    }
+}
+
+# pin shape and its label, made the cell's port number index
+proc layout::pin {name index layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    port make $index
+}
+
 namespace eval layout::reference {
+    namespace path ::layout
+
     # units of spice/reference.tcl, twelve a row in six rows mirrored about y = 0:
     # upper, lower, diode, diode, lower, upper. the lvt source and the diode rows then share one
     # centroid, and each row carries a dummy finger at either end
@@ -46,15 +98,6 @@ namespace eval layout::reference {
     variable wells {}
 }
 
-proc layout::reference::rect {layer x1 y1 x2 y2} {
-    set xa [expr {min($x1, $x2)}]
-    set xb [expr {max($x1, $x2)}]
-    set ya [expr {min($y1, $y2)}]
-    set yb [expr {max($y1, $y2)}]
-    box values [format %.3fum $xa] [format %.3fum $ya] [format %.3fum $xb] [format %.3fum $yb]
-    paint $layer
-}
-
 proc layout::reference::well {net x1 y1 x2 y2} {
     variable wells
     rect nwell $x1 $y1 $x2 $y2
@@ -75,25 +118,6 @@ proc layout::reference::strip_x {j} {
     return [expr {-[row_width] / 2 + $strip / 2 + $j * $pitch}]
 }
 
-# tap strip of one diffusion type from x1 to x2, centred on y, with contacts up to metal1 kept
-# inset from its ends
-proc layout::reference::tap_strip {kind x1 x2 y {inset 0.12}} {
-    variable tap
-    set half [expr {$tap / 2}]
-    rect ${kind}diff $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    rect ${kind}diffcont [expr {$x1 + $inset}] [expr {$y - 0.085}] [expr {$x2 - $inset}] [expr {$y + 0.085}]
-    rect locali $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    rect viali [expr {$x1 + $inset}] [expr {$y - 0.085}] [expr {$x2 - $inset}] [expr {$y + 0.085}]
-    rect metal1 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-# via1 on diffusion strip j at height y, with its metal1 pad
-proc layout::reference::strip_via {j y} {
-    set x [strip_x $j]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
 # one row of the kit's multi-finger device, diffusion centred on (0, s * y), gate contacts
 # facing away from the array's centre line
 proc layout::reference::device {name model y s} {
@@ -104,7 +128,7 @@ proc layout::reference::device {name model y s} {
     variable well_inner
     set bottom [expr {$s > 0 ? $y - $well_inner : -$y - $well_outer}]
     set left [expr {-[row_width] / 2 - 0.18}]
-    box values [format %.3fum $left] [format %.3fum $bottom] [format %.3fum $left] [format %.3fum $bottom]
+    origin $left $bottom
     set top [expr {$s > 0 ? 1 : 0}]
     magic::gencell sky130::$model $name w $width l $length nf [expr {$fingers + 2}] \
         guard 0 topc $top botc [expr {1 - $top}]
@@ -142,13 +166,13 @@ proc layout::reference::half {s} {
         if {$j % 2 == 1 || $j == 0 || $j == $last} {
             rect metal1 [expr {$x - 0.115}] [expr {$s * ($lower_y + 1.8)}] [expr {$x + 0.115}] [expr {$s * ($y + 1.8)}]
         } else {
-            strip_via $j [expr {$s * $y}]
+            via via1 [strip_x $j] [expr {$s * $y}] 0.26 0.32
         }
     }
     rect metal2 [expr {[strip_x 2] - 0.2}] [expr {$s * $y - 0.2}] [lindex $mid_x 1] [expr {$s * $y + 0.2}]
 
     # vdd well tap, joined to the gate bar
-    tap_strip nsub -[expr {[row_width] / 2}] [expr {[row_width] / 2}] [expr {$s * $tap_at}]
+    tap nsub -[expr {[row_width] / 2}] [expr {$s * ($tap_at - 0.145)}] [expr {[row_width] / 2}] [expr {$s * ($tap_at + 0.145)}] {0.12 0.06}
     rect metal1 [expr {[row_width] / 2}] [expr {$s * ($tap_at - 0.145)}] [lindex $vdd_x 1] [expr {$s * ($tap_at + 0.145)}]
     well vdd -[expr {[row_width] / 2 + 0.18}] [expr {$s * ($lower_y - $well_inner)}] [expr {[row_width] / 2 + 0.18}] [expr {$s * ($tap_at + 0.325)}]
 
@@ -157,9 +181,9 @@ proc layout::reference::half {s} {
     rect metal1 -$edge [expr {$s * ($y + $pad_low)}] $edge [expr {$s * ($y + $pad_high)}]
     for {set j 0} {$j <= $last} {incr j} {
         if {$j % 2 == 1 || $j == 0 || $j == $last} {
-            strip_via $j [expr {$s * ($y + 0.75)}]
+            via via1 [strip_x $j] [expr {$s * ($y + 0.75)}] 0.26 0.32
         } else {
-            strip_via $j [expr {$s * ($y - 0.75)}]
+            via via1 [strip_x $j] [expr {$s * ($y - 0.75)}] 0.26 0.32
         }
     }
     rect metal2 [expr {[strip_x 0] - 0.2}] [expr {$s * ($y + 0.75) - 0.2}] [lindex $mid_x 1] [expr {$s * ($y + 0.75) + 0.2}]
@@ -194,7 +218,7 @@ proc layout::reference::half {s} {
 
     # substrate tap between the wells, taking the diode gates to vss
     set gap_y [expr {($y + $well_outer + $lower_y - $well_inner) / 2}]
-    tap_strip psub [lindex $ring 0] [expr {[row_width] / 2}] [expr {$s * $gap_y}] 0.5
+    tap psub [lindex $ring 0] [expr {$s * $gap_y - 0.145}] [expr {[row_width] / 2}] [expr {$s * $gap_y + 0.145}] {0.5 0.06}
     rect metal1 $pad_left [expr {$s * ($y + $pad_low)}] [expr {-$pad_left}] [expr {$s * $gap_y}]
 }
 
@@ -211,21 +235,14 @@ proc layout::reference::draw {} {
     variable tap_y
     variable wells {}
 
-    # a rerun loads the cell saved last time, whose generated devices were never written
-    box values -100um -100um 100um 100um
-    select area
-    delete
-    select clear
-
     half 1
     half -1
 
     # vref well and its tap on the centre line
     set half_width [expr {[row_width] / 2}]
-    tap_strip nsub -$half_width $half_width 0
+    tap nsub -$half_width -0.145 $half_width 0.145 {0.12 0.06}
     rect metal1 $half_width -0.145 [lindex $vref_x 1] 0.145
-    rect metal1 [lindex $vref_x 0] -0.2 [lindex $vref_x 1] 0.2
-    rect via1 [expr {[lindex $vref_x 0] + 0.07}] -0.13 [expr {[lindex $vref_x 1] - 0.07}] 0.13
+    via via1 [expr {([lindex $vref_x 0] + [lindex $vref_x 1]) / 2}] 0 0.4
     well vref -[expr {$half_width + 0.18}] -[expr {$diode_y + $well_outer}] [expr {$half_width + 0.18}] [expr {$diode_y + $well_outer}]
 
     # columns
@@ -238,22 +255,16 @@ proc layout::reference::draw {} {
 
     # substrate ring
     lassign $ring left bottom right top
-    tap_strip psub $left $right [expr {$bottom + $tap / 2}] 0.5
-    tap_strip psub $left $right [expr {$top - $tap / 2}] 0.5
-    foreach x [list [expr {$left + $tap / 2}] [expr {$right - $tap / 2}]] {
-        rect psubdiff [expr {$x - $tap / 2}] $bottom [expr {$x + $tap / 2}] $top
-        rect psubdiffcont [expr {$x - 0.085}] [expr {$bottom + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
-        rect locali [expr {$x - $tap / 2}] $bottom [expr {$x + $tap / 2}] $top
-        rect viali [expr {$x - 0.085}] [expr {$bottom + 0.12}] [expr {$x + 0.085}] [expr {$top - 0.12}]
-        rect metal1 [expr {$x - $tap / 2}] $bottom [expr {$x + $tap / 2}] $top
+    tap psub $left $bottom $right [expr {$bottom + $tap}] {0.5 0.06}
+    tap psub $left [expr {$top - $tap}] $right $top {0.5 0.06}
+    foreach x [list $left [expr {$right - $tap}]] {
+        tap psub $x $bottom [expr {$x + $tap}] $top {0.06 0.12}
     }
 
     # ports in the order of the subcircuit
     set index 1
     foreach {name layer x1 x2} [list vdd metal1 {*}$vdd_x vss metal1 $left [expr {$left + $tap}] vref metal2 {*}$vref_x] {
-        rect $layer $x1 -0.1 $x2 0.1
-        label $name c $layer
-        port make $index
+        pin $name $index $layer $x1 -0.1 $x2 0.1
         incr index
     }
 
@@ -270,6 +281,8 @@ proc layout::reference::draw {} {
 }
 
 namespace eval layout::ladder {
+    namespace path ::layout
+
     variable netlist [file normalize [file join [file dirname [info script]] .. spice dewtrip_ladder.spice]]
 
     # unit row
@@ -283,33 +296,6 @@ namespace eval layout::ladder {
     variable vss_bus {2.0 2.9}
     variable lower_base 3.1
     variable bus_width 1.0
-}
-
-proc layout::ladder::grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc layout::ladder::rect {layer x1 y1 x2 y2 {side 1}} {
-    set ya [expr {$side * $y1}]
-    set yb [expr {$side * $y2}]
-    box values [grid [expr {min($x1, $x2)}]]um [grid [expr {min($ya, $yb)}]]um \
-        [grid [expr {max($x1, $x2)}]]um [grid [expr {max($ya, $yb)}]]um
-    paint $layer
-}
-
-# square pad of metal on both sides of a via, centred on x y
-proc layout::ladder::via {via lower upper x y {side 1} {size 0.5}} {
-    set cut [dict get {via1 0.26 via2 0.28 via3 0.32} $via]
-    set y [expr {$side * $y}]
-    rect $lower [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
-    rect $upper [expr {$x - $size / 2}] [expr {$y - $size / 2}] [expr {$x + $size / 2}] [expr {$y + $size / 2}]
-    rect $via [expr {$x - $cut / 2}] [expr {$y - $cut / 2}] [expr {$x + $cut / 2}] [expr {$y + $cut / 2}]
-}
-
-proc layout::ladder::port_label {name index layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make $index
 }
 
 # capacitor pairs as the schematic gives them: node -> {upper side, lower side}
@@ -329,7 +315,7 @@ proc layout::ladder::pairs {} {
 
 # one lvt unit centred on x, gate and n-tap on its source (right side); a dummy has its drain there too
 proc layout::ladder::unit {name x dummy} {
-    box values [grid [expr {$x - 0.72}]]um -1um [grid [expr {$x - 0.72}]]um -1um
+    origin [expr {$x - 0.72}] -1
     magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w 1 l 0.5 nf 1 guard 0
     select cell $name
     set bounds [lmap value [box values] { expr {$value * 0.005} }]
@@ -364,7 +350,7 @@ proc layout::ladder::column {node x side upper lower upper_base} {
     foreach {kind size base} [list lower $lower $lower_base upper $upper $upper_base] {
         set left [expr {$x - $size / 2 - 0.2}]
         set bottom [expr {$side > 0 ? $base - 0.2 : -($base + $size + 0.2)}]
-        box values [grid $left]um [grid $bottom]um [grid $left]um [grid $bottom]um
+        origin $left $bottom
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 c${kind}_$node w $size l $size
     }
     select clear
@@ -372,8 +358,8 @@ proc layout::ladder::column {node x side upper lower upper_base} {
     # node wire under the lower capacitor, up to a via stack between the two
     set pad [expr {$upper_base - 0.8}]
     rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $pad $side
-    via via2 m2 m3 $x $pad $side
-    via via3 m3 m4 $x $pad $side
+    via via2 $x [expr {$side * $pad}] 0.5
+    via via3 $x [expr {$side * $pad}] 0.5
     rect m3 [expr {$x - 0.25}] $pad [expr {$x + 0.25}] $upper_base $side
     rect m4 [expr {$x - 0.25}] [expr {$lower_base + $lower / 2}] [expr {$x + 0.25}] $pad $side
 }
@@ -387,12 +373,6 @@ proc layout::ladder::draw {} {
     variable vss_bus
     variable lower_base
     variable bus_width
-
-    # a rerun loads the cell saved last time, whose generated devices were never written
-    box values -2000um -2000um 2000um 2000um
-    select area
-    delete
-    select clear
 
     set pairs [pairs]
     set widest 0
@@ -434,27 +414,24 @@ proc layout::ladder::draw {} {
 
     # substrate tap on vss left of the low dummy
     set x [expr {-0.72 - 1.2}]
-    rect psd [expr {$x - 0.25}] -0.5 [expr {$x + 0.25}] 0.5
-    rect psc [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
-    rect li [expr {$x - 0.17}] -0.2 [expr {$x + 0.17}] 0.2
-    rect mcon [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
+    tap psub [expr {$x - 0.25}] -0.5 [expr {$x + 0.25}] 0.5 {0.165 0.415} {0.08 0.3} {0.05 0.3}
     rect m1 [expr {$x - 0.2}] -$bar [expr {-0.28}] $bar
 
     # capacitor columns
     dict for {node plates} $pairs {
         set side [expr {$node % 2 ? -1 : 1}]
         set x [lindex $node_x $node]
-        via via1 m1 m2 $x 0
+        via via1 $x 0 0.5
         column $node $x $side [dict get $plates t] [dict get $plates b] $upper_base
     }
 
     # vss: node 0 into both buses
     set x [lindex $node_x 0]
     set right [expr {($units + 1) * $pitch + 0.5 * $pitch}]
-    via via1 m1 m2 $x 0
+    via via1 $x 0 0.5
     foreach side {1 -1} {
         rect m2 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] [expr {[lindex $vss_bus 0] + 0.45}] $side
-        via via2 m2 m3 $x [expr {[lindex $vss_bus 0] + 0.45}] $side
+        via via2 $x [expr {$side * ([lindex $vss_bus 0] + 0.45)}] 0.5
         rect m3 [expr {$x - 0.5}] [lindex $vss_bus 0] $right [lindex $vss_bus 1] $side
         rect m4 [expr {$x - 0.5}] $top_bus [expr {$right + $bus_width}] [expr {$top_bus + $bus_width}] $side
     }
@@ -470,17 +447,17 @@ proc layout::ladder::draw {} {
 
     # ports in the schematic's order
     set x [lindex $node_x $units]
-    via via1 m1 m2 $x 0
-    port_label vref 1 m2 [expr {$x - 0.25}] -0.25 [expr {$x + 0.25}] 0.25
+    via via1 $x 0 0.5
+    pin vref 1 m2 [expr {$x - 0.25}] -0.25 [expr {$x + 0.25}] 0.25
     set x [lindex $node_x 0]
-    port_label vrefbuf 2 m4 [expr {$x - 0.5}] $top_bus [expr {$x + 0.5}] [expr {$top_bus + $bus_width}]
-    port_label vss 3 m3 [expr {$x - 0.5}] [lindex $vss_bus 0] [expr {$x + 0.5}] [lindex $vss_bus 1]
+    pin vrefbuf 2 m4 [expr {$x - 0.5}] $top_bus [expr {$x + 0.5}] [expr {$top_bus + $bus_width}]
+    pin vss 3 m3 [expr {$x - 0.5}] [lindex $vss_bus 0] [expr {$x + 0.5}] [lindex $vss_bus 1]
     for {set k 0} {$k < 16} {incr k} {
         set node [expr {$first_tap + $k}]
         set x [lindex $node_x $node]
         set side [expr {$node % 2 ? -1 : 1}]
         set y [expr {$side * 1.5}]
-        port_label tap$k [expr {4 + $k}] m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        pin tap$k [expr {4 + $k}] m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     }
 
     # the other nodes are ports for the well cell, labelled on their metal1 bars
@@ -490,7 +467,7 @@ proc layout::ladder::draw {} {
             continue
         }
         set x [lindex $node_x $node]
-        port_label n$node $index m1 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1
+        pin n$node $index m1 [expr {$x - 0.1}] -0.1 [expr {$x + 0.1}] 0.1
         incr index
     }
 
@@ -511,6 +488,8 @@ proc layout::ladder::draw {} {
 }
 
 namespace eval layout::duplicator {
+    namespace path ::layout
+
     variable unit_w 10
     variable unit_l 0.5
     variable lower_w 5
@@ -526,10 +505,8 @@ namespace eval layout::duplicator {
     for {set k 0} {$k < 16} {incr k} { lappend columns [list tap$k tap$k dup$k 2] }
     lappend columns {dummy2 {} {} 2}
 
-    variable ports {vdd vss vref}
-    for {set k 0} {$k < 16} {incr k} { lappend ports tap$k }
-    lappend ports vrefcopy vrefbuf
-    for {set k 0} {$k < 16} {incr k} { lappend ports dup$k }
+    # contact, local interconnect and metal1 insets of the rail and well taps
+    variable tap_inset {{0.12 0.14} {0.04 0.06} {0.06 0.08}}
 
     # follower wells stand this far apart, above the 1.27 um n-well spacing
     variable gap 1.5
@@ -544,37 +521,8 @@ namespace eval layout::duplicator {
     variable wells {}
 }
 
-proc layout::duplicator::rect {layer x0 y0 x1 y1} {
-    foreach name {x0 y0 x1 y1} {
-        set $name [format %.3fum [expr {round([set $name] * 200) / 200.0}]]
-    }
-    box $x0 $y0 $x1 $y1
-    paint $layer
-}
-
-proc layout::duplicator::via1 {x y} {
-    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2contact [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc layout::duplicator::via2 {x y} {
-    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    rect m3contact [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-# tap strip from diffusion to metal1
-proc layout::duplicator::tap {diffusion contact x0 y0 x1 y1} {
-    rect $diffusion $x0 $y0 $x1 $y1
-    rect $contact [expr {$x0 + 0.12}] [expr {$y0 + 0.14}] [expr {$x1 - 0.12}] [expr {$y1 - 0.14}]
-    rect locali [expr {$x0 + 0.04}] [expr {$y0 + 0.06}] [expr {$x1 - 0.04}] [expr {$y1 - 0.06}]
-    rect metal1 [expr {$x0 + 0.06}] [expr {$y0 + 0.08}] [expr {$x1 - 0.06}] [expr {$y1 - 0.08}]
-    rect viali [expr {$x0 + 0.12}] [expr {$y0 + 0.14}] [expr {$x1 - 0.12}] [expr {$y1 - 0.14}]
-}
-
 proc layout::duplicator::device {name width length count x y top} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    origin $x $y
     magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w $width l $length nf $count \
         guard 0 topc $top botc [expr {!$top}]
 }
@@ -598,6 +546,7 @@ proc layout::duplicator::column {x name input output count} {
     variable upper_y
     variable well_h
     variable wells
+    variable tap_inset
 
     set dummy [string match dummy* $name]
     set width [width $count $unit_l]
@@ -613,15 +562,15 @@ proc layout::duplicator::column {x name input output count} {
     # follower well on the output, tapped above the follower
     rect nwell $x $follower_y [expr {$x + $width}] [expr {$follower_y + $well_h}]
     lappend wells [list [expr {$dummy ? "vss" : $output}] $width $well_h]
-    tap nsubstratendiff nsubstratencontact [expr {$x + 0.35}] [expr {$follower_y + 11.0}] [expr {$x + $width - 0.35}] [expr {$follower_y + 11.45}]
-    via1 $bar [expr {$follower_y + 11.225}]
+    tap nsub [expr {$x + 0.35}] [expr {$follower_y + 11.0}] [expr {$x + $width - 0.35}] [expr {$follower_y + 11.45}] {*}$tap_inset
+    via via1 $bar [expr {$follower_y + 11.225}] 0.32
 
     # upper device: sources on the rail line, drains on mid
     set y [expr {$upper_y + 1.25}]
     rect metal2 [expr {$x + 0.9}] [expr {$y - 0.25}] [expr {[strip $x [expr {$count - 1}] $unit_l] + 0.2}] [expr {$y + 0.25}]
     for {set i 0} {$i <= $count} {incr i} {
-        if {$i % 2 == 0 || $dummy} { via1 [strip $x $i $unit_l] [expr {$upper_y + 8.75}] }
-        if {$i % 2 == 1} { via1 [strip $x $i $unit_l] $y }
+        if {$i % 2 == 0 || $dummy} { via via1 [strip $x $i $unit_l] [expr {$upper_y + 8.75}] 0.32 }
+        if {$i % 2 == 1} { via via1 [strip $x $i $unit_l] $y 0.32 }
     }
 
     # lower device: sources on mid, drains on the output
@@ -633,8 +582,8 @@ proc layout::duplicator::column {x name input output count} {
         rect metal2 [expr {$x + 0.8}] [expr {$y - 0.25}] [expr {max([strip $x [expr {$count - 1}] $lower_l] + 0.2, $bar1)}] [expr {$y + 0.25}]
     }
     for {set i 0} {$i <= $count} {incr i} {
-        if {$i % 2 == 0 || $dummy} { via1 [strip $x $i $lower_l] [expr {$lower_y + 4.25}] }
-        if {$i % 2 == 1 && !$dummy} { via1 [strip $x $i $lower_l] $y }
+        if {$i % 2 == 0 || $dummy} { via via1 [strip $x $i $lower_l] [expr {$lower_y + 4.25}] 0.32 }
+        if {$i % 2 == 1 && !$dummy} { via via1 [strip $x $i $lower_l] $y 0.32 }
     }
 
     # output bar down to the follower sources
@@ -642,34 +591,27 @@ proc layout::duplicator::column {x name input output count} {
     rect metal2 $bar0 [expr {$y - 0.25}] $bar1 [expr {$dummy ? $follower_y + 11.45 : $lower_y + 1.3}]
     rect metal2 [expr {$x + ($dummy ? 0.15 : 0.8)}] [expr {$y - 0.25}] [expr {$x + $width - 0.15}] [expr {$y + 0.25}]
     for {set i 0} {$i <= $count} {incr i} {
-        if {$i % 2 == 1 || $dummy} { via1 [strip $x $i $unit_l] $y }
-        if {$i % 2 == 0 && !$dummy} { via1 [strip $x $i $unit_l] [expr {$follower_y + 1.25}] }
+        if {$i % 2 == 1 || $dummy} { via via1 [strip $x $i $unit_l] $y 0.32 }
+        if {$i % 2 == 0 && !$dummy} { via via1 [strip $x $i $unit_l] [expr {$follower_y + 1.25}] 0.32 }
     }
 
     # follower gates from below, the output on metal3 beside them
     set gate_y [expr {$follower_y + 0.07}]
     rect metal1 [expr {$x + 0.15}] [expr {$follower_y - 0.15}] [expr {$x + $width - 0.15}] [expr {$follower_y + 0.295}]
     set out_x [expr {$x + $width - 0.4}]
-    via2 $out_x $y
+    via via2 $out_x $y 0.38
     # a dummy follower sits wholly on vss, which shields the next input from the rail
     if {$dummy} {
-        via2 $out_x [expr {$follower_y + 1.25}]
-        via1 [expr {$out_x - 0.55}] $gate_y
+        via via2 $out_x [expr {$follower_y + 1.25}] 0.38
+        via via1 [expr {$out_x - 0.55}] $gate_y 0.32
         rect metal2 [expr {$out_x - 0.7}] [expr {$gate_y - 0.16}] $out_x [expr {$gate_y + 0.16}]
-        via2 $out_x $gate_y
+        via via2 $out_x $gate_y 0.38
         rect metal3 [expr {$out_x - 0.2}] [expr {$gate_y - 0.19}] [expr {$out_x + 0.2}] [expr {$y + 0.19}]
         return
     }
-    via1 [expr {$x + 0.35}] $gate_y
+    via via1 [expr {$x + 0.35}] $gate_y 0.32
     rect metal2 [expr {$x + 0.19}] 0 [expr {$x + 0.51}] $gate_y
     rect metal3 [expr {$out_x - 0.2}] 0 [expr {$out_x + 0.2}] [expr {$y + 0.19}]
-}
-
-proc layout::duplicator::pin {name layer x0 y0 x1 y1} {
-    variable ports
-    rect $layer $x0 $y0 $x1 $y1
-    label $name center $layer
-    port make [expr {[lsearch -exact $ports $name] + 1}]
 }
 
 proc layout::duplicator::draw {} {
@@ -680,13 +622,8 @@ proc layout::duplicator::draw {} {
     variable lower_y
     variable upper_y
     variable top
+    variable tap_inset
     variable wells {}
-
-    # a rerun loads the cell saved last time, whose generated devices were never written
-    box values -1000um -1000um 1000um 1000um
-    select area
-    delete
-    select clear
 
     # columns side by side, with a rail bar in every gap
     set x $gap
@@ -701,43 +638,44 @@ proc layout::duplicator::draw {} {
     set right $x
 
     # rails: vss and substrate taps below, the rail's well, gate line and taps above
-    tap psubstratepdiff psubstratepcontact 0.3 0.5 [expr {$right - 0.3}] 1.3
+    tap psub 0.3 0.5 [expr {$right - 0.3}] 1.3 {*}$tap_inset
     rect metal1 0 0.4 $right 1.4
     rect metal2 [expr {$gap / 2 - 0.2}] [expr {$follower_y + 1.0}] [expr {$right - $gap / 2 + 0.2}] [expr {$follower_y + 1.5}]
     rect nwell 0 $lower_y $right $top
-    tap nsubstratendiff nsubstratencontact 0.3 [expr {$upper_y + 11.0}] [expr {$right - 0.3}] [expr {$upper_y + 11.45}]
+    tap nsub 0.3 [expr {$upper_y + 11.0}] [expr {$right - 0.3}] [expr {$upper_y + 11.45}] {*}$tap_inset
     rect metal1 0 [expr {$upper_y + 10.515}] $right $top
     rect metal1 0 [expr {$lower_y + 5.515}] $right [expr {$lower_y + 6.45}]
     # second rail tap between the device rows keeps every p-diffusion within 15 um of an n-tap
-    tap nsubstratendiff nsubstratencontact 0.3 [expr {$lower_y + 6.0}] [expr {$right - 0.3}] [expr {$lower_y + 6.45}]
+    tap nsub 0.3 [expr {$lower_y + 6.0}] [expr {$right - 0.3}] [expr {$lower_y + 6.45}] {*}$tap_inset
     rect metal2 [expr {$gap / 2 - 0.2}] [expr {$upper_y + 8.0}] [expr {$right - $gap / 2 + 0.2}] [expr {$upper_y + 9.5}]
     foreach bar $bars {
         rect metal2 [expr {$bar - 0.2}] 0.4 [expr {$bar + 0.2}] [expr {$follower_y + 1.5}]
-        via1 $bar 0.9
+        via via1 $bar 0.9 0.32
         rect metal2 [expr {$bar - 0.2}] [expr {$lower_y + 5.515}] [expr {$bar + 0.2}] $top
-        via1 $bar [expr {$lower_y + 5.8}]
-        via1 $bar [expr {$upper_y + 11.1}]
+        via via1 $bar [expr {$lower_y + 5.8}] 0.32
+        via via1 $bar [expr {$upper_y + 11.1}] 0.32
     }
 
     # vrefcopy from the copy's output to the buffer's gates
     set copy_out [expr {$place(copy) + [width 12 $unit_l] - 0.4}]
     set buffer_in [expr {$place(buffer) + 0.35}]
-    via2 $buffer_in 0.2
+    via via2 $buffer_in 0.2 0.38
     rect metal3 [expr {$copy_out - 0.2}] 0 [expr {$buffer_in + 0.19}] 0.4
 
     # ports in the subcircuit's order, inputs and outputs at the bottom edge
-    pin vdd metal1 0 [expr {$top - 0.6}] 1.0 $top
-    pin vss metal1 0 0.4 1.0 1.4
-    pin vref metal2 [expr {$place(copy) + 0.19}] 0 [expr {$place(copy) + 0.51}] 0.4
+    set index 0
+    pin vdd [incr index] metal1 0 [expr {$top - 0.6}] 1.0 $top
+    pin vss [incr index] metal1 0 0.4 1.0 1.4
+    pin vref [incr index] metal2 [expr {$place(copy) + 0.19}] 0 [expr {$place(copy) + 0.51}] 0.4
     for {set k 0} {$k < 16} {incr k} {
-        pin tap$k metal2 [expr {$place(tap$k) + 0.19}] 0 [expr {$place(tap$k) + 0.51}] 0.4
+        pin tap$k [incr index] metal2 [expr {$place(tap$k) + 0.19}] 0 [expr {$place(tap$k) + 0.51}] 0.4
     }
-    pin vrefcopy metal3 [expr {$copy_out - 0.2}] 0 [expr {$copy_out + 0.2}] 0.4
+    pin vrefcopy [incr index] metal3 [expr {$copy_out - 0.2}] 0 [expr {$copy_out + 0.2}] 0.4
     set out [expr {$place(buffer) + [width 48 $unit_l] - 0.4}]
-    pin vrefbuf metal3 [expr {$out - 0.2}] 0 [expr {$out + 0.2}] 0.4
+    pin vrefbuf [incr index] metal3 [expr {$out - 0.2}] 0 [expr {$out + 0.2}] 0.4
     for {set k 0} {$k < 16} {incr k} {
         set out [expr {$place(tap$k) + [width 2 $unit_l] - 0.4}]
-        pin dup$k metal3 [expr {$out - 0.2}] 0 [expr {$out + 0.2}] 0.4
+        pin dup$k [incr index] metal3 [expr {$out - 0.2}] 0 [expr {$out + 0.2}] 0.4
     }
 
     # n-well figures per net, for the well diodes of the schematic
@@ -759,6 +697,13 @@ proc layout::duplicator::draw {} {
 foreach block $blocks {
     set cell dewtrip_$block
     load $cell -silent
+
+    # a rerun loads the cell saved last time, whose generated devices were never written
+    box values -2000um -2000um 2000um 2000um
+    select area
+    delete
+    select clear
+
     layout::${block}::draw
     select top cell
     cd $out
