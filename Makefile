@@ -1,7 +1,7 @@
 SIGNOFF_CONFIG := signoff/dewtrip.toml
 DEBIAN_PACKAGES := tclsh:tcl patch:patch rsync:rsync tcldocstrip:tcllib
 
-.PHONY: all setup test tt layout crossings signoff lock clean equivalence flow logic plots
+.PHONY: all setup test tt layout crossings signoff lock clean equivalence flow logic plots trim-check window-check
 
 all: test
 
@@ -24,7 +24,7 @@ test: setup
 	tclsh tests/all.tcl
 
 # the whole circuit at the typical corner: release level on the 1 ms ramp, falling level after it
-tt: setup
+tt: setup layout
 	signoff sim $(SIGNOFF_CONFIG) function --corner tt
 
 # the drawn core: reference, ladder and duplicator as GDS in build/layout
@@ -65,6 +65,24 @@ crossings: setup
 	printf '%s\n' $(CROSSING_BENCHES) | xargs -P 3 -I {} sh -c \
 	    'signoff sim bench/crossings.toml {} --corner $(CROSSING_CORNERS) --samples 0 > build/crossings/{}.log 2>&1; echo "{}: exit $$?" >> build/crossings/{}.log'
 	@tail -n 4 build/crossings/*.log
+
+# the tester's code against a sixteen-code trim at 27 C at every corner, outside CI
+TRIM_CORNERS := tt ss_cold ff_hot
+trim-check: setup layout
+	mkdir -p build/trim-check
+	printf '%s\n' $(TRIM_CORNERS) | xargs -P 3 -I {} sh -c \
+	    'signoff sim $(SIGNOFF_CONFIG) trim_check --corner {} --out build/trim-check/{} > build/trim-check/{}.log 2>&1; echo "{}: exit $$?" >> build/trim-check/{}.log'
+	@tail -n 4 build/trim-check/*.log
+
+# range and drift at ss_cold with every window 20 mV higher than in the sign-off, outside CI
+window-check: setup layout
+	mkdir -p build/window-check
+	for bench in range drift; do \
+	    ( signoff sim $(SIGNOFF_CONFIG) $$bench --corner ss_cold --out build/window-check/$${bench}_0 > build/window-check/$${bench}_0.log 2>&1 & \
+	      DEWTRIP_CENTRE_SHIFT_MV=20 signoff sim $(SIGNOFF_CONFIG) $$bench --corner ss_cold --out build/window-check/$${bench}_20 > build/window-check/$${bench}_20.log 2>&1 & \
+	      wait ) & \
+	done; wait
+	@tail -n 3 build/window-check/*.log
 
 lock:
 	signoff lock

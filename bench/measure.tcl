@@ -131,6 +131,72 @@ proc measure::trip {wave after} {
     return [dict create status ok trip [expr {($rising + $falling) / 2.0}] rising $rising falling $falling]
 }
 
+# the tester's reads: RSTN against VDD/2 at the end of each code, the first code read at the first
+# change. A code that leaves RSTN where it was must not cross VDD/2, and one that moves it must cross
+# once; every crossing more counts as a pulse
+
+proc measure::tester_reads {wave changes stop} {
+    set times [dict get $wave time]
+    set rstn [dict get $wave v(rstn)]
+    set half [scaled [dict get $wave v(vdd)] 0.5]
+    if {![llength $changes]} {
+        error "measure: no code change to read at"
+    }
+    set last -Inf
+    foreach time [list {*}$changes $stop] {
+        if {![finite $time] || $time <= $last} {
+            error "measure: the code changes and the stop must rise, not '$changes' and '$stop'"
+        }
+        set last $time
+    }
+    if {[lindex $times end] < $stop * (1 - 1e-9)} {
+        error "measure: the waveform ends at [lindex $times end] s, before the tester's last read at $stop s"
+    }
+    set reads [list {*}$changes [lindex $times end]]
+    set levels {}
+    foreach time $reads {
+        lappend levels [expr {[value_at $times $rstn $time] > [value_at $times $half $time] ? 1 : 0}]
+    }
+    set pulses 0
+    for {set k 1} {$k < [llength $reads]} {incr k} {
+        set from [lindex $reads [expr {$k - 1}]]
+        set to [lindex $reads $k]
+        set count 0
+        foreach direction {rise fall} {
+            foreach time [crossings $times $rstn $half $direction $from] {
+                if {$time > $from && $time <= $to} {
+                    incr count
+                }
+            }
+        }
+        set moved [expr {[lindex $levels $k] != [lindex $levels [expr {$k - 1}]]}]
+        incr pulses [expr {($count - $moved + 1) / 2}]
+    }
+    dict create levels $levels pulses $pulses
+}
+
+# the pair either side of the first code that reads low: codes 0 and 1 where every code reads low,
+# codes 14 and 15 where every code reads high
+
+proc measure::tester_pair {levels} {
+    if {[llength $levels] != 16} {
+        error "measure: [llength $levels] tester reads, not 16"
+    }
+    foreach level $levels {
+        if {$level ni {0 1}} {
+            error "measure: tester read '$level' is neither 0 nor 1"
+        }
+    }
+    set first [lsearch -exact $levels 0]
+    if {$first < 0} {
+        return {14 15}
+    }
+    if {$first == 0} {
+        return {0 1}
+    }
+    list [expr {$first - 1}] $first
+}
+
 # start-up and response figures
 
 proc measure::early_rstn_mv {wave trip {after -Inf}} {
@@ -175,6 +241,39 @@ proc measure::fall_delay_us {wave trip} {
         error "measure: RSTN never falls below 10% of VDD after the crossing"
     }
     return [expr {([lindex $low 0] - $start) * 1e6}]
+}
+
+# the VDD level at which RSTN first falls through VDD/2 after a time, with RSTN high then
+
+proc measure::falling_level {wave after} {
+    set times [dict get $wave time]
+    set vdd [dict get $wave v(vdd)]
+    set rstn [dict get $wave v(rstn)]
+    set half [scaled $vdd 0.5]
+    if {[value_at $times $rstn $after] <= [value_at $times $half $after]} {
+        error "measure: RSTN is not high when the fall starts at [format %.4g $after] s"
+    }
+    set downs [crossings $times $rstn $half fall $after]
+    if {![llength $downs]} {
+        error "measure: RSTN never falls after [format %.4g $after] s"
+    }
+    value_at $times $vdd [lindex $downs 0]
+}
+
+# how far a falling level misses the trip point, in mV: above it at once, below it only past what
+# the response time allows at the fall's rate
+
+proc measure::fall_trip_error_mv {level trip allowance_mv} {
+    foreach value [list $level $trip $allowance_mv] {
+        if {![finite $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    if {$allowance_mv < 0} {
+        error "measure: allowance $allowance_mv mV is negative"
+    }
+    set offset [expr {($level - $trip) * 1000.0}]
+    expr {$offset >= 0 ? $offset : -$offset - $allowance_mv}
 }
 
 # figures of a list of trip points, one a code from code 0 upwards

@@ -168,7 +168,7 @@ proc model::chain_run {temp level index with_fall} {
     puts $handle ".end"
     close $handle
 
-    set found [figures [search::run_ngspice $deck [file join $folder $name.log]]]
+    set found [figures [search::run_ngspice $deck [file join $folder $name.log] {gfok_fall_v vrefok_fall_v}]]
     need $found $names "the chain at $temp C and $level V"
     return $found
 }
@@ -445,7 +445,8 @@ proc model::model_trips {params parameters codes temp hold} {
     return $trips
 }
 
-# whole-circuit trips at the run's temperature, never fed into the fit
+# whole-circuit trips at the run's temperature, never fed into the fit; each window is centred on
+# the model's trip of its code
 
 proc model::main {} {
     variable reference
@@ -473,8 +474,8 @@ proc model::main {} {
     set worst 0.0
     set modelled [model_trips $path $parameters $codes $temp [search::hold_time $temp]]
     foreach code $codes {
-        set trip [search::trip $code $temp]
         set model [dict get $modelled $code]
+        set trip [search::trip $code $temp $model]
         set error [expr {($model - $trip) * 1000.0}]
         search::report trip_c$code $trip
         search::report model_trip_c$code $model

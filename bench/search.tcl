@@ -1,6 +1,7 @@
 # Whole-circuit transient runs for the command benches: trip points, the best code,
 # start-up ramps and supply falls. Each run is a fresh ngspice deck in $SIGNOFF_DIR
-# on the header and cell netlist that the sign-off tool gives for the corner.
+# on the header and cell netlist that the sign-off tool gives for the corner. Every bench
+# finds the code and the trips it needs itself and keeps nothing for another.
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -8,9 +9,11 @@ namespace eval search {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable runs 0
     variable trips
-    variable roughs
+    variable pairs
+    variable slopes
     array set trips {}
-    array set roughs {}
+    array set pairs {}
+    array set slopes {}
 
     # supply ramp from 0 V, then a hold for the reference side to settle. The hold is a count of the
     # ladder's settling constant at each process at 27 C (about 6 ms at tt), which leakage sets: it
@@ -21,24 +24,38 @@ namespace eval search {
     variable settle_kelvin 18.0
     variable shortest_hold 2e-3
 
-    # window around a predicted trip, swept at 0.1 mV/us each way
-    variable window 0.025
+    # window about a centre, swept at 0.1 mV/us each way, and the windows tried before a code fails
+    variable window 0.03
     variable rate 100.0
+    variable attempts 6
+    variable centred 0.003
+    variable centring_error 0.001
 
-    # first sweep over the whole code range when nothing is known yet
-    # the sweep runs above the 1.98 V supply range so that the step rows reach every code at ff_hot,
-    # where the upper codes trip beyond it. Its foot lies above the detector's threshold (1.18 V at
-    # ss_cold), so the precharge ends during the hold, and it rises at the windows' rate, because
-    # at ss a faster rise outruns the settled flag by up to 0.3 V. It falls back at the fast rate,
-    # with PWL corners every 2 mV where the windows have them every 0.5 mV
+    # the way down ends this far below the window's foot: the falling crossing lies up to 18 mV
+    # under the rising one
+    variable below 0.03
+
+    # PWL corners on the sweep, on which ngspice steps, and the longest step elsewhere as a share
+    # of the run
+    variable sweep_interval 40e-6
+    variable hold_steps 250.0
+
+    # the typical step between codes at each process, for the first window of a code far from those
+    # measured (trim and range at the corners, about 28, 26 and 30 mV)
+    variable steps [dict create tt 0.028 ss 0.026 ff 0.030]
+
+    # no window reaches below the detector's threshold (1.18 V at ss_cold) or above 2.2 V, beyond the
+    # supply range, which the upper codes' trips pass at ff_hot
     variable coarse_low 1.22
     variable coarse_high 2.2
-    variable coarse_back 1000.0
 
-    # benches on the same netlist and corner share the chosen code through build/search. A waiting
-    # bench looks for the record every 2 s, up to 3600 times
-    variable shared_folder [file join build search]
-    variable shared_polls 3600
+    # the tester's settle after a code change: a count of vsel's settling constant at 27 C (about
+    # 35 us at tt, 0.45 ms at ss and 3 us at ff, sim tester runs with vsel saved), growing with the
+    # hold's law towards 0 C, and at least what the comparator takes with under 1 mV of overdrive
+    variable code_settled_27 [dict create tt 35e-6 ss 0.45e-3 ff 3e-6]
+    variable code_settle_count 4
+    variable shortest_code_settle 200e-6
+    variable pin_edge 1e-6
 }
 
 proc search::setting {name} {
@@ -59,17 +76,20 @@ proc search::corner_temp {} {
     setting TEMP
 }
 
-proc search::hold_time {temp} {
-    variable settle_count
+proc search::settled {temp} {
     variable settled_27
     variable settle_kelvin
-    variable shortest_hold
     set process [setting PROCESS]
     if {![dict exists $settled_27 $process]} {
         error "search: no settling time for process '$process'"
     }
-    set settled [expr {[dict get $settled_27 $process] * exp((27.0 - $temp) / $settle_kelvin)}]
-    expr {max($shortest_hold, $settle_count * $settled)}
+    expr {[dict get $settled_27 $process] * exp((27.0 - $temp) / $settle_kelvin)}
+}
+
+proc search::hold_time {temp} {
+    variable settle_count
+    variable shortest_hold
+    expr {max($shortest_hold, $settle_count * [settled $temp])}
 }
 
 proc search::code_ties {code} {
@@ -84,9 +104,10 @@ proc search::code_ties {code} {
     join $lines "\n"
 }
 
-# one transient of the whole circuit: supply as PWL pairs, waveform of VDD and RSTN back
+# one transient of the whole circuit: supply as PWL pairs, waveform of VDD and RSTN back. The code
+# is a number, whose pins are tied through 10 kOhm to VDD or VSS, or the lines that drive the pins
 
-proc search::simulate {name code temp points stop {step ""}} {
+proc search::simulate {name code temp points stop {step ""} {saves {}} {longest ""}} {
     variable root
     variable runs
     incr runs
@@ -94,21 +115,18 @@ proc search::simulate {name code temp points stop {step ""}} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set data [file join $folder $name.txt]
-    set pairs {}
-    foreach {t v} $points {
-        lappend pairs "[format %.9g $t] [format %.9g $v]"
-    }
-    set pwl {}
-    for {set i 0} {$i < [llength $pairs]} {incr i 8} {
-        lappend pwl [join [lrange $pairs $i [expr {$i + 7}]] " "]
-    }
-    set pwl [join $pwl "\n+ "]
+    set pwl [pwl_text $points]
     if {$step eq ""} {
         set step [expr {$stop / 1000.0}]
     }
+    if {$longest eq ""} {
+        set longest $step
+    }
+    set pins [expr {[string is integer -strict $code] ? [code_ties $code] : $code}]
+    set vectors [list v(vdd) v(rstn) {*}[lmap node $saves {format v(xdut.%s) $node}]]
 
     set handle [open $deck w]
-    puts $handle "* $name: code $code at $temp C"
+    puts $handle "* $name at $temp C"
     puts $handle ".include \"[setting HEADER]\""
     puts $handle ".include \"[setting NETLIST]\""
     puts $handle ".include \"$root/spice/dewtrip.spice\""
@@ -116,35 +134,120 @@ proc search::simulate {name code temp points stop {step ""}} {
     puts $handle "vsupply supply 0 pwl($pwl)"
     puts $handle "rsupply supply vdd 100"
     puts $handle "xdut vdd 0 code0 code1 code2 code3 rstn dewtrip"
-    puts $handle [code_ties $code]
+    puts $handle $pins
     puts $handle "cload rstn 0 1p"
-    puts $handle ".save v(vdd) v(rstn)"
-    puts $handle ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $step]"
+    puts $handle ".save [join $vectors { }]"
+    puts $handle ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $longest]"
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"
     puts $handle "option numdgt=9"
     puts $handle "run"
-    puts $handle "wrdata $data v(vdd) v(rstn)"
+    puts $handle "wrdata $data [join $vectors { }]"
     puts $handle ".endc"
     puts $handle ".end"
     close $handle
 
     file delete -force $data
     run_ngspice $deck $log
-    measure::read_wave $data {v(vdd) v(rstn)}
+    measure::read_wave $data $vectors
 }
 
-# one batch run of a deck; a failed run or an error in its log stops the bench, else the log's text
+# PWL pairs as continued lines of eight pairs
 
-proc search::run_ngspice {deck log} {
+proc search::pwl_text {points} {
+    set pairs {}
+    foreach {t v} $points {
+        lappend pairs "[format %.9g $t] [format %.9g $v]"
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $pairs]} {incr i 8} {
+        lappend lines [join [lrange $pairs $i [expr {$i + 7}]] " "]
+    }
+    join $lines "\n+ "
+}
+
+# the tester's search: one power-up to the target and a hold, then the code pins, driven through
+# 10 kOhm from the tester's level, step from code 0 to code 15, each held for a settle of several of
+# vsel's settling constants at the run's process and temperature. RSTN read at the end of each code
+# gives the pair of codes whose trips lie either side of the target
+
+proc search::code_settle {temp} {
+    variable code_settled_27
+    variable code_settle_count
+    variable settle_kelvin
+    variable shortest_code_settle
+    set process [setting PROCESS]
+    if {![dict exists $code_settled_27 $process]} {
+        error "search: no code settling time for process '$process'"
+    }
+    set settled [expr {[dict get $code_settled_27 $process] * exp((27.0 - $temp) / $settle_kelvin)}]
+    expr {max($shortest_code_settle, $code_settle_count * $settled)}
+}
+
+# the pins' drive: code 0 through the power-up and the hold, then one code more every settle, each
+# edge taking the tester's edge time. Returns the deck lines and the times of the code changes
+
+proc search::tester_pins {start settle level} {
+    variable pin_edge
+    set changes {}
+    for {set code 1} {$code < 16} {incr code} {
+        lappend changes [expr {$start + ($code - 1) * $settle}]
+    }
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set points [list 0 0]
+        set previous 0
+        foreach time $changes code [lrange {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 0 end] {
+            set value [expr {($code >> $bit) & 1 ? $level : 0.0}]
+            if {$value != $previous} {
+                lappend points $time $previous [expr {$time + $pin_edge}] $value
+                set previous $value
+            }
+        }
+        lappend lines "vpin$bit pin$bit 0 pwl([pwl_text $points])"
+        lappend lines "rcode$bit pin$bit code$bit 10k"
+    }
+    list [join $lines "\n"] $changes
+}
+
+proc search::tester {temp {saves {}}} {
+    variable ramp
+    variable pairs
+    if {[info exists pairs($temp)]} {
+        return $pairs($temp)
+    }
+    set level [target]
+    set start [expr {$ramp + [hold_time $temp]}]
+    set settle [code_settle $temp]
+    lassign [tester_pins $start $settle $level] pins changes
+    set stop [expr {[lindex $changes end] + $settle}]
+    set points [list 0 0 $ramp $level $stop $level]
+    set points [dense $points $start $stop [expr {$settle / 10.0}]]
+    set wave [simulate [format "tester_t%s" $temp] $pins $temp $points $stop "" $saves]
+    set read [measure::tester_reads $wave $changes $stop]
+    report tester_pulses [dict get $read pulses]
+    set pair [measure::tester_pair [dict get $read levels]]
+    puts "note: tester at $temp C read RSTN [join [dict get $read levels] {}] for codes 0 to 15, pair [join $pair { and }]"
+    set pairs($temp) $pair
+}
+
+# one batch run of a deck; a failed run or an error in its log stops the bench, else the log's text.
+# A measure named in may_fail may fail
+
+proc search::run_ngspice {deck log {may_fail {}}} {
     if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "search: ngspice failed on $deck ($message); see $log"
     }
     set text [read_text $log]
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {Timestep too small} {simulation\(s\) aborted} {(?m)^\s*error:}} {
-        if {[regexp $pattern $text found]} {
-            error "search: ngspice reported '$found' on $deck; see $log"
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*Error: measure\s+(\S+)} $line -> name] && $name in $may_fail} {
+            continue
+        }
+        foreach pattern {{^\s*(Error|ERROR|Fatal)\y} {Timestep too small} {simulation\(s\) aborted} {^\s*error:}} {
+            if {[regexp $pattern $line]} {
+                error "search: ngspice reported '[string trim $line]' on $deck; see $log"
+            }
         }
     }
     return $text
@@ -182,136 +285,215 @@ proc search::dense {points from to interval} {
     return $result
 }
 
-# trip point of one code: ramp to the window's foot, settle, sweep up and down. The way down runs
-# 0.1 V below the foot of the way up, because the reference side follows a falling supply more
-# readily than a rising one and the falling crossing lies lower
+# one window: ramp to the window's foot, hold, sweep up to its top and back down below the foot
 
-proc search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
+proc search::sweep {code temp low high} {
     variable ramp
-    if {$back eq ""} {
-        set back $rate
-    }
+    variable rate
+    variable below
+    variable sweep_interval
+    variable hold_steps
     set start [expr {$ramp + [hold_time $temp]}]
     set top [expr {$start + ($high - $low) / $rate}]
     set turn [expr {$top + 50e-6}]
-    set bottom [expr {$low - 0.1}]
-    set stop [expr {$turn + ($high - $bottom) / $back}]
-    set points [dense [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom] $start $stop $interval]
-    set name [format "trip_c%02d_t%s_%.0f_%.0f" $code $temp [expr {$low * 1e3}] [expr {$high * 1e3}]]
-    measure::trip [simulate $name $code $temp $points $stop] $start
+    set bottom [expr {$low - $below}]
+    set stop [expr {$turn + ($high - $bottom) / $rate}]
+    set points [dense [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom] $start $stop $sweep_interval]
+    set name [format "trip_c%02d_t%s_%.1f" $code $temp [expr {($low + $high) * 500.0}]]
+    set step [expr {$stop / $hold_steps}]
+    measure::trip [simulate $name $code $temp $points $stop $step {} $step] $start
 }
 
-# the coarse sweep's rising crossing: its way down starts from 2.2 V, so the detector's sag path
-# pulls RSTN low about 0.5 V below that peak, above most falling trips
+# trip point of one code in a window of fixed half-height about a centre. A window that the trip
+# lies outside moves two half-heights that way, and where two neighbouring windows each put the trip
+# in the other, the window between them is swept. At ss and 0 C the rails' junctions couple the sweep
+# into the chain, which the node cannot pull out within the sweep: each half's crossing moves with
+# its distance from the window's end, and the trip moves about 0.3 mV per mV of the window's place.
+# A trip read off its window's centre is read again in a window centred on it, or on the fixed
+# point that the last two readings give (search::centred says when a reading is taken). A window
+# held at the foot or the ceiling of the sweeps takes its reading as it is
 
-proc search::rough {code temp} {
-    variable roughs
-    variable rate
-    variable coarse_low
-    variable coarse_high
-    variable coarse_back
-    if {[info exists roughs($temp,$code)]} {
-        return $roughs($temp,$code)
-    }
-    set found [sweep $code $temp $coarse_low $coarse_high $rate $coarse_back 20e-6]
-    if {[dict get $found status] ne "ok"} {
-        error "search: code $code has no trip point between $coarse_low and $coarse_high V at $temp C ([dict get $found status])"
-    }
-    set roughs($temp,$code) [dict get $found rising]
-}
-
-proc search::trip {code temp} {
+proc search::trip {code temp centre} {
     variable trips
     variable window
     variable coarse_low
     variable coarse_high
     variable rate
+    variable attempts
     if {[info exists trips($temp,$code)]} {
         return $trips($temp,$code)
     }
-
-    set guess [predict $code $temp]
-    if {$guess eq ""} {
-        set guess [rough $code $temp]
+    if {![measure::finite $centre]} {
+        error "search: code $code at $temp C has no window centre ('$centre')"
     }
-
-    # windows step 1.6 widths the way the trip lies, twice as far while the way holds and half as
-    # far once it has turned. At ss and 0 C the coarse rise lies up to 0.25 V above the trip, because
-    # the rail's rise at 0.1 V/ms lifts vsel by junction injection there
-    set stride [expr {1.6 * $window}]
-    set last ""
-    set turned 0
-    for {set attempt 0} {$attempt < 8} {incr attempt} {
-        set low [expr {$guess - $window}]
-        set high [expr {min($guess + $window, $coarse_high)}]
-        set found [sweep $code $temp $low $high $rate]
+    set centre [expr {$centre + [centre_shift]}]
+    set tried {}
+    set statuses {}
+    set readings {}
+    for {set attempt 0} {$attempt < $attempts} {incr attempt} {
+        set low [expr {max($centre - $window, $coarse_low)}]
+        set high [expr {min($centre + $window, $coarse_high)}]
+        set centre [expr {($low + $high) / 2.0}]
+        set found [sweep $code $temp $low $high]
         set status [dict get $found status]
+        lappend tried [format "%.4f to %.4f V %s" $low $high $status]
         if {$status eq "ok"} {
-            set trips($temp,$code) [dict get $found trip]
-            return $trips($temp,$code)
+            set trip [dict get $found trip]
+            lappend readings [list $centre $trip]
+            learn_slope $temp $readings
+            set next [next_centre $readings]
+            set same [expr {abs(max($next - $window, $coarse_low) - $low) < 1e-9
+                && abs(min($next + $window, $coarse_high) - $high) < 1e-9}]
+            if {[centred $temp $centre $trip] || $same} {
+                set trips($temp,$code) $trip
+                return $trip
+            }
+            set centre $next
+            continue
         }
-        if {$last ne "" && $status ne $last} {
-            set turned 1
-            set stride [expr {$stride / 2.0}]
-        } elseif {$last ne "" && !$turned} {
-            set stride [expr {$stride * 2.0}]
-        }
-        set last $status
-        set guess [expr {$status eq "below" ? $guess - $stride : $guess + $stride}]
-        set guess [expr {max($guess, $coarse_low + $window)}]
-    }
-    error "search: code $code at $temp C left every window around its prediction"
-}
-
-# linear prediction from the codes already measured at this temperature, or else from their
-# coarse sweeps
-
-proc search::predict {code temp} {
-    variable trips
-    variable roughs
-    foreach name {trips roughs} {
-        set known {}
-        foreach key [array names $name $temp,*] {
-            lappend known [list [lindex [split $key ,] 1] [set ${name}($key)]]
-        }
-        if {[llength $known] >= 2} {
+        if {($status eq "below" && $low <= $coarse_low) || ($status eq "above" && $high >= $coarse_high)} {
             break
         }
+        set move [expr {$status eq "below" ? -2.0 * $window : 2.0 * $window}]
+        if {[llength $statuses] && [lindex $statuses end] ne $status} {
+            set move [expr {$move / 2.0}]
+        }
+        lappend statuses $status
+        set centre [expr {$centre + $move}]
     }
-    if {[llength $known] < 2} {
-        return ""
-    }
-    set known [lsort -integer -index 0 $known]
-    lassign [lindex $known 0] c0 t0
-    lassign [lindex $known end] c1 t1
-    expr {$t0 + ($t1 - $t0) * ($code - $c0) / double($c1 - $c0)}
+    error "search: code $code at $temp C has no centred trip point in the windows [join $tried {, }]"
 }
 
-# the code whose trip lies nearest the target: both end codes from their coarse sweeps, then the
-# pair around the interpolated crossing, stepping on until the pair brackets the target
+# a trip read in a window is taken once it lies within the centring tolerance of the window's
+# centre, or, where two readings of a code at this temperature have given the trip's slope against
+# the centre, once that slope puts it within the centring error of the fixed point
 
-proc search::best_code {target temp} {
-    set first [rough 0 $temp]
-    set last [rough 15 $temp]
-    if {$target <= $first} {
+proc search::centred {temp centre trip} {
+    variable slopes
+    variable centred
+    variable centring_error
+    if {abs($trip - $centre) <= $centred} {
+        return 1
+    }
+    if {![info exists slopes($temp)]} {
         return 0
     }
-    if {$target >= $last} {
-        return 15
+    set slope $slopes($temp)
+    expr {abs($slope * ($trip - $centre)) / (1.0 - $slope) <= $centring_error}
+}
+
+proc search::learn_slope {temp readings} {
+    variable slopes
+    if {[llength $readings] < 2} {
+        return
     }
-    set low [expr {int(floor(15.0 * ($target - $first) / ($last - $first)))}]
-    set low [expr {min(max($low, 0), 14)}]
+    lassign [lindex $readings end-1] c0 t0
+    lassign [lindex $readings end] c1 t1
+    if {abs($c1 - $c0) < 0.002} {
+        return
+    }
+    set slope [expr {($t1 - $t0) / ($c1 - $c0)}]
+    if {$slope < 0.8} {
+        set slopes($temp) $slope
+    }
+}
+
+# the next centre after a trip read off its window's centre: the trip itself, or where the line
+# through the last two readings meets trip = centre
+
+proc search::next_centre {readings} {
+    lassign [lindex $readings end] centre trip
+    if {[llength $readings] < 2} {
+        return $trip
+    }
+    lassign [lindex $readings end-1] previous_centre previous_trip
+    if {$centre == $previous_centre} {
+        return $trip
+    }
+    set slope [expr {($trip - $previous_trip) / ($centre - $previous_centre)}]
+    if {$slope > 0.8} {
+        return $trip
+    }
+    set fixed [expr {($trip - $slope * $centre) / (1.0 - $slope)}]
+    expr {min(max($fixed, $trip - 0.03), $trip + 0.03)}
+}
+
+# every window moved by a fixed amount, to show that a trip does not depend on the window's place
+# (make window-shift); none in the sign-off
+
+proc search::centre_shift {} {
+    if {![info exists ::env(DEWTRIP_CENTRE_SHIFT_MV)] || $::env(DEWTRIP_CENTRE_SHIFT_MV) eq ""} {
+        return 0.0
+    }
+    set shift $::env(DEWTRIP_CENTRE_SHIFT_MV)
+    if {![measure::finite $shift] || abs($shift) > 100} {
+        error "search: DEWTRIP_CENTRE_SHIFT_MV is '$shift', not a shift of at most 100 mV"
+    }
+    expr {$shift / 1000.0}
+}
+
+# the first window's centre: the line through the trips known at this temperature (the process's
+# typical step from a lone one), else the code's trip at 27 C, else the tester's static level at
+# this temperature with the typical step
+
+proc search::centre {code temp} {
+    variable trips
+    variable steps
+    set step [dict get $steps [setting PROCESS]]
+    set known {}
+    foreach key [array names trips $temp,*] {
+        lappend known [list [lindex [split $key ,] 1] $trips($key)]
+    }
+    if {[llength $known] >= 2} {
+        set known [lsort -integer -index 0 $known]
+        set nearest [lsort -real -index 2 [lmap pair $known {list {*}$pair [expr {abs([lindex $pair 0] - $code)}]}]]
+        lassign [lindex $nearest 0] c0 t0
+        lassign [lindex $nearest 1] c1 t1
+        return [expr {$t0 + ($t1 - $t0) * ($code - $c0) / double($c1 - $c0)}]
+    }
+    if {[llength $known] == 1} {
+        lassign [lindex $known 0] c0 t0
+        return [expr {$t0 + $step * ($code - $c0)}]
+    }
+    if {[info exists trips(27,$code)]} {
+        return $trips(27,$code)
+    }
+    lassign [tester $temp] low
+    expr {[target] + $step * ($code - $low - 0.5)}
+}
+
+# every code's trip at one temperature: the tester's pair in windows about the target, then the
+# codes outwards from it
+
+proc search::all_trips {temp} {
+    lassign [tester $temp] low high
+    trip $low $temp [target]
+    trip $high $temp [target]
+    for {set code [expr {$low - 1}]} {$code >= 0} {incr code -1} {
+        trip $code $temp [centre $code $temp]
+    }
+    for {set code [expr {$high + 1}]} {$code < 16} {incr code} {
+        trip $code $temp [centre $code $temp]
+    }
+    lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {trip $code $temp ""}
+}
+
+# the code whose trip lies nearest the target: the tester's pair swept in windows about the target,
+# and a code further out only while the pair does not bracket it
+
+proc search::best_code {target temp} {
+    lassign [tester $temp] low
     while 1 {
         set high [expr {$low + 1}]
-        if {[trip $low $temp] > $target && $low > 0} {
+        set pair [list [trip $low $temp $target] [trip $high $temp $target]]
+        if {[lindex $pair 0] > $target && $low > 0} {
             incr low -1
-        } elseif {[trip $high $temp] < $target && $high < 15} {
+        } elseif {[lindex $pair 1] < $target && $high < 15} {
             incr low
         } else {
             break
         }
     }
-    set pair [list [trip $low $temp] [trip $high $temp]]
     expr {$low + [measure::best_code $pair $target]}
 }
 
@@ -322,118 +504,25 @@ proc search::target {} {
 # the code chosen at 27 C and its trip point at the run's temperature, both reported
 
 proc search::chosen {temp} {
-    lassign [shared chosen_t$temp {
-        set code [best_code [target] 27]
-        list $code [trip $code $temp]
-    }] code trip
+    set code [best_code [target] 27]
+    set trip [trip $code $temp [centre $code $temp]]
     report best_code $code
     report trip_v $trip
     list $code $trip
-}
-
-# what a shared search depends on: the corner's header without the bench's own parameters, the
-# cells, the top and these scripts. Comment lines name the bench and are left out
-
-proc search::shared_key {name} {
-    variable root
-    set text $name
-    foreach line [split [read_text [setting HEADER]] "\n"] {
-        if {[string match "\\**" $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> parameter]
-                && [string toupper $parameter] ne "VDD"
-                && [info exists ::env(SIGNOFF_[string toupper $parameter])]} {
-            continue
-        }
-        append text "\n" $line
-    }
-    foreach path [list [setting NETLIST] [file join $root spice dewtrip.spice] \
-            [file join $root bench search.tcl] [file join $root bench measure.tcl]] {
-        foreach line [split [read_text $path] "\n"] {
-            if {![string match "\\**" $line]} {
-                append text "\n" $line
-            }
-        }
-    }
-    lindex [exec sha256sum << $text] 0
-}
-
-# the first bench to ask runs the script and writes its two numbers with its run folder; the others
-# wait for that record. A lock names the searching process, and a lock whose process has gone is
-# taken over, so a search that failed is run again by the next bench and fails there in its own log
-
-proc search::shared {name script} {
-    variable shared_folder
-    variable shared_polls
-    set folder [file join [pwd] $shared_folder]
-    file mkdir $folder
-    set record [file join $folder [shared_key $name]]
-    set lock $record.lock
-
-    for {set poll 0} {$poll < $shared_polls} {incr poll} {
-        if {[file exists $record]} {
-            return [shared_read $record $name]
-        }
-        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
-            puts $handle [pid]
-            close $handle
-            if {[catch {uplevel 1 $script} value options]} {
-                file delete -force $lock
-                return -options $options $value
-            }
-            if {![shared_pair $value]} {
-                file delete -force $lock
-                error "search: shared search $name gave '$value', not two numbers"
-            }
-            set handle [open $record.part w]
-            puts $handle $value
-            puts $handle [setting DIR]
-            close $handle
-            file rename -force $record.part $record
-            file delete -force $lock
-            return $value
-        }
-        if {![catch {string trim [read_text $lock]} owner] && [string is integer -strict $owner]
-                && ![file exists /proc/$owner]} {
-            file delete -force $lock
-            continue
-        }
-        after 2000
-    }
-    error "search: no record of $name after $shared_polls looks at $record"
-}
-
-proc search::shared_pair {value} {
-    expr {[llength $value] == 2 && [measure::finite [lindex $value 0]] && [measure::finite [lindex $value 1]]}
-}
-
-proc search::shared_read {record name} {
-    set lines [split [string trim [read_text $record]] "\n"]
-    set value [lindex $lines 0]
-    if {[llength $lines] != 2 || ![shared_pair $value]} {
-        error "search: shared record $record of $name is garbled: '[join $lines { | }]'"
-    }
-    set handle [open [file join [setting DIR] shared.txt] a]
-    puts $handle "$name: $value from the search in [lindex $lines 1]"
-    close $handle
-    return $value
 }
 
 proc search::report {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# start-up ramp from 0 V to 1.98 V, held at the top
-
-# the run goes on for two settling holds after the ramp, so a release that waits for the
-# reference side at ss and 0 C is still seen
+# start-up ramp from 0 V to 1.98 V, held at the top for a settling hold, so a release that waits
+# for the reference side at ss and 0 C is still seen. The hold runs on steps of a 5000th of the run
 
 proc search::ramp {code temp seconds} {
-    set stop [expr {$seconds + max(1e-3, 2 * [hold_time $temp])}]
+    set stop [expr {$seconds + max(1e-3, [hold_time $temp])}]
     set step [expr {min($seconds / 200.0, 1e-6)}]
     set points [dense [dense [list 0 0 $seconds 1.98 $stop 1.98] 0 $seconds $step] $seconds [expr {$seconds + 1e-3}] 2e-6]
-    simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp $points $stop [expr {max($step, $stop / 20000.0)}]
+    simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp $points $stop [expr {max($step, $stop / 5000.0)}]
 }
 
 # supply fall from a top level to a lower one at 0.1 V/us, after settling at the top
@@ -444,7 +533,27 @@ proc search::fall {code temp bottom {top 1.8}} {
     set end [expr {$start + ($top - $bottom) / 1e5}]
     set stop [expr {$end + 200e-6}]
     set points [dense [list 0 0 $ramp $top $start $top $end $bottom $stop $bottom] [expr {$start - 10e-6}] $stop 0.2e-6]
-    simulate [format "fall_c%02d_%gv_%gv" $code $top $bottom] $code $temp $points $stop [expr {max(0.2e-6, $stop / 20000.0)}]
+    simulate [format "fall_c%02d_%gv_%gv" $code $top $bottom] $code $temp $points $stop [expr {max(0.2e-6, $stop / 2000.0)}]
+}
+
+# settled at a top level, a fall at a rate in mV/us down to a bottom level, held for 200 us. PWL
+# corners every 0.5 mV of the fall. Returns the wave and the time at which the fall starts
+
+proc search::slow_fall {code temp top rate bottom} {
+    variable ramp
+    if {![measure::finite $rate] || $rate <= 0} {
+        error "search: fall rate '$rate' mV/us is not a positive number"
+    }
+    if {$bottom >= $top} {
+        error "search: fall from $top V to $bottom V does not fall"
+    }
+    set start [expr {$ramp + [hold_time $temp]}]
+    set end [expr {$start + ($top - $bottom) / ($rate * 1e3)}]
+    set stop [expr {$end + 200e-6}]
+    set points [list 0 0 $ramp $top $start $top $end $bottom $stop $bottom]
+    set points [dense $points [expr {$start - 10e-6}] $stop [expr {0.5e-3 / ($rate * 1e3)}]]
+    set name [format "slow_fall_c%02d_%gv_%gmv_per_us" $code $top $rate]
+    list [simulate $name $code $temp $points $stop [expr {$stop / 1000.0}]] $start
 }
 
 # settled at 1.8 V, a drop at 0.1 V/us to a bottom level held for a while, then the 1 ms ramp back
@@ -460,7 +569,7 @@ proc search::dropout {code temp bottom length} {
     set stop [expr {$top + max(1e-3, [hold_time $temp])}]
     set points [list 0 0 $ramp 1.8 $start 1.8 $low $bottom $back $bottom $top 1.98 $stop 1.98]
     set points [dense $points [expr {$start - 10e-6}] [expr {$top + 0.5e-3}] 2e-6]
-    set wave [simulate [format "dropout_c%02d_%gv" $code $bottom] $code $temp $points $stop [expr {max(2e-6, $stop / 20000.0)}]]
+    set wave [simulate [format "dropout_c%02d_%gv" $code $bottom] $code $temp $points $stop [expr {max(2e-6, $stop / 2000.0)}]]
     list $wave $back
 }
 
@@ -469,5 +578,5 @@ proc search::dropout {code temp bottom length} {
 proc search::hold {code temp level seconds length} {
     set stop [expr {$seconds + max($length, 2 * [hold_time $temp])}]
     set points [dense [list 0 0 $seconds $level $stop $level] 0 [expr {min($stop, 5e-3)}] 2e-6]
-    simulate [format "hold_c%02d_%gv" $code $level] $code $temp $points $stop [expr {max(1e-6, $stop / 20000.0)}]
+    simulate [format "hold_c%02d_%gv" $code $level] $code $temp $points $stop [expr {max(1e-6, $stop / 5000.0)}]
 }

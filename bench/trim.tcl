@@ -1,12 +1,10 @@
-# trip point of every code at the run's temperature
+# trip point of every code at the run's temperature: the tester's pair first, then outwards
 source [file join [file dirname [info script]] search.tcl]
 
 set temp [search::corner_temp]
-set trips {}
+set trips [search::all_trips $temp]
 for {set code 0} {$code < 16} {incr code} {
-    set trip [search::trip $code $temp]
-    lappend trips $trip
-    search::report trip_c$code $trip
+    search::report trip_c$code [lindex $trips $code]
 }
 
 search::report trimmed_trip_v [lindex $trips [measure::best_code $trips [search::target]]]

@@ -2,93 +2,247 @@ package require tcltest
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. bench search.tcl]
+set scratch [makeDirectory search_scratch]
 
-# a stand-in for the simulated trip: given trip points a code, and a count of calls
-proc fake_trips {values} {
-    set ::asked {}
-    set ::values $values
-    proc ::search::trip {code temp} {
-        lappend ::asked $code
-        lindex $::values $code
-    }
-    proc ::search::rough {code temp} {
-        lappend ::asked $code
-        lindex $::values $code
-    }
+# a fresh bench: no trips, pairs or slopes kept, no stand-ins left, no window shift
+# the window tests were worked out on 40 mV half-heights and 50 mV below the foot
+proc fresh {{process tt}} {
+    namespace delete ::search
+    source [file join $::here .. bench search.tcl]
+    set ::search::window 0.04
+    set ::search::below 0.05
+    set ::env(SIGNOFF_PROCESS) $process
+    unset -nocomplain ::env(DEWTRIP_CENTRE_SHIFT_MV)
 }
+
+source [file join $here .. bench search.tcl]
 
 proc linear {first step} {
     lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$first + $step * $code}}
 }
 
-# shared chosen code: a project folder of its own, a header and a cell netlist as signoff writes them
-
-proc shared_setup {name} {
-    set folder [makeDirectory shared_$name]
-    file delete -force [file join $folder build]
-    set ::shared_back [pwd]
-    cd $folder
-    set header [file join $folder header.spice]
-    set handle [open $header w]
-    puts $handle "* tt bottom=0.5"
-    puts $handle ".option seed=1"
-    puts $handle ".param vdd=1.8"
-    puts $handle ".param bottom=0.5"
-    close $handle
-    set netlist [file join $folder cells.spice]
-    set handle [open $netlist w]
-    puts $handle "* The cells of bench $name"
-    puts $handle "xcell a b dummy"
-    close $handle
-    set ::env(SIGNOFF_HEADER) $header
-    set ::env(SIGNOFF_NETLIST) $netlist
-    set ::env(SIGNOFF_DIR) $folder
-    set ::env(SIGNOFF_BOTTOM) 0.5
-    set ::shared_runs 0
+# a stand-in for the tester that reads a fixed pair, and the temperatures it is asked at
+proc fake_tester {low high} {
+    set ::pair [list $low $high]
+    set ::tester_temps {}
+    proc ::search::tester {temp {saves {}}} {
+        lappend ::tester_temps $temp
+        return $::pair
+    }
 }
 
-proc shared_cleanup {} {
-    cd $::shared_back
-    unset -nocomplain ::env(SIGNOFF_BOTTOM)
+# a stand-in for the window sweep on a ladder of trips, one a code; every window kept
+proc ladder_sweeps {trips} {
+    set ::ladder $trips
+    set ::windows {}
+    proc ::search::sweep {code temp low high} {
+        lappend ::windows [list $code $temp [format %.3f $low] [format %.3f $high]]
+        set trip [lindex $::ladder $code]
+        if {$low > $trip} {
+            return [dict create status below]
+        }
+        if {$high < $trip} {
+            return [dict create status above]
+        }
+        dict create status ok trip $trip rising $trip falling $trip
+    }
 }
 
-test best-linear "nearest code on an even ladder" -setup {
-    fake_trips [linear 1.40 0.03]
-} -body {
-    search::best_code 1.62 27
-} -result 7
+# a stand-in for the sweep of one trip whose hold releases RSTN from 5 mV under the trip, while the
+# sweep needs 5 mV past it
+proc slack_sweep {trip} {
+    set ::windows {}
+    set ::slack $trip
+    proc ::search::sweep {code temp low high} {
+        lappend ::windows [list $code $temp [format %.3f $low] [format %.3f $high]]
+        if {$low > $::slack - 0.005} {
+            return [dict create status below]
+        }
+        if {$high < $::slack + 0.005} {
+            return [dict create status above]
+        }
+        dict create status ok trip $::slack rising $::slack falling $::slack
+    }
+}
 
-test best-upper-neighbour "the upper code when it is nearer" -setup {
-    fake_trips [linear 1.40 0.03]
-} -body {
-    search::best_code 1.634 27
-} -result 8
+# a stand-in for the sweep whose trip is drawn a share of its distance from a fixed point towards
+# the window's centre; a negative share pushes it away
+proc drawn_sweep {point share} {
+    set ::windows {}
+    set ::point $point
+    set ::share $share
+    proc ::search::sweep {code temp low high} {
+        lappend ::windows [list $code $temp [format %.4f $low] [format %.4f $high]]
+        set trip [expr {$::point + $::share * (($low + $high) / 2.0 - $::point)}]
+        dict create status ok trip $trip rising $trip falling $trip
+    }
+}
 
-test best-bent "a bent ladder still brackets the target" -setup {
-    fake_trips {1.40 1.41 1.42 1.43 1.44 1.45 1.46 1.47 1.48 1.49 1.50 1.60 1.61 1.635 1.70 1.80}
-} -body {
-    search::best_code 1.62 27
-} -result 12
+proc lows {} {
+    lmap window $::windows {lindex $window 2}
+}
 
-test best-below-range "a target under code 0 gives code 0" -setup {
-    fake_trips [linear 1.70 0.03]
-} -body {
-    search::best_code 1.62 27
-} -result 0
+proc spans {} {
+    lmap window $::windows {join [lrange $window 2 3] -}
+}
 
-test best-above-range "a target over code 15 gives code 15" -setup {
-    fake_trips [linear 1.00 0.03]
-} -body {
-    search::best_code 1.62 27
-} -result 15
+proc swept_codes {} {
+    lmap window $::windows {lindex $window 0}
+}
 
-test best-few-trips "an even ladder needs four trips" -setup {
-    fake_trips [linear 1.40 0.03]
+# a stand-in for the simulator that keeps its arguments and gives back no wave
+proc capture_simulate {} {
+    set ::run {}
+    proc ::search::simulate {name code temp points stop {step ""} {saves {}} {longest ""}} {
+        set ::run [dict create name $name code $code temp $temp points $points stop $stop step $step saves $saves longest $longest]
+        return wave
+    }
+}
+
+proc supply_at {time} {
+    set points [dict get $::run points]
+    measure::value_at [lmap {t v} $points {set t}] [lmap {t v} $points {set v}] $time
+}
+
+# the code on the pins at a time: each pin's PWL against half the tester's level
+proc pin_code {pins time level} {
+    set code 0
+    foreach line [split [string map {"\n+ " " "} $pins] "\n"] {
+        if {![regexp {^vpin(\d) pin\d 0 pwl\((.*)\)$} $line -> bit pairs]} {
+            continue
+        }
+        set times [lmap {t v} $pairs {set t}]
+        set values [lmap {t v} $pairs {set v}]
+        if {$time >= [lindex $times end]} {
+            set value [lindex $values end]
+        } else {
+            set value [measure::value_at $times $values $time]
+        }
+        if {$value > $level / 2.0} {
+            incr code [expr {1 << $bit}]
+        }
+    }
+    return $code
+}
+
+# a stand-in for the tester's run on a ladder of trips: RSTN follows VDD wherever the code on the
+# pins trips below it
+proc pin_simulator {trips} {
+    set ::ladder $trips
+    set ::runs {}
+    proc ::search::simulate {name code temp points stop {step ""} {saves {}} {longest ""}} {
+        lappend ::runs [list $name [format %.4g $stop] $saves]
+        set wave [dict create time {} v(vdd) {} v(rstn) {}]
+        foreach {time vdd} $points {
+            set trip [lindex $::ladder [pin_code $code $time 1.62]]
+            dict lappend wave time $time
+            dict lappend wave v(vdd) $vdd
+            dict lappend wave v(rstn) [expr {$trip < $vdd ? $vdd : 0.0}]
+        }
+        return $wave
+    }
+}
+
+# a stand-in for the batch run that keeps the deck's text and writes a short wave of what it saves
+proc deck_keeper {} {
+    set ::env(SIGNOFF_DIR) $::scratch
+    set ::env(SIGNOFF_HEADER) [file join $::scratch header.spice]
+    set ::env(SIGNOFF_NETLIST) [file join $::scratch cells.spice]
+    proc ::search::run_ngspice {deck log} {
+        set ::deck_text [search::read_text $deck]
+        regexp {(?m)^\.save (.*)$} $::deck_text -> vectors
+        set handle [open [file rootname $deck].txt w]
+        puts $handle "time $vectors"
+        foreach time {0 1e-3 2e-3} {
+            puts $handle [join [lrepeat [expr {[llength $vectors] + 1}] $time] " "]
+        }
+        close $handle
+        return ""
+    }
+}
+
+proc deck_line {pattern} {
+    lindex [regexp -inline -line $pattern $::deck_text] 0
+}
+
+# a stand-in for ngspice, first on the path: it logs a deck's "* say" lines and fails on "* fail"
+set bin [makeDirectory search_bin]
+set fake [makeFile {#!/bin/sh
+sed -n 's/^\* say //p' "$2"
+grep -q '^\* fail' "$2" && exit 1
+exit 0} ngspice $bin]
+file attributes $fake -permissions 0755
+
+proc fake_ngspice {} {
+    set ::path_back $::env(PATH)
+    set ::env(PATH) "$::bin:$::env(PATH)"
+}
+
+proc real_path {} {
+    set ::env(PATH) $::path_back
+}
+
+proc deck {name lines} {
+    set path [file join $::scratch $name.sp]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+
+# settings and holds
+
+test setting-missing "a bench run outside signoff stops" -setup {
+    unset -nocomplain ::env(SIGNOFF_DIR)
 } -body {
-    search::best_code 1.62 27
-    llength [lsort -unique $::asked]
-} -result 4
+    search::setting DIR
+} -returnCodes error -result {search: SIGNOFF_DIR is not set; run this bench through signoff}
+
+test setting-empty "an empty setting is a missing one" -setup {
+    set ::env(SIGNOFF_DIR) ""
+} -body {
+    search::setting DIR
+} -returnCodes error -match glob -result {*not set*}
+
+test hold-process "the hold follows the process and falls with temperature" -setup {
+    fresh ss
+} -body {
+    lmap temp {0 27 70} {format %.4f [search::hold_time $temp]}
+} -result {0.2420 0.0540 0.0050}
+
+test hold-shortest "a fast corner still holds 2 ms" -setup {
+    fresh ff
+} -body {
+    search::hold_time 70
+} -result 0.002
+
+test hold-unknown-process "a process with no settling time stops the bench" -setup {
+    fresh nokit
+} -body {
+    search::hold_time 27
+} -returnCodes error -result {search: no settling time for process 'nokit'}
+
+test code-settle-process "four of vsel's settling constants, longer towards 0 C" -setup {
+    fresh ss
+} -body {
+    lmap temp {27 0} {format %.4g [search::code_settle $temp]}
+} -result {0.0018 0.008067}
+
+test code-settle-shortest "tt and ff still settle 200 us after a code change" -setup {
+    fresh
+} -body {
+    set tt [search::code_settle 27]
+    set ::env(SIGNOFF_PROCESS) ff
+    list $tt [search::code_settle 70]
+} -result {0.0002 0.0002}
+
+test code-settle-unknown "a process with no code settling time stops the bench" -setup {
+    fresh nokit
+} -body {
+    search::code_settle 27
+} -returnCodes error -result {search: no code settling time for process 'nokit'}
+
+# deck pieces
 
 test ties-code-5 "code 5 ties bits 0 and 2 to vdd" -body {
     search::code_ties 5
@@ -98,84 +252,13 @@ test ties-out-of-range "code 16 is refused" -body {
     search::code_ties 16
 } -returnCodes error -match glob -result {*outside*}
 
-# a stand-in for the simulator that keeps the supply points of the last sweep
-proc capture_sweep {} {
-    proc ::search::simulate {name code temp points stop {step ""}} {
-        set ::points $points
-        error "captured"
-    }
-}
+test ties-not-integer "code 1.5 is refused" -body {
+    search::code_ties 1.5
+} -returnCodes error -match glob -result {*outside*}
 
-test sweep-window-down "a window sweep returns 0.1 V below the window's foot" -setup {
-    set ::env(SIGNOFF_PROCESS) tt
-    capture_sweep
-} -body {
-    catch {search::sweep 8 27 1.60 1.65 100.0}
-    format %.3f [lindex $::points end]
-} -result 1.500
-
-test sweep-coarse-down "the coarse sweep returns at most 0.1 V below its foot" -setup {
-    set ::env(SIGNOFF_PROCESS) tt
-    capture_sweep
-} -body {
-    catch {search::sweep 0 27 1.22 2.2 100.0 1000.0}
-    format %.3f [lindex $::points end]
-} -result 1.120
-
-test sweep-coarse-rates "the coarse sweep rises at 0.1 V/ms and falls back at 1 V/ms" -setup {
-    set ::env(SIGNOFF_PROCESS) tt
-    capture_sweep
-} -body {
-    catch {search::sweep 0 27 1.22 2.2 100.0 1000.0}
-    set times [lmap {t v} $::points {set t}]
-    set values [lmap {t v} $::points {set v}]
-    set top [lsearch -real $values 2.2]
-    list [format %.2f [expr {([lindex $times $top] - 0.013) * 1e3}]] [format %.2f [expr {([lindex $times end] - [lindex $times $top]) * 1e3}]]
-} -result {9.80 1.13}
-
-test sweep-rise-first "the sweep rises to the window's top before it falls" -setup {
-    set ::env(SIGNOFF_PROCESS) tt
-    capture_sweep
-} -body {
-    catch {search::sweep 8 27 1.60 1.65 100.0}
-    set values [lmap {t v} $::points {set v}]
-    set top [lsearch -real $values 1.65]
-    list [lindex $values $top] [expr {$top < [llength $values] - 1}] [format %.2f [lindex $values end]]
-} -result {1.65 1 1.50}
-
-test chosen-reports "the chosen code and its trip point are reported and returned" -setup {
-    fake_trips [linear 1.40 0.03]
-    shared_setup chosen
-} -body {
-    lassign [search::chosen 27] code trip
-    list $code [format %.3f $trip]
-} -cleanup shared_cleanup -output "best_code = 7\ntrip_v = 1.61\n" -result {7 1.610}
-
-test hold-process "the hold follows the process and falls with temperature" -setup {
-    set ::env(SIGNOFF_PROCESS) ss
-} -body {
-    lmap temp {0 27 70} {format %.4f [search::hold_time $temp]}
-} -result {0.2420 0.0540 0.0050}
-
-test hold-shortest "a fast corner still holds 2 ms" -setup {
-    set ::env(SIGNOFF_PROCESS) ff
-} -body {
-    search::hold_time 70
-} -result 0.002
-
-test hold-unknown-process "a process with no settling time stops the bench" -setup {
-    set ::env(SIGNOFF_PROCESS) nokit
-} -body {
-    search::hold_time 27
-} -returnCodes error -result {search: no settling time for process 'nokit'}
-
-test sweep-cold-start "a sweep at ss and 0 C starts after the longer hold" -setup {
-    set ::env(SIGNOFF_PROCESS) ss
-    capture_sweep
-} -body {
-    catch {search::sweep 8 0 1.60 1.65 100.0}
-    format %.4f [lindex $::points 4]
-} -result 0.2430
+test pwl-lines "eight pairs a line, the rest on a continued line" -body {
+    search::pwl_text {0 0 1 0.1 2 0.2 3 0.3 4 0.4 5 0.5 6 0.6 7 0.7 8e-6 1.234567891234}
+} -result "0 0 1 0.1 2 0.2 3 0.3 4 0.4 5 0.5 6 0.6 7 0.7\n+ 8e-06 1.23456789"
 
 test dense-known "corners every 0.25 ms on a 1 ms ramp to 1.98 V" -body {
     lmap value [search::dense {0 0 1e-3 1.98 2e-3 1.98} 0 1.1e-3 0.25e-3] {format %.4g $value}
@@ -185,225 +268,641 @@ test dense-keeps-ends "no corner is added outside the given times" -body {
     llength [search::dense {0 0 1e-3 1.98 2e-3 1.98} 1.5e-3 1.6e-3 1e-3]
 } -result 8
 
-# a stand-in for the sweep: a coarse sweep that finds a rise and a fall, then windows, recorded
-proc coarse_then_window {rising falling} {
-    set ::windows {}
-    set ::coarse [list $rising $falling]
-    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
-        if {$back ne ""} {
-            lassign $::coarse up down
-            return [dict create status ok trip [expr {($up + $down) / 2.0}] rising $up falling $down]
+test simulate-tied-code "a code number ties its pins, and the longest step is the step by default" -setup {
+    fresh
+    deck_keeper
+} -body {
+    set wave [search::simulate deck_c05 5 27 {0 0 1e-3 1.62 2e-3 1.62} 2e-3]
+    list [string match "*[search::code_ties 5]*" $::deck_text] [deck_line {^vsupply.*$}] [deck_line {^\.tran.*$}] [dict keys $wave]
+} -result {1 {vsupply supply 0 pwl(0 0 0.001 1.62 0.002 1.62)} {.tran 2e-06 0.002 0 2e-06} {time v(vdd) v(rstn)}}
+
+test simulate-pin-lines "deck lines drive the pins, saved nodes come back, the longest step is kept" -setup {
+    fresh
+    deck_keeper
+} -body {
+    set pins "vpin0 pin0 0 pwl(0 0 1e-3 1.62)\nrcode0 pin0 code0 10k"
+    set wave [search::simulate deck_pins $pins 27 {0 0 1e-3 1.62 2e-3 1.62} 2e-3 1e-6 {vsel} 5e-6]
+    list [string match "*$pins*" $::deck_text] [string match "*rcode0 code0*" $::deck_text] [deck_line {^\.save.*$}] [deck_line {^\.tran.*$}] [dict keys $wave]
+} -result {1 0 {.save v(vdd) v(rstn) v(xdut.vsel)} {.tran 1e-06 0.002 0 5e-06} {time v(vdd) v(rstn) v(xdut.vsel)}}
+
+# batch runs, on a stand-in for ngspice
+
+test run-failed-deck "a deck on which ngspice fails stops the bench" -setup {
+    fresh
+    fake_ngspice
+    set broken [deck broken {{* broken deck} {* fail} {* say Error: unknown subckt nosuchcell} .end}]
+} -body {
+    search::run_ngspice $broken [file join $scratch broken.log]
+} -cleanup real_path -returnCodes error -match glob -result {search: ngspice failed on *broken.sp (child process exited abnormally); see *broken.log}
+
+test run-logged-error "an error in the log stops the bench though ngspice ends well" -setup {
+    fresh
+    fake_ngspice
+    set logged [deck logged {{* logged error} {* say Error: unknown subckt nosuchcell} .end}]
+} -body {
+    search::run_ngspice $logged [file join $scratch logged.log]
+} -cleanup real_path -returnCodes error -match glob -result {search: ngspice reported 'Error: unknown subckt nosuchcell' on *logged.sp; see *logged.log}
+
+test run-logged-lower "a lower-case error line in the log stops the bench" -setup {
+    fresh
+    fake_ngspice
+    set lower [deck lower {{* lower-case error} {* say error: no such vector v(rstn)} .end}]
+} -body {
+    search::run_ngspice $lower [file join $scratch lower.log]
+} -cleanup real_path -returnCodes error -match glob -result {search: ngspice reported 'error: no such vector v(rstn)' on *lower.sp; see *lower.log}
+
+test run-aborted "an aborted simulation stops the bench" -setup {
+    fresh
+    fake_ngspice
+    set aborted [deck aborted {{* aborted run} {* say run simulation(s) aborted} .end}]
+} -body {
+    search::run_ngspice $aborted [file join $scratch aborted.log]
+} -cleanup real_path -returnCodes error -match glob -result {search: ngspice reported '*simulation(s) aborted' on *}
+
+test run-timestep "a timestep too small stops the bench" -setup {
+    fresh
+    fake_ngspice
+    set stalled [deck stalled {{* stalled run} {* say doAnalyses: TRAN:  Timestep too small; time = 0.0131} .end}]
+} -body {
+    search::run_ngspice $stalled [file join $scratch stalled.log]
+} -cleanup real_path -returnCodes error -match glob -result {search: ngspice reported '*Timestep too small*' on *}
+
+test run-measure-allowed "a measure that the caller expects may fail leaves the run alone" -setup {
+    fresh
+    fake_ngspice
+    set allowed [deck allowed {{* allowed measure} {* say Error: measure  gfok_fall_v  find(AT) : out of interval} .end}]
+} -body {
+    string trim [search::run_ngspice $allowed [file join $scratch allowed.log] {gfok_fall_v vrefok_fall_v}]
+} -cleanup real_path -result {Error: measure  gfok_fall_v  find(AT) : out of interval}
+
+test run-measure-other "a measure that the caller does not name stops the bench" -setup {
+    fresh
+    fake_ngspice
+    set other [deck other {{* other measure} {* say Error: measure  slow_up  find(AT) : out of interval} .end}]
+} -body {
+    search::run_ngspice $other [file join $scratch other.log] {gfok_fall_v}
+} -cleanup real_path -returnCodes error -match glob -result {search: ngspice reported 'Error: measure  slow_up*' on *other.sp*}
+
+test run-clean "a clean run gives its log" -setup {
+    fresh
+    fake_ngspice
+    set clean [deck clean {{* clean run} {* say Note: transient done} .end}]
+} -body {
+    search::run_ngspice $clean [file join $scratch clean.log]
+} -cleanup real_path -result "Note: transient done\n"
+
+# window sweep
+
+test sweep-settings "windows of 30 mV each way, 30 mV more on the way down, corners every 4 mV" -body {
+    namespace delete ::search
+    source [file join $::here .. bench search.tcl]
+    list $::search::window $::search::below [expr {$::search::sweep_interval * $::search::rate * 1e3}]
+} -result {0.03 0.03 4.0}
+
+test sweep-window-down "a window sweep returns 50 mV below the window's foot" -setup {
+    fresh
+    capture_simulate
+} -body {
+    catch {search::sweep 8 27 1.60 1.68}
+    format %.3f [lindex [dict get $::run points] end]
+} -result 1.550
+
+test sweep-supply "ramp to the foot, hold to 13 ms, up at 0.1 mV/us, 50 us at the top, down at the same rate" -setup {
+    fresh
+    capture_simulate
+} -body {
+    catch {search::sweep 8 27 1.60 1.68}
+    set read [lmap time {1e-3 0.013 0.0134 0.0138 0.01385 0.0145} {format %.4f [supply_at $time]}]
+    set points [dict get $::run points]
+    list {*}$read [format %.5f [lindex $points end-1]] [format %.3f [lindex $points end]]
+} -result {1.6000 1.6000 1.6400 1.6800 1.6800 1.6150 0.01515 1.550}
+
+test sweep-corners "corners no further apart than the sweep interval from the hold's end" -setup {
+    fresh
+    capture_simulate
+} -body {
+    catch {search::sweep 8 27 1.60 1.68}
+    set times [lmap {t v} [dict get $::run points] {set t}]
+    set widest 0.0
+    foreach earlier [lrange $times 2 end-1] later [lrange $times 3 end] {
+        set widest [expr {max($widest, $later - $earlier)}]
+    }
+    list [format %.4f [lindex $times 2]] [expr {$widest <= $search::sweep_interval * (1 + 1e-6)}] [expr {$widest >= $search::sweep_interval * 0.5}]
+} -result {0.0130 1 1}
+
+test sweep-run "a sweep names its code, temperature and centre and steps a 250th of the run" -setup {
+    fresh
+    capture_simulate
+} -body {
+    catch {search::sweep 8 27 1.60 1.68}
+    list [dict get $::run name] [dict get $::run code] [format %.4g [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3g [dict get $::run longest]] [dict get $::run saves]
+} -result {trip_c08_t27_1640.0 8 0.01515 6.06e-05 6.06e-05 {}}
+
+test sweep-cold-start "a sweep at ss and 0 C starts after the longer hold" -setup {
+    fresh ss
+    capture_simulate
+} -body {
+    catch {search::sweep 8 0 1.60 1.68}
+    format %.4f [lindex [dict get $::run points] 4]
+} -result 0.2430
+
+# tester
+
+test pins-bit3 "bit 3 rises with code 8 and stays" -body {
+    lassign [search::tester_pins 1e-3 1e-4 1.62] pins changes
+    lindex [split [string map {"\n+ " " "} $pins] "\n"] 6
+} -result {vpin3 pin3 0 pwl(0 0 0.0017 0 0.001701 1.62)}
+
+test pins-bit2 "bit 2 is high for codes 4 to 7 and 12 to 15" -body {
+    lassign [search::tester_pins 1e-3 1e-4 1.62] pins changes
+    lindex [split [string map {"\n+ " " "} $pins] "\n"] 4
+} -result {vpin2 pin2 0 pwl(0 0 0.0013 0 0.001301 1.62 0.0017 1.62 0.001701 0 0.0021 0 0.002101 1.62)}
+
+test pins-resistors "each pin drives its code input through 10 kOhm" -body {
+    lassign [search::tester_pins 1e-3 1e-4 1.62] pins changes
+    lsearch -all -inline [split $pins "\n"] rcode*
+} -result {{rcode0 pin0 code0 10k} {rcode1 pin1 code1 10k} {rcode2 pin2 code2 10k} {rcode3 pin3 code3 10k}}
+
+test pins-codes "code 0 before the first change, then one code more each settle" -body {
+    lassign [search::tester_pins 1e-3 1e-4 1.62] pins changes
+    set read [list [pin_code $pins 0.5e-3 1.62]]
+    foreach time $changes {
+        lappend read [pin_code $pins [expr {$time + 0.5e-4}] 1.62]
+    }
+    list [llength $changes] [format %.4g [lindex $changes 0]] [format %.4g [lindex $changes end]] $read
+} -result {15 0.001 0.0024 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}
+
+test tester-pair "the tester reads codes 0 to 7 high on an even ladder and gives 7 and 8" -setup {
+    fresh
+    pin_simulator [linear 1.40 0.03]
+} -body {
+    search::tester 27
+} -output "tester_pulses = 0\nnote: tester at 27 C read RSTN 1111111100000000 for codes 0 to 15, pair 7 and 8\n" -result {7 8}
+
+test tester-run "one run to the last code's settle, kept for the next call" -setup {
+    fresh
+    pin_simulator [linear 1.40 0.03]
+} -body {
+    search::tester 27 {vsel}
+    search::tester 27
+    set ::runs
+} -output "tester_pulses = 0\nnote: tester at 27 C read RSTN 1111111100000000 for codes 0 to 15, pair 7 and 8\n" -result {{tester_t27 0.016 vsel}}
+
+test tester-all-low "every code reading low gives codes 0 and 1" -setup {
+    fresh
+    pin_simulator [linear 1.70 0.03]
+} -body {
+    search::tester 27
+} -output "tester_pulses = 0\nnote: tester at 27 C read RSTN 0000000000000000 for codes 0 to 15, pair 0 and 1\n" -result {0 1}
+
+# trip windows
+
+test trip-below "a trip below the window moves it two half-heights down, then centres on it" -setup {
+    fresh
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    list [format %.4f [search::trip 3 27 1.62]] [lows]
+} -result {1.4900 {1.580 1.500 1.420 1.450}}
+
+test trip-above "a trip above the window moves it two half-heights up, then centres on it" -setup {
+    fresh
+    ladder_sweeps [linear 1.40 0.05]
+} -body {
+    list [format %.4f [search::trip 7 27 1.62]] [lows]
+} -result {1.7500 {1.580 1.660 1.740 1.710}}
+
+test trip-turn-down "above, then below: the window between the two" -setup {
+    fresh
+    slack_sweep 1.662
+} -body {
+    list [search::trip 9 27 1.62] [lows]
+} -result {1.662 {1.580 1.660 1.620}}
+
+test trip-turn-up "below, then above: the window between the two" -setup {
+    fresh
+    slack_sweep 1.578
+} -body {
+    list [search::trip 9 27 1.62] [lows]
+} -result {1.578 {1.580 1.500 1.540}}
+
+test trip-floor "a window clipped at 1.22 V still finds a trip at its centre" -setup {
+    fresh
+    ladder_sweeps [linear 1.24 0.03]
+} -body {
+    list [format %.4f [search::trip 0 27 1.30]] [spans]
+} -result {1.2400 {1.260-1.340 1.220-1.260}}
+
+test trip-ceiling "windows stop at 2.2 V" -setup {
+    fresh
+    ladder_sweeps [linear 1.715 0.03]
+} -body {
+    list [format %.4f [search::trip 15 27 2.10]] [spans]
+} -result {2.1650 {2.060-2.140 2.140-2.200 2.125-2.200}}
+
+test trip-under-floor "a trip under 1.22 V fails at the floor and lists the windows" -setup {
+    fresh
+    ladder_sweeps [linear 1.10 0.03]
+} -body {
+    search::trip 0 0 1.30
+} -returnCodes error -result {search: code 0 at 0 C has no centred trip point in the windows 1.2600 to 1.3400 V below, 1.2200 to 1.2600 V below}
+
+test trip-over-ceiling "a trip over 2.2 V fails at the ceiling and lists the windows" -setup {
+    fresh
+    ladder_sweeps [linear 2.50 0.03]
+} -body {
+    search::trip 0 70 2.10
+} -returnCodes error -result {search: code 0 at 70 C has no centred trip point in the windows 2.0600 to 2.1400 V above, 2.1400 to 2.2000 V above}
+
+test trip-attempts "six windows at most" -setup {
+    fresh
+    ladder_sweeps [linear 1.95 0.03]
+} -body {
+    search::trip 0 27 1.30
+} -returnCodes error -result {search: code 0 at 27 C has no centred trip point in the windows 1.2600 to 1.3400 V above, 1.3400 to 1.4200 V above, 1.4200 to 1.5000 V above, 1.5000 to 1.5800 V above, 1.5800 to 1.6600 V above, 1.6600 to 1.7400 V above}
+
+test trip-no-centre "a code with no centre names its code and temperature" -setup {
+    fresh
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    search::trip 4 0 ""
+} -returnCodes error -result {search: code 4 at 0 C has no window centre ('')}
+
+test trip-kept "a trip found once is not swept again, whatever the centre" -setup {
+    fresh
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    set first [search::trip 3 27 1.62]
+    set count [llength $::windows]
+    set again [search::trip 3 27 1.80]
+    set added [expr {[llength $::windows] - $count}]
+    set cold [search::trip 3 0 1.49]
+    list [expr {$again == $first}] $added [format %.4f $cold] [llength $::windows]
+} -result {1 0 1.4900 5}
+
+test trip-shift "a window shift moves the first window" -setup {
+    fresh
+    ladder_sweeps [linear 1.50 0.03]
+    set ::env(DEWTRIP_CENTRE_SHIFT_MV) 20
+} -body {
+    list [format %.4f [search::trip 4 27 1.60]] [lows]
+} -cleanup {
+    unset -nocomplain ::env(DEWTRIP_CENTRE_SHIFT_MV)
+} -result {1.6200 1.580}
+
+test trip-drawn-in "a trip drawn 0.3 mV per mV towards the centre ends within 1 mV of the fixed point" -setup {
+    fresh
+    drawn_sweep 1.63 0.3
+} -body {
+    set low [search::trip 5 27 1.62]
+    set high [search::trip 6 27 1.64]
+    list [expr {abs($low - 1.63) <= 0.001}] [expr {abs($high - 1.63) <= 0.001}] [expr {abs($high - $low) <= 0.002}]
+} -result {1 1 1}
+
+test trip-pushed-out "a trip pushed 0.3 mV per mV away from the centre ends within 1 mV of the fixed point" -setup {
+    fresh
+    drawn_sweep 1.63 -0.3
+} -body {
+    set low [search::trip 5 27 1.62]
+    set high [search::trip 6 27 1.64]
+    list [expr {abs($low - 1.63) <= 0.001}] [expr {abs($high - 1.63) <= 0.001}] [expr {abs($high - $low) <= 0.002}]
+} -result {1 1 1}
+
+test trip-recentred "a trip read off the centre is swept again about itself" -setup {
+    fresh
+    drawn_sweep 1.63 0.3
+} -body {
+    search::trip 5 27 1.62
+    lows
+} -result {1.5800 1.5870}
+
+test trip-fixed-point "a third window is centred where the line through two readings meets its centre" -setup {
+    fresh
+    drawn_sweep 1.63 0.3
+} -body {
+    list [format %.4f [search::trip 5 27 1.61]] [lows]
+} -result {1.6300 {1.5700 1.5840 1.5900}}
+
+test trip-flat-slope "once a flat slope is known, an off-centre reading is taken at once" -setup {
+    fresh
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    search::trip 7 27 1.62
+    set count [llength $::windows]
+    list [format %.4f [search::trip 8 27 1.62]] [expr {[llength $::windows] - $count}] [format %.4f [search::trip 8 0 1.62]] [llength $::windows]
+} -result {1.6400 1 1.6400 5}
+
+test centred-tolerance "within the centring tolerance, or within the centring error of the fixed point" -setup {
+    fresh
+    set ::search::slopes(0) 0.3
+    set ::search::slopes(70) -0.3
+} -body {
+    list [search::centred 27 1.62 1.6225] [search::centred 27 1.62 1.6235] \
+        [search::centred 0 1.62 1.6235] [search::centred 70 1.62 1.6235] [search::centred 70 1.62 1.6250]
+} -result {1 0 0 1 0}
+
+test learn-slope "two readings far enough apart give a slope under 0.8" -setup {
+    fresh
+} -body {
+    search::learn_slope 0 {{1.62 1.627}}
+    set none [array names ::search::slopes]
+    search::learn_slope 0 {{1.62 1.627} {1.621 1.6273}}
+    set near [array names ::search::slopes]
+    search::learn_slope 0 {{1.62 1.62} {1.63 1.629}}
+    set steep [array names ::search::slopes]
+    search::learn_slope 0 {{1.62 1.627} {1.627 1.6291}}
+    list $none $near $steep [format %.3f $::search::slopes(0)]
+} -result {{} {} {} 0.300}
+
+test next-centre "the trip itself, or the fixed point of the last two readings, at most 30 mV on" -body {
+    list [search::next_centre {{1.62 1.627}}] \
+        [format %.4f [search::next_centre {{1.62 1.627} {1.627 1.6291}}]] \
+        [search::next_centre {{1.62 1.627} {1.62 1.628}}] \
+        [search::next_centre {{1.60 1.62} {1.62 1.64}}] \
+        [format %.4f [search::next_centre {{1.60 1.62} {1.62 1.635}}]]
+} -result {1.627 1.6300 1.628 1.64 1.6650}
+
+test trip-clipped-top "a trip near 2.2 V in the clipped window is taken without sweeping it again" -setup {
+    fresh
+    ladder_sweeps [linear 1.73 0.03]
+} -body {
+    set trip [search::trip 15 27 2.18]
+    list [format %.4f $trip] [expr {[llength [spans]] == [llength [lsort -unique [spans]]]}]
+} -result {2.1800 1}
+
+test trip-clipped-foot "a trip near 1.22 V in the clipped window is taken without sweeping it again" -setup {
+    fresh
+    ladder_sweeps [linear 1.23 0.03]
+} -body {
+    set trip [search::trip 0 27 1.23]
+    list [format %.4f $trip] [expr {[llength [spans]] == [llength [lsort -unique [spans]]]}]
+} -result {1.2300 1}
+
+# window centres and shift
+
+test shift-unset "no shift unless asked" -setup {
+    unset -nocomplain ::env(DEWTRIP_CENTRE_SHIFT_MV)
+} -body {
+    set unset [search::centre_shift]
+    set ::env(DEWTRIP_CENTRE_SHIFT_MV) ""
+    list $unset [search::centre_shift]
+} -cleanup {
+    unset -nocomplain ::env(DEWTRIP_CENTRE_SHIFT_MV)
+} -result {0.0 0.0}
+
+test shift-millivolts "20 mV is 0.020 V, either way" -body {
+    set ::env(DEWTRIP_CENTRE_SHIFT_MV) 20
+    set up [search::centre_shift]
+    set ::env(DEWTRIP_CENTRE_SHIFT_MV) -20
+    list [format %.3f $up] [format %.3f [search::centre_shift]]
+} -cleanup {
+    unset -nocomplain ::env(DEWTRIP_CENTRE_SHIFT_MV)
+} -result {0.020 -0.020}
+
+test shift-garbled "a shift that is no number stops the bench" -setup {
+    set ::env(DEWTRIP_CENTRE_SHIFT_MV) 20mv
+} -body {
+    search::centre_shift
+} -cleanup {
+    unset -nocomplain ::env(DEWTRIP_CENTRE_SHIFT_MV)
+} -returnCodes error -result {search: DEWTRIP_CENTRE_SHIFT_MV is '20mv', not a shift of at most 100 mV}
+
+test shift-too-far "a shift of 500 mV stops the bench" -setup {
+    set ::env(DEWTRIP_CENTRE_SHIFT_MV) 500
+} -body {
+    search::centre_shift
+} -cleanup {
+    unset -nocomplain ::env(DEWTRIP_CENTRE_SHIFT_MV)
+} -returnCodes error -match glob -result {*'500'*}
+
+test centre-line "the line through the two nearest trips known at the temperature" -setup {
+    fresh
+    fake_tester 7 8
+    array set ::search::trips {0,0 1.45 0,7 1.61 0,8 1.64}
+} -body {
+    list [format %.4f [search::centre 9 0]] [format %.4f [search::centre 1 0]] $::tester_temps
+} -result {1.6700 1.4729 {}}
+
+test centre-between "a code between two known trips lies on their line" -setup {
+    fresh
+    array set ::search::trips {0,3 1.50 0,5 1.56}
+} -body {
+    format %.4f [search::centre 4 0]
+} -result 1.5300
+
+test centre-one "one known trip and the process's typical step" -setup {
+    fresh
+    array set ::search::trips {0,7 1.61}
+} -body {
+    set read {}
+    foreach process {tt ss ff} {
+        set ::env(SIGNOFF_PROCESS) $process
+        lappend read [format %.4f [search::centre 10 0]] [format %.4f [search::centre 5 0]]
+    }
+    set read
+} -result {1.6940 1.5540 1.6880 1.5580 1.7000 1.5500}
+
+test centre-from-27 "no trip known at the temperature: the code's trip at 27 C" -setup {
+    fresh
+    fake_tester 7 8
+    array set ::search::trips {27,10 1.70}
+} -body {
+    list [search::centre 10 0] $::tester_temps
+} -result {1.70 {}}
+
+test centre-tester "no trip known: the tester's pair at the temperature and the typical step" -setup {
+    fresh
+    fake_tester 7 8
+    array set ::search::trips {27,3 1.50 27,5 1.56}
+} -body {
+    list [format %.4f [search::centre 7 0]] [format %.4f [search::centre 8 0]] [format %.4f [search::centre 4 0]] $::tester_temps
+} -result {1.6060 1.6340 1.5220 {0 0 0}}
+
+test centre-unknown-process "a process with no typical step stops the bench" -setup {
+    fresh nokit
+    array set ::search::trips {0,7 1.61}
+} -body {
+    search::centre 10 0
+} -returnCodes error -match glob -result {*nokit*}
+
+# best code and every trip
+
+test best-even-ladder "the tester's pair on an even ladder: two windows, then one once the slope is flat" -setup {
+    fresh
+    fake_tester 7 8
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
+} -result {7 3 {7 8}}
+
+test best-upper-neighbour "the upper code of the pair when it is nearer" -setup {
+    fresh
+    fake_tester 7 8
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    list [search::best_code 1.634 27] [llength $::windows]
+} -result {8 3}
+
+test best-all-low "every code reading low: codes 0 and 1 swept, code 0 chosen" -setup {
+    fresh
+    fake_tester 0 1
+    ladder_sweeps [linear 1.70 0.03]
+} -body {
+    list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
+} -result {0 5 {0 1}}
+
+test best-all-high "every code reading high: codes 14 and 15 swept, code 15 chosen" -setup {
+    fresh
+    fake_tester 14 15
+    ladder_sweeps [linear 1.10 0.03]
+} -body {
+    list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
+} -result {15 5 {14 15}}
+
+test best-walk-up "a pair under the target walks up until it brackets it" -setup {
+    fresh
+    fake_tester 5 6
+    ladder_sweeps [linear 1.405 0.03]
+} -body {
+    list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
+} -result {7 6 {5 6 7 8}}
+
+test best-walk-down "a pair over the target walks down until it brackets it" -setup {
+    fresh
+    fake_tester 9 10
+    ladder_sweeps [linear 1.405 0.03]
+} -body {
+    list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
+} -result {7 7 {7 8 9 10}}
+
+test all-trips-ladder "the lower code of the pair in two windows, every other code in one" -setup {
+    fresh
+    fake_tester 7 8
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    set trips [search::all_trips 27]
+    list [expr {[lmap trip $trips {format %.3f $trip}] eq [lmap trip [linear 1.40 0.03] {format %.3f $trip}]}] [swept_codes]
+} -result {1 {7 7 8 6 5 4 3 2 1 0 9 10 11 12 13 14 15}}
+
+test chosen-reports "the chosen code and its trip point are reported and returned" -setup {
+    fresh
+    fake_tester 7 8
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    lassign [search::chosen 27] code trip
+    list $code [format %.3f $trip] [llength $::windows]
+} -output "best_code = 7\ntrip_v = 1.61\n" -result {7 1.610 3}
+
+test chosen-other-temp "at 0 C the code chosen at 27 C is swept once, about its trip at 27 C" -setup {
+    fresh
+    fake_tester 7 8
+    ladder_sweeps [linear 1.40 0.03]
+} -body {
+    search::chosen 0
+    lsearch -all -inline -index 1 $::windows 0
+} -output "best_code = 7\ntrip_v = 1.61\n" -result {{7 0 1.570 1.650}}
+
+# supply runs
+
+test slow-fall-supply "settled at the top until the hold's end, 1 mV/us down to the bottom, held 200 us" -setup {
+    fresh
+    capture_simulate
+} -body {
+    lassign [search::slow_fall 7 27 1.8 1.0 1.5] wave start
+    set points [dict get $::run points]
+    list $wave [format %.4f $start] [format %.3f [supply_at [expr {$start - 5e-6}]]] \
+        [format %.3f [supply_at [expr {$start + 100e-6}]]] [format %.3f [supply_at [expr {$start + 300e-6}]]] \
+        [format %.2f [expr {([lindex $points end-1] - $start) * 1e6}]] [lindex $points end]
+} -result {wave 0.0130 1.800 1.700 1.500 500.00 1.5}
+
+test slow-fall-rate "2.5 mV/us reaches 1.55 V in 100 us and the bottom in 120 us" -setup {
+    fresh
+    capture_simulate
+} -body {
+    lassign [search::slow_fall 7 27 1.8 2.5 1.5] wave start
+    list [format %.4f [supply_at [expr {$start + 100e-6}]]] [format %.4f [supply_at [expr {$start + 119e-6}]]] [format %.4f [supply_at [expr {$start + 120e-6}]]]
+} -result {1.5500 1.5025 1.5000}
+
+test slow-fall-corners "corners every 0.5 mV of the fall" -setup {
+    fresh
+    capture_simulate
+} -body {
+    lassign [search::slow_fall 7 27 1.8 2.5 1.5] wave start
+    set values [lmap {t v} [dict get $::run points] {set v}]
+    set widest 0.0
+    foreach earlier [lrange $values 0 end-1] later [lrange $values 1 end] {
+        if {$later < 1.8 && $earlier > 1.5} {
+            set widest [expr {max($widest, $earlier - $later)}]
         }
-        lappend ::windows [format %.3f $low]
-        dict create status ok trip [expr {$low + 0.025}] rising $low falling $high
     }
-}
+    format %.2f [expr {$widest * 1e3}]
+} -result 0.50
 
-test trip-coarse-rising "the first window is centred on the coarse rise, not on the mean with its fall" -setup {
-    source [file join $here .. bench search.tcl]
-    array unset ::search::trips
-    array unset ::search::roughs
-    coarse_then_window 1.41 1.69
+test slow-fall-run "the run's name and a step of a 1000th of it" -setup {
+    fresh ss
+    capture_simulate
 } -body {
-    search::trip 0 0
-    set ::windows
-} -result {1.385}
+    lassign [search::slow_fall 7 0 1.8 1.0 1.5] wave start
+    list [dict get $::run name] [format %.4f $start] [format %.4g [dict get $::run stop]] [format %.4g [dict get $::run step]]
+} -result {slow_fall_c07_1.8v_1mv_per_us 0.2430 0.2435 0.0002435}
 
-# a stand-in for the sweep around a trip that only a window reaching 5 mV past it catches
-proc narrow_trip {trip} {
-    set ::windows {}
-    set ::narrow $trip
-    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
-        lappend ::windows [format %.3f $low]
-        if {$low > $::narrow} { return [dict create status below] }
-        if {$high < $::narrow + 0.005} { return [dict create status above] }
-        dict create status ok trip $::narrow rising $::narrow falling $::narrow
-    }
-}
-
-test trip-turns-halve "the stride halves each time the way turns" -setup {
-    source [file join $here .. bench search.tcl]
-    array unset ::search::trips
-    array unset ::search::roughs
-    set ::search::trips(0,0) 1.40
-    set ::search::trips(0,15) 1.85
-    narrow_trip 1.300
+test slow-fall-no-rate "a rate of 0 mV/us is refused" -setup {
+    fresh
+    capture_simulate
 } -body {
-    search::trip 1 0
-    set ::windows
-} -result {1.405 1.365 1.285}
+    search::slow_fall 7 27 1.8 0 1.5
+} -returnCodes error -result {search: fall rate '0' mV/us is not a positive number}
 
-test trip-doubles-then-halves "the stride doubles while the way holds and halves once it turns" -setup {
-    source [file join $here .. bench search.tcl]
-    array unset ::search::trips
-    array unset ::search::roughs
-    set ::search::trips(0,0) 1.40
-    set ::search::trips(0,15) 1.85
-    narrow_trip 1.335
+test slow-fall-rising "a negative or garbled rate is refused" -setup {
+    fresh
+    capture_simulate
 } -body {
-    search::trip 1 0
-    set ::windows
-} -result {1.405 1.365 1.285 1.325}
+    list [catch {search::slow_fall 7 27 1.8 -1.0 1.5}] [catch {search::slow_fall 7 27 1.8 fast 1.5}] $::run
+} -result {1 1 {}}
 
-test trip-upward "a trip above the first window is found by steps upward" -setup {
-    source [file join $here .. bench search.tcl]
-    array unset ::search::trips
-    array unset ::search::roughs
-    set ::search::trips(0,0) 1.40
-    set ::search::trips(0,15) 1.85
-    narrow_trip 1.560
+test slow-fall-bottom-above "a bottom above the top is refused" -setup {
+    fresh
+    capture_simulate
 } -body {
-    search::trip 1 0
-    set ::windows
-} -result {1.405 1.445 1.525}
+    search::slow_fall 7 27 1.5 1.0 1.8
+} -returnCodes error -result {search: fall from 1.5 V to 1.8 V does not fall}
 
-test trip-floor "no window starts below the coarse sweep's foot" -setup {
-    source [file join $here .. bench search.tcl]
-    array unset ::search::trips
-    array unset ::search::roughs
-    set ::search::trips(0,0) 1.40
-    set ::search::trips(0,15) 1.85
-    narrow_trip 1.225
+test slow-fall-level "a bottom at the top is refused" -setup {
+    fresh
+    capture_simulate
 } -body {
-    search::trip 1 0
-    set ::windows
-} -result {1.405 1.365 1.285 1.220}
+    search::slow_fall 7 27 1.8 1.0 1.8
+} -returnCodes error -match glob -result {*does not fall}
 
-# a stand-in for the sweep on an even ladder whose coarse sweeps read 20 mV high, recorded
-proc even_sweeps {} {
-    set ::coarse_codes {}
-    set ::window_codes {}
-    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
-        set trip [expr {1.40 + 0.03 * $code}]
-        if {$back ne ""} {
-            lappend ::coarse_codes $code
-            return [dict create status ok trip $trip rising [expr {$trip + 0.02}] falling $trip]
-        }
-        lappend ::window_codes $code
-        if {$low > $trip} { return [dict create status below] }
-        if {$high < $trip} { return [dict create status above] }
-        dict create status ok trip $trip rising $trip falling $trip
-    }
-}
-
-test best-rough-ends "the end codes take coarse sweeps alone and the pair takes windows" -setup {
-    source [file join $here .. bench search.tcl]
-    array unset ::search::trips
-    array unset ::search::roughs
-    even_sweeps
+test ramp-run "a ramp runs one settling hold past its end on steps of a 5000th" -setup {
+    fresh ss
+    capture_simulate
 } -body {
-    list [search::best_code 1.62 27] $::coarse_codes [lsort -integer -unique $::window_codes]
-} -result {7 {0 15} {6 7 8}}
+    search::ramp 7 0 1e-3
+    list [dict get $::run name] [format %.5f [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3f [supply_at 0.5e-3]]
+} -result {ramp_c07_1000us 0.24301 4.86e-05 0.990}
 
-# error messages name the code, the temperature and the window
-proc fake_sweep {status} {
-    set ::status $status
-    proc ::search::sweep {code temp low high rate {back ""} {interval 5e-6}} {
-        dict create status $::status
-    }
-}
-
-test trip-message-values "a code with no trip names its code, temperature and window" -setup {
-    source [file join $here .. bench search.tcl]
-    array unset ::search::trips
-    array unset ::search::roughs
-    fake_sweep above
+test fall-run "a fall runs 200 us past its bottom on steps of a 2000th" -setup {
+    fresh
+    capture_simulate
 } -body {
-    search::trip 11 70
-} -returnCodes error -result {search: code 11 has no trip point between 1.22 and 2.2 V at 70 C (above)}
+    search::fall 7 27 1.5
+    list [dict get $::run name] [format %.6f [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3f [supply_at 0.0130015]]
+} -result {fall_c07_1.8v_1.5v 0.013203 6.6e-06 1.650}
 
-test run-failed-deck "a deck that ngspice cannot read stops the bench" -setup {
-    set folder [makeDirectory run_scratch]
-    set deck [file join $folder broken.sp]
-    set handle [open $deck w]
-    puts $handle "* broken deck"
-    puts $handle "x1 a b nosuchcell"
-    puts $handle ".end"
-    close $handle
+test dropout-run "a dropout ramps back at 1.98 V/ms and runs a settling hold past the top" -setup {
+    fresh
+    capture_simulate
 } -body {
-    search::run_ngspice $deck [file join $folder broken.log]
-} -returnCodes error -match glob -result {search: ngspice*}
+    lassign [search::dropout 7 27 1.0 1e-3] wave back
+    list $wave [format %.6f $back] [format %.5f [dict get $::run stop]] [format %.4g [dict get $::run step]] [format %.3f [supply_at [expr {$back + 0.25e-3}]]]
+} -result {wave 0.014008 0.02650 1.325e-05 1.495}
 
-test setting-missing "a bench run outside signoff stops" -setup {
-    unset -nocomplain ::env(SIGNOFF_DIR)
+test hold-run "a hold runs two settling holds on steps of a 5000th" -setup {
+    fresh
+    capture_simulate
 } -body {
-    search::setting DIR
-} -returnCodes error -match glob -result {*not set*}
-
-test shared-once "a second bench reads the first one's record and runs no search" -setup {
-    shared_setup once
-} -body {
-    set first [search::shared chosen_t27 {incr ::shared_runs; list 7 1.6123}]
-    set second [search::shared chosen_t27 {incr ::shared_runs; list 9 1.7}]
-    list $first $second $::shared_runs
-} -cleanup shared_cleanup -result {{7 1.6123} {7 1.6123} 1}
-
-test shared-bench-parameter "a bench's own parameter and comment lines leave the key alone" -setup {
-    shared_setup bench
-} -body {
-    set first [search::shared_key chosen_t0]
-    set handle [open $::env(SIGNOFF_HEADER) w]
-    puts $handle "* tt bottom=0.0"
-    puts $handle ".option seed=1"
-    puts $handle ".param vdd=1.8"
-    puts $handle ".param bottom=0.0"
-    close $handle
-    expr {$first eq [search::shared_key chosen_t0]}
-} -cleanup shared_cleanup -result 1
-
-test shared-seed "another seed, another supply, another cell or another temperature is another key" -setup {
-    shared_setup keys
-} -body {
-    set keys [list [search::shared_key chosen_t0] [search::shared_key chosen_t70]]
-    foreach {from to} {{seed=1} {seed=2} {vdd=1.8} {vdd=1.62}} {
-        set text [search::read_text $::env(SIGNOFF_HEADER)]
-        set handle [open $::env(SIGNOFF_HEADER) w]
-        puts -nonewline $handle [string map [list $from $to] $text]
-        close $handle
-        lappend keys [search::shared_key chosen_t0]
-    }
-    set handle [open $::env(SIGNOFF_NETLIST) a]
-    puts $handle "xother a b dummy"
-    close $handle
-    lappend keys [search::shared_key chosen_t0]
-    llength [lsort -unique $keys]
-} -cleanup shared_cleanup -result 5
-
-test shared-stale-lock "a lock whose process has gone is taken over" -setup {
-    shared_setup stale
-    set record [file join build search [search::shared_key chosen_t27]]
-    file mkdir [file dirname $record]
-    set handle [open $record.lock w]
-    puts $handle 999999999
-    close $handle
-} -body {
-    list [search::shared chosen_t27 {incr ::shared_runs; list 3 1.59}] $::shared_runs [file exists $record.lock]
-} -cleanup shared_cleanup -result {{3 1.59} 1 0}
-
-test shared-garbled "a garbled record stops the bench and shows its text" -setup {
-    shared_setup garbled
-    set record [file join build search [search::shared_key chosen_t27]]
-    file mkdir [file dirname $record]
-    set handle [open $record w]
-    puts $handle "7 nan"
-    puts $handle "/some/run"
-    close $handle
-} -body {
-    search::shared chosen_t27 {list 7 1.6}
-} -cleanup shared_cleanup -returnCodes error -match glob -result {*garbled: '7 nan | /some/run'}
-
-test shared-failed "a failed search leaves neither lock nor record, and the next bench searches again" -setup {
-    shared_setup failed
-} -body {
-    catch {search::shared chosen_t27 {error "search: no trip"}} message
-    set again [search::shared chosen_t27 {incr ::shared_runs; list 5 1.61}]
-    list $message [glob -nocomplain -tails -directory [file join build search] *.lock] $again $::shared_runs
-} -cleanup shared_cleanup -result {{search: no trip} {} {5 1.61} 1}
-
-test shared-not-numbers "a search that gives no pair of numbers writes no record" -setup {
-    shared_setup numbers
-} -body {
-    search::shared chosen_t27 {list 5}
-} -cleanup shared_cleanup -returnCodes error -result {search: shared search chosen_t27 gave '5', not two numbers}
+    search::hold 7 27 1.0 1e-4 1e-3
+    list [dict get $::run name] [format %.4f [dict get $::run stop]] [format %.3g [dict get $::run step]]
+} -result {hold_c07_1v 0.0241 4.82e-06}
 
 cleanupTests
