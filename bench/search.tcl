@@ -537,7 +537,8 @@ proc search::fall {code temp bottom {top 1.8}} {
 }
 
 # settled at a top level, a fall at a rate in mV/us down to a bottom level, held for 200 us. PWL
-# corners every 0.5 mV of the fall. Returns the wave and the time at which the fall starts
+# corners every 4 mV of the fall, as on the trip sweeps. Returns the wave and the time at which the
+# fall starts
 
 proc search::slow_fall {code temp top rate bottom} {
     variable ramp
@@ -551,7 +552,7 @@ proc search::slow_fall {code temp top rate bottom} {
     set end [expr {$start + ($top - $bottom) / ($rate * 1e3)}]
     set stop [expr {$end + 200e-6}]
     set points [list 0 0 $ramp $top $start $top $end $bottom $stop $bottom]
-    set points [dense $points [expr {$start - 10e-6}] $stop [expr {0.5e-3 / ($rate * 1e3)}]]
+    set points [dense $points [expr {$start - 10e-6}] $stop [expr {4e-3 / ($rate * 1e3)}]]
     set name [format "slow_fall_c%02d_%gv_%gmv_per_us" $code $top $rate]
     list [simulate $name $code $temp $points $stop [expr {$stop / 1000.0}]] $start
 }

@@ -822,7 +822,7 @@ test slow-fall-rate "2.5 mV/us reaches 1.55 V in 100 us and the bottom in 120 us
     list [format %.4f [supply_at [expr {$start + 100e-6}]]] [format %.4f [supply_at [expr {$start + 119e-6}]]] [format %.4f [supply_at [expr {$start + 120e-6}]]]
 } -result {1.5500 1.5025 1.5000}
 
-test slow-fall-corners "corners every 0.5 mV of the fall" -setup {
+test slow-fall-corners "corners every 4 mV of the fall" -setup {
     fresh
     capture_simulate
 } -body {
@@ -835,7 +835,7 @@ test slow-fall-corners "corners every 0.5 mV of the fall" -setup {
         }
     }
     format %.2f [expr {$widest * 1e3}]
-} -result 0.50
+} -result 4.00
 
 test slow-fall-run "the run's name and a step of a 1000th of it" -setup {
     fresh ss

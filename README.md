@@ -137,7 +137,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 
 | command | what it does |
 |---|---|
-| `make tt` | runs the whole circuit at the typical corner and prints the VDD at which RSTN is released on the 1 ms ramp (release_v) and at which it falls again on a 1 mV/us fall (fall_v) |
+| `make tt` | draws the core, then runs the whole circuit at the typical corner and prints the VDD at which RSTN is released on the 1 ms ramp (release_v) and at which it falls again on a 1 mV/us fall (fall_v) |
 | `make test` | runs the tests of the measurement, search, model, logic, flow and plot scripts, and the decoder's equivalence proof |
 | `make equivalence` | proves in Yosys that the decoder's cell netlist equals its SystemVerilog source |
 | `make logic` | runs the decoder's self-checking bench and reset test around the model in Icarus |
@@ -145,7 +145,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make plots` | redraws the datasheet's plots with gnuplot from `build/signoff/dewtrip`, outside CI |
 | `make layout` | draws the reference, the ladder and the duplicator with `layout/core.tcl` in Magic and writes their GDS to `build/layout` |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (`bench/crossings.toml`), outside CI |
-| `.ci/run` | installs what is missing, runs `make test` and `make layout`, then the whole `signoff run` on every configuration in `signoff/` |
+| `make trim-check` | compares the tester's code with a sixteen-code trim at 27 C at every corner, outside CI |
+| `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
+| `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
 `.ci/run` took 5747 s (96 minutes) on a clean clone of b020be9 with an empty HOME on the eight-core design
 machine, far above the 30 minutes aimed at. Most of it is the 30 mismatch samples and the trip

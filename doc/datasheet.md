@@ -147,22 +147,24 @@ steps:
    VDD from 0 V.
 2. Ramp VDD from 0 V to 1.62 V in 1 ms and hold it for 54 ms, twice the settling time of the tap
    chain at the slow process and 27 C.
-3. Step the code from 0 upwards and read RSTN about 5 ms after each step. RSTN high means that
-   the code trips below 1.62 V. The last code that reads high and the next code bracket 1.62 V.
-   Where every code reads low, the pair is codes 0 and 1, and where every code reads high, codes
-   14 and 15.
-4. Measure the trip point of each code of the pair. Power up as in step 2, but to 25 mV below
-   the expected trip, then sweep VDD 50 mV up and back down at 0.1 mV/us, and take the mean of
-   the VDD levels at which RSTN crosses VDD/2 rising and falling. The falling sweep runs 0.1 V below the foot of the
-   rising one, because the falling crossing lies lower. If both trips lie on the same side of
-   1.62 V, move the pair one code that way and measure again.
+3. Step the code from 0 upwards through the 10 kOhm and read RSTN at the end of each code, held
+   for 200 us at tt and ff and 1.8 ms at ss (four settling constants of vsel at 27 C, and at
+   least what the comparator takes with under 1 mV of overdrive). RSTN high means that the code
+   trips below 1.62 V. The last code that reads high and the next code bracket 1.62 V. Where
+   every code reads low, the pair is codes 0 and 1, and where every code reads high, codes 14
+   and 15.
+4. Measure the trip point of each code of the pair. Power up as in step 2, but to 30 mV below
+   1.62 V, sweep VDD 60 mV up and back down to 30 mV under the foot at 0.1 mV/us, and take the
+   mean of the VDD levels at which RSTN crosses VDD/2 rising and falling. Where the mean lies
+   more than 3 mV from the window's centre, measure again in a window centred on it. If both
+   trips lie on the same side of 1.62 V, move the pair one code that way and measure again.
 5. Program the code whose trip lies nearer 1.62 V.
 
-Steps 4 and 5 are those of the sign-off benches (bench/search.tcl). The benches find the pair
-from coarse sweeps of codes 0 and 15 up to 2.2 V, above the supply range, instead of step 3.
-The static read of step 3 and its 5 ms settle, about four settling constants of vsel at the slow
-process and 27 C as estimated from the start-up timeline in doc/notes.md, have not been
-simulated.
+These are the steps of the sign-off benches (bench/search.tcl), each of which chooses its code
+itself. Step 3 read 1111111100000000 at tt (pair 7 and 8), every code high at ss and 27 C (pair
+14 and 15) and 1000000000000000 at ff_hot and 27 C (pair 0 and 1), with no pulse on RSTN as the
+code changed. The re-measurement in step 4 matters at the slow corner only: at ss and 0 C a trip
+read in a window that is not centred on it moves about 0.3 mV for each mV of the window's offset.
 
 ## Electrical characteristics
 

@@ -160,38 +160,127 @@ at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_co
 
 ### Trip measurement
 
-- The searches hold for twice the chain's settling time at the run's process and temperature
-  (tt 12 ms at 27 C, ss 242 ms at 0 C and 54 ms at 27 C, at least 2 ms). Long holds run on coarse
-  steps, and the sweeps, ramps and falls get PWL corners every few us, on which ngspice steps.
-- The coarse sweep runs from 1.22 V to 2.2 V at 0.1 V/ms and falls back at 1 V/ms. Its foot lies
-  above the detector's threshold (1.18 V at ss_cold), so the precharge ends during the hold. With
-  the first foot at 1.1 V the timer only started during the sweep, and code 14 at ss_cold never rose
-  up to 2.2 V (sim range at ss_cold). A sweep at 1 V/ms outran the settled flag at ss and rose
-  0.15 to 0.3 V above the trip (code 0 at 1.415 V and code 15 at 1.965 V at ss and 27 C, whose
-  windows then found 1.279 V and about 1.68 V). At 0.1 V/ms the rail's own rise still lifts vsel by
-  junction injection at ss and 0 C, and code 14's coarse rise lay 0.25 V above its trip of 1.676 V.
-- Only the coarse rise seeds the windows: on its way down from 2.2 V the detector's sag path pulls
-  RSTN low about 0.5 V below the peak.
-- A window that misses moves 1.6 widths, twice as far while the side holds and half as far once it
-  has turned. Fixed steps of 40 mV ran out of attempts 0.28 V above code 15's trip at ss.
-- The best code takes codes 0 and 15 from their coarse sweeps alone and windows only the pair
-  around the target, about half the runs of the first search.
-- At ss_cold the trip depends on the hold's history by up to about 10 mV: held at 1.274 V, code 0
-  at ss and 27 C toggled three times in the first 9 ms, and a window from 1.234 V did not rise up to
-  1.284 V while one from 1.254 V rose at 1.286 V.
-- A bench at ss_cold spent about 9 of its 12 to 14 minutes choosing the code, and ten benches a
-  corner chose the same one (clean-clone CI, 3533 s). The benches that report the chosen code now
-  share it: the first to ask runs the search and leaves the code and its trip under build/search,
-  keyed by the corner's header, the cells, the top and the search scripts, and the others wait for
-  that record and name its run folder in their shared.txt. Because the waiting benches sleep, CI
-  runs sixteen benches at once on the eight cores. hold and fall at ff_hot gave code 0 (code 1 since the first tap moved to node 53), a trip of
-  1.6005 V, hold_low 0.48 mV and brownout_delay 7.13 us with one search between them (sim hold
-  and fall at ff_hot), as each gave with its own search before.
-- The first clean-clone CI with the model bench (de4a837, 4631 s) failed: with sixteen benches on
-  the eight cores, trim at tt and 27 C and at ss_cold, ramp and fall at ss_cold and model at
-  ss_cold each passed signoff's 30 minutes a run and gave no figure. The model bench alone takes
-  about 18 minutes at ss_cold on a free core. The whole-circuit search benches now have an hour a
-  run (`minutes = 60`), until each bench's own faster search brings them back under 15 minutes.
+A trip point is the mean of the rising and falling crossings of RSTN through VDD/2 on a sweep at
+0.1 mV/us in a window 30 mV either side of a centre. The run ramps to the window's foot in 1 ms and
+holds there for twice the chain's settling time at its process and temperature (tt 12 ms at 27 C,
+ss 54 ms at 27 C and 242 ms at 0 C, at least 2 ms), sweeps up, waits 50 us and sweeps down to 30 mV
+under the foot. The sweep has PWL corners every 40 us (4 mV), on which ngspice steps; the rest of
+the run steps on a 250th of its length. Every bench finds the code and the trips it needs itself,
+in its own run folder, and keeps nothing for another bench.
+
+- Settings, from code 8 at ss_cold and 0 C in a window from 1.44 to 1.52 V (scratch sweeps through
+  a probe bench, four runs at once): corners every 5 us with 1000 steps in the hold gave 1.48214 V
+  in 88 s, corners every 10 us 1.48214 V in 53 s, and 250 steps in the hold 0.4 mV more (1.48254 V)
+  in 41 s. Corners every 20 us gave the same as every 10 us within 0.005 mV in 39 s. ngspice takes
+  about ten steps after each corner, so the count of corners, not their spacing, sets the run time.
+  In the present 30 mV windows (1.4522 to 1.5122 V, same code and corner), corners every 20, 40 and
+  80 us read 1.47761, 1.47762 and 1.47769 V in 43, 38 and 35 s.
+- The falling crossing lies 14 to 18 mV under the rising one at tt (sim trim at tt, every code) and
+  about 9 mV at ss_cold and 0 C (code 8, scratch), so 30 mV under the foot reaches it even when
+  the rising crossing lies at the window's foot.
+
+#### The tester's search
+
+The code is chosen as a tester would choose it. One run ramps VDD to 1.62 V and holds it for the
+settling hold, then the code pins, driven through 10 kOhm from 1.62 V, step from code 0 to code 15.
+Each code is held for four of vsel's settling constants at the run's process and temperature (35 us
+at tt, 0.45 ms at ss and 3 us at ff, at 27 C, with the hold's temperature law) and at least 200 us,
+and RSTN is read at its end. The first code that reads low and the one under it are the pair around
+1.62 V; where every code reads low the pair is codes 0 and 1, and where every code reads high it is
+codes 14 and 15. Only the pair is swept, in windows centred on 1.62 V, and a code further out only
+while the pair does not bracket 1.62 V. Every bench that needs the chosen code runs this search; a
+bench at another temperature then sweeps the chosen code in a window centred on its trip at 27 C.
+
+- vsel after a code step settled within 0.3 mV in about 100 us at tt, 0.3 to 1.2 ms at ss and
+  8 us at ff, all at 27 C (tester runs with vsel, vdiv and cmp saved, twenty settling constants a
+  code). The comparator answered in 15 us at tt with 4.4 mV of overdrive at vsel, and in 74 us at
+  ff with vsel equal to vdiv, which sets the 200 us floor.
+- Reads at 27 C: 1111111100000000 at tt (pair 7 and 8), every code high at ss (pair 14 and 15),
+  1000000000000000 at ff (pair 0 and 1). The trim at tt on the same search gave 1.60934 V at code 7
+  and steps of 27.96 to 28.93 mV, against 1.6093 V and 28.0 to 28.8 mV from the earlier search.
+- Pulses: a code change that leaves RSTN high must not take it low, and every crossing more than
+  the change needs counts as a pulse (tester_pulses, the row code_change_pulses). With 22 ms a code
+  at ss and 27 C, the change from code 14 to 15 took RSTN low for 1 ms: vsel dipped 21 mV for under
+  1 us as sel14 fell and sel15 rose, then overshot its final level by 0.6 mV, and code 15's trip lies
+  only 6 mV under 1.62 V (vsel 1.6 mV over vdiv). With the tester's 1.8 ms a code the same change
+  gave no pulse (trim at ss_cold, 27 C). The selector's charge injection is the cause; the search
+  does not hide it, because a pulse is counted whatever the settle.
+
+#### A trip that does not depend on the window
+
+At ss and 0 C the trip moved with the window's place: code 8 in windows 40 mV either side of 1.46,
+1.48 and 1.50 V read 1.48802, 1.48214 and 1.47623 V (rising 1.4934, 1.4865 and 1.4808 V, falling
+1.4826, 1.4778 and 1.4716 V), and code 14 about 1.64 and 1.66 V read 1.64165 and 1.63856 V
+(scratch sweeps). Both crossings fall as the window rises, about 0.3 mV per mV for code 8 and
+0.15 mV per mV for code 14. The chain's nodes follow the swept rail through their junctions and
+the held rails (rule 2 and the supply slope of rule 5), and at 0 C they cannot pull back within a
+sweep of a few ms, so each crossing carries a lift that grows with the distance swept from the
+window's end. The mean cancels the two lifts only in a window centred on the trip. At tt two
+readings of one tap agree within 0.6 mV wherever the window lies.
+
+The search therefore reads a trip again in a window centred on it, or on the point where the line
+through its last two readings meets its own centre, until a reading lies within 3 mV of its
+window's centre, or, once two readings have given that slope at the temperature, within 1 mV of the
+fixed point. Code 8 at ss_cold from centres 1.46 and 1.50 V ended at 1.48236 and 1.48142 V, three
+sweeps each and 0.94 mV apart (scratch, re-reading on the trip alone). The fixed point still
+depends on the window's height, which is why the height is fixed: code 8 reads about 1.482 V in
+windows 40 mV either side and 1.4776 V in windows 30 mV either side. The circuit's own cure is rule
+5 and the selector's injection, in the chain's redesign.
+
+With every window 20 mV higher (`make window-check`, DEWTRIP_CENTRE_SHIFT_MV=20), range and drift at
+ss_cold read:
+
+| figure | windows as in the sign-off | 20 mV higher | difference |
+|---|---|---|---|
+| code 1 at 0 C | 1.30171 V | 1.30239 V | 0.68 mV |
+| code 14 at 0 C | 1.63829 V | 1.63941 V | 1.12 mV |
+| code 15 at 0 C (drift) | 1.66401 V | 1.66378 V | 0.23 mV |
+| code 15 at 27 C (drift) | 1.61572 V | 1.61417 V | 1.55 mV |
+| code 15 at 70 C (drift) | 1.56898 V | 1.56902 V | 0.04 mV |
+
+(sim range and drift at ss_cold, corners every 20 us.) Every reading agrees within 2 mV. Before,
+the same tap read 1.6355 V in range and 1.6685 V in drift.
+
+
+### Supply slope of the chain
+
+The bench supply_slope holds code 8 and powers up to 1.62 V, holds for 32 of the chain's settling
+times (192 ms at tt, 3.9 s at ss_cold, at least 10 ms), steps VDD to 1.98 V in 5 us, holds for four
+settling times, steps back to 1.62 V and holds again. Each node is read at the end of each hold, and
+its drift over the last quarter of the hold is printed beside it. The row vsel_slope takes the
+larger of the two steps' slopes against rule 5's 10 mV/V. Code 8's column lies mid-ladder with a
+neighbour either side, so the selected column's excess over its neighbours' mean shows the off
+switches' leak, which reaches it through the bus (vsel less dup8 is zero at every corner).
+
+| slope, mV per V | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| vsel (row vsel_slope) | 10.18 | 116.3 | 12.06 |
+| vref | 3.82 | 3.50 | 5.08 |
+| vrefcopy | 6.43 | 5.79 | 8.98 |
+| vrefbuf | 8.86 | 7.88 | 12.56 |
+| tap 8 | 6.66 | 11.6 | 9.23 |
+| dup8, the selected column | 10.18 | 116.3 | 12.06 |
+| other columns' largest | 9.52 (dup15) | 36.2 (dup0) | 13.24 (dup15) |
+| selector's lift (dup8 less its neighbours) | 1.42 | 84.5 | 0.006 |
+| vquiet, vcolumns, vlogic | 997, 997, 885 | 997, 994, 839 | 995, 994, 979 |
+
+(sim supply_slope at each corner.) At tt the slope builds up along the chain: vref's line
+sensitivity of 3.8 mV/V becomes 8.9 at vrefbuf through the two copy columns, the ladder scales it
+by tap 8's ratio (0.735) to 6.7, the column adds about 2.1 and the off switches' leak 1.4. At
+ff_hot there is no leak, and the copies set the slope. At ss_cold the selector's held rail follows
+VDD at 839 mV/V and the gate-induced leak of the fifteen off switches lifts the selected column by
+84.5 of the 116 mV/V; the other columns move 27 to 36 mV/V, their own supply shift and their own off
+switch's leak together. Each column's output moves 3.4 to 3.7 mV between 1.62 and 1.98 V at tt,
+against rule 5's 1 mV. The plan expected about 45 mV/V at tt and 80 at ss_cold; 45 mV/V is the
+first circuit's figure (Choices from these figures, below).
+
+- The holds: with 12 ms holds at tt the taps still crept about 80 uV/ms and the two steps read
+  12.2 and 9.1 mV/V; the ladder's slow tail sets the long power-up hold. At tt and ff_hot every
+  node drifted under 6.2 uV in the last 6 ms of a hold and the two steps agree within 0.007 mV/V.
+  At ss_cold the taps and columns still creep 0.8 to 2.2 uV/ms after seconds, and the two steps
+  differ by 4 mV/V, so that figure holds to about 2 mV/V.
+- Rule 5 is met by removing the off switches' leak at ss_cold first, then trimming the two copy
+  columns and the reference's line sensitivity at tt and ff_hot, in the chain's redesign.
 
 ### Selector, decoder and detector
 
@@ -557,8 +646,17 @@ gives vsel within 0.02 mV of the model's, and with the comparator's offset the m
 the held rails keep their level through the falling half of the 0.1 mV/us sweep, so the measured
 trip depends on where the window turns (R4-2 of the plan's review, up to 33 mV between the range
 and drift benches). The model bench sweeps one wide window and its model holds no rail, so the two
-can only meet once the trip at ss_cold no longer depends on the window. model_agreement stays in
+can only meet once the trip at ss_cold no longer depends on the window. model_agreement stayed in
 `signoff/pending` with 10.63 mV at ss_cold.
+
+With the windows centred on each trip (Trip measurement), the model bench at ss_cold reads errors of
++4.14, -8.07, -10.31 and +4.91 mV at codes 1, 5, 10 and 14 (sim model at ss_cold): the window was
+not the cause. The whole circuit's trip at 0 C is read on a sweep that starts 30 mV under it after
+the hold, while the model takes vsel from the chain held at each level, and at ss and 0 C the chain
+keeps up to 0.3 mV per mV of the sweep's distance (Trip measurement); code 8 read 4.6 mV apart in
+windows 30 and 40 mV either side. The model has no term for that, and it is a likely cause of the
+miss, though no run has separated it. The row stays pending at ss_cold until rule 5 and the
+selector's injection are met in the chain's redesign, which removes the term instead of modelling it.
 
 ### Decoder logic and flow
 
@@ -794,8 +892,24 @@ would cut the code range below 420 mV. This is the first recorded attempt on the
 ### Trip measurement
 
 The reference side follows a falling supply more readily than a rising one, so the falling crossing
-of a slow sweep lies lower than the rising one by about 30 mV at tt. The first search swept down only
-to the foot of its 50 mV window and found no falling crossing; it now sweeps down twice as far.
+of a slow sweep lies lower than the rising one by about 30 mV at tt (first circuit). The first search
+swept down only to the foot of its 50 mV window and found no falling crossing; it then swept down
+twice as far. On the present chain the gap is 14 to 18 mV at tt, and the sweep ends 30 mV under the
+foot of a window centred on the trip.
+
+### The shared search timed out
+
+The first search began with a coarse sweep from 1.22 to 2.2 V, whose rise at ss and 0 C lay up to
+0.25 V above the trip, and moved its windows by strides from there. A bench at ss_cold spent about 9
+of its 12 to 14 minutes choosing the code, so the benches of a corner then shared the chosen code
+through a record under build/search, and the waiting ones slept while CI ran sixteen benches on the
+eight cores. That broke two rules (benches share no results, CI takes no more benches than cores),
+and it still failed: in clean-clone CI runs the trim and ramp searches at ss_cold passed signoff's
+30 minutes (3478 s, then 4631 s with the model bench), and with an hour a run the trim at ss_cold
+passed the hour (6321 s). The windows' place also moved the trip at ss_cold by up to 33 mV between
+benches (1.6355 V in range and 1.6685 V in drift for the same tap). Fix: the tester's search, the
+re-centred windows and shorter sweeps (Trip measurement, above), each bench on its own search, and
+`signoff run -j` at the core count.
 
 ### The bias bench's ramp parameter
 
@@ -842,8 +956,11 @@ to the foot of its 50 mV window and found no falling crossing; it now sweeps dow
 
 ### Open: the trip point falls on a slow supply fall
 
-On the 1 mV/us fall after the 1 ms ramp at tt, RSTN falls at 1.522 V (sign-off, function at tt),
-about 110 mV below the trip point of the code (1.634 V, the mean of a slow rise and fall). The held
+On the 1 mV/us fall after the 1 ms ramp at tt, RSTN fell at 1.522 V on the first circuit of
+revision 3 (sign-off, function at tt), about 110 mV below the trip point of the code (1.634 V, the
+mean of a slow rise and fall). On the drawn chain it falls at 1.6013 V, 36 mV under code 8's trip of
+1.6377 V (make tt), inside the 50 mV that the brown-out row's 50 us allow at 1 mV/us; the row
+fall_trip now judges such falls at every corner (Falling trip, below). The held
 rails droop with their loads while VDD falls, and the tap chain's outputs, which rise with their
 rail, follow them down. The 0.1 V/us fall of the brown-out row is fast enough to escape it (16.3 us
 at tt). A rail that stays flat above about 1.4 V would remove this and the 45 mV/V supply slope of
