@@ -11,9 +11,13 @@ namespace eval search {
     variable trips
     variable pairs
     variable slopes
+    variable boundaries
+    variable readings_of
+    array set readings_of {}
     array set trips {}
     array set pairs {}
     array set slopes {}
+    array set boundaries {}
 
     # supply ramp from 0 V, then a hold for the reference side to settle. The hold is a count of the
     # ladder's settling constant at each process at 27 C (about 6 ms at tt), which leakage sets: it
@@ -38,7 +42,7 @@ namespace eval search {
     # PWL corners on the sweep, on which ngspice steps, and the longest step elsewhere as a share
     # of the run
     variable sweep_interval 40e-6
-    variable hold_steps 250.0
+    variable hold_steps 150.0
 
     # the typical step between codes at each process, for the first window of a code far from those
     # measured (trim and range at the corners, about 28, 26 and 30 mV)
@@ -214,6 +218,7 @@ proc search::tester_pins {start settle level} {
 proc search::tester {temp {saves {}}} {
     variable ramp
     variable pairs
+    variable boundaries
     if {[info exists pairs($temp)]} {
         return $pairs($temp)
     }
@@ -223,11 +228,13 @@ proc search::tester {temp {saves {}}} {
     lassign [tester_pins $start $settle $level] pins changes
     set stop [expr {[lindex $changes end] + $settle}]
     set points [list 0 0 $ramp $level $stop $level]
-    set points [dense $points $start $stop [expr {$settle / 10.0}]]
+    set points [dense $points $start $stop [expr {$settle / 4.0}]]
     set wave [simulate [format "tester_t%s" $temp] $pins $temp $points $stop "" $saves]
     set read [measure::tester_reads $wave $changes $stop]
     report tester_pulses [dict get $read pulses]
-    set pair [measure::tester_pair [dict get $read levels]]
+    set levels [dict get $read levels]
+    set pair [measure::tester_pair $levels]
+    set boundaries($temp) [expr {[lsearch -exact $levels 0] < 0 ? 16 : [lsearch -exact $levels 0]}]
     puts "note: tester at $temp C read RSTN [join [dict get $read levels] {}] for codes 0 to 15, pair [join $pair { and }]"
     set pairs($temp) $pair
 }
@@ -313,23 +320,37 @@ proc search::sweep {code temp low high} {
 # point that the last two readings give (search::centred says when a reading is taken). A window
 # held at the foot or the ceiling of the sweeps takes its reading as it is
 
-proc search::trip {code temp centre} {
+proc search::trip {code temp centre {first 0}} {
     variable trips
+    variable readings_of
     variable window
     variable coarse_low
     variable coarse_high
-    variable rate
     variable attempts
-    if {[info exists trips($temp,$code)]} {
-        return $trips($temp,$code)
+    set key $temp,$code
+    if {[info exists trips($key)]} {
+        return $trips($key)
     }
-    if {![measure::finite $centre]} {
-        error "search: code $code at $temp C has no window centre ('$centre')"
+    set readings {}
+    if {[info exists readings_of($key)]} {
+        set readings $readings_of($key)
+        set trip [lindex $readings end 1]
+        if {$first} {
+            return $trip
+        }
+        if {[taken $temp $readings]} {
+            set trips($key) $trip
+            return $trip
+        }
+        set centre [next_centre $readings]
+    } else {
+        if {![measure::finite $centre]} {
+            error "search: code $code at $temp C has no window centre ('$centre')"
+        }
+        set centre [expr {$centre + [centre_shift]}]
     }
-    set centre [expr {$centre + [centre_shift]}]
     set tried {}
     set statuses {}
-    set readings {}
     for {set attempt 0} {$attempt < $attempts} {incr attempt} {
         set low [expr {max($centre - $window, $coarse_low)}]
         set high [expr {min($centre + $window, $coarse_high)}]
@@ -339,16 +360,17 @@ proc search::trip {code temp centre} {
         lappend tried [format "%.4f to %.4f V %s" $low $high $status]
         if {$status eq "ok"} {
             set trip [dict get $found trip]
-            lappend readings [list $centre $trip]
+            lappend readings [list $centre $trip $low $high]
+            set readings_of($key) $readings
             learn_slope $temp $readings
-            set next [next_centre $readings]
-            set same [expr {abs(max($next - $window, $coarse_low) - $low) < 1e-9
-                && abs(min($next + $window, $coarse_high) - $high) < 1e-9}]
-            if {[centred $temp $centre $trip] || $same} {
-                set trips($temp,$code) $trip
+            if {$first} {
                 return $trip
             }
-            set centre $next
+            if {[taken $temp $readings]} {
+                set trips($key) $trip
+                return $trip
+            }
+            set centre [next_centre $readings]
             continue
         }
         if {($status eq "below" && $low <= $coarse_low) || ($status eq "above" && $high >= $coarse_high)} {
@@ -362,6 +384,20 @@ proc search::trip {code temp centre} {
         set centre [expr {$centre + $move}]
     }
     error "search: code $code at $temp C has no centred trip point in the windows [join $tried {, }]"
+}
+
+# the last reading is taken when it is centred, or when the next window would be the same one,
+# held at the foot or the ceiling of the sweeps
+
+proc search::taken {temp readings} {
+    variable window
+    variable coarse_low
+    variable coarse_high
+    lassign [lindex $readings end] centre trip low high
+    set next [next_centre $readings]
+    set same [expr {abs(max($next - $window, $coarse_low) - $low) < 1e-9
+        && abs(min($next + $window, $coarse_high) - $high) < 1e-9}]
+    expr {[centred $temp $centre $trip] || $same}
 }
 
 # a trip read in a window is taken once it lies within the centring tolerance of the window's
@@ -433,11 +469,12 @@ proc search::centre_shift {} {
 }
 
 # the first window's centre: the line through the trips known at this temperature (the process's
-# typical step from a lone one), else the code's trip at 27 C, else the tester's static level at
-# this temperature with the typical step
+# typical step from a lone one), else the code's trip or first reading at 27 C, else the tester's
+# reads at this temperature with the typical step
 
 proc search::centre {code temp} {
     variable trips
+    variable readings_of
     variable steps
     set step [dict get $steps [setting PROCESS]]
     set known {}
@@ -458,17 +495,28 @@ proc search::centre {code temp} {
     if {[info exists trips(27,$code)]} {
         return $trips(27,$code)
     }
-    lassign [tester $temp] low
-    expr {[target] + $step * ($code - $low - 0.5)}
+    if {[info exists readings_of(27,$code)]} {
+        return [lindex $readings_of(27,$code) end 1]
+    }
+    tester_centre $code $temp
 }
 
-# every code's trip at one temperature: the tester's pair in windows about the target, then the
-# codes outwards from it
+# a code's place from the tester's reads at this temperature: the first code that reads low trips
+# about half a step above the target
+
+proc search::tester_centre {code temp} {
+    variable steps
+    variable boundaries
+    tester $temp
+    expr {[target] + [dict get $steps [setting PROCESS]] * ($code - $boundaries($temp) + 0.5)}
+}
+
+# every code's trip at one temperature: the tester's pair first, then the codes outwards from it
 
 proc search::all_trips {temp} {
     lassign [tester $temp] low high
-    trip $low $temp [target]
-    trip $high $temp [target]
+    trip $low $temp [tester_centre $low $temp]
+    trip $high $temp [centre $high $temp]
     for {set code [expr {$low - 1}]} {$code >= 0} {incr code -1} {
         trip $code $temp [centre $code $temp]
     }
@@ -479,13 +527,14 @@ proc search::all_trips {temp} {
 }
 
 # the code whose trip lies nearest the target: the tester's pair swept in windows about the target,
-# and a code further out only while the pair does not bracket it
+# and a code further out only while the pair does not bracket it. The first reading of each code
+# decides; the chosen code is read again about its trip where a bench needs that trip
 
 proc search::best_code {target temp} {
     lassign [tester $temp] low
     while 1 {
         set high [expr {$low + 1}]
-        set pair [list [trip $low $temp $target] [trip $high $temp $target]]
+        set pair [list [trip $low $temp $target 1] [trip $high $temp $target 1]]
         if {[lindex $pair 0] > $target && $low > 0} {
             incr low -1
         } elseif {[lindex $pair 1] < $target && $high < 15} {

@@ -21,12 +21,15 @@ proc linear {first step} {
     lmap code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {expr {$first + $step * $code}}
 }
 
-# a stand-in for the tester that reads a fixed pair, and the temperatures it is asked at
-proc fake_tester {low high} {
+# a stand-in for the tester that reads a fixed pair with its first low code, and the temperatures
+# it is asked at
+proc fake_tester {low high {boundary ""}} {
     set ::pair [list $low $high]
+    set ::boundary [expr {$boundary eq "" ? $high : $boundary}]
     set ::tester_temps {}
     proc ::search::tester {temp {saves {}}} {
         lappend ::tester_temps $temp
+        set ::search::boundaries($temp) $::boundary
         return $::pair
     }
 }
@@ -390,13 +393,13 @@ test sweep-corners "corners no further apart than the sweep interval from the ho
     list [format %.4f [lindex $times 2]] [expr {$widest <= $search::sweep_interval * (1 + 1e-6)}] [expr {$widest >= $search::sweep_interval * 0.5}]
 } -result {0.0130 1 1}
 
-test sweep-run "a sweep names its code, temperature and centre and steps a 250th of the run" -setup {
+test sweep-run "a sweep names its code, temperature and centre and steps a 150th of the run" -setup {
     fresh
     capture_simulate
 } -body {
     catch {search::sweep 8 27 1.60 1.68}
     list [dict get $::run name] [dict get $::run code] [format %.4g [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3g [dict get $::run longest]] [dict get $::run saves]
-} -result {trip_c08_t27_1640.0 8 0.01515 6.06e-05 6.06e-05 {}}
+} -result {trip_c08_t27_1640.0 8 0.01515 0.000101 0.000101 {}}
 
 test sweep-cold-start "a sweep at ss and 0 C starts after the longer hold" -setup {
     fresh ss
@@ -717,6 +720,20 @@ test centre-tester "no trip known: the tester's pair at the temperature and the 
     list [format %.4f [search::centre 7 0]] [format %.4f [search::centre 8 0]] [format %.4f [search::centre 4 0]] $::tester_temps
 } -result {1.6060 1.6340 1.5220 {0 0 0}}
 
+test centre-tester-all-high "every code high: code 15 half a step under the target, code 14 one more" -setup {
+    fresh
+    fake_tester 14 15 16
+} -body {
+    list [format %.4f [search::tester_centre 15 0]] [format %.4f [search::tester_centre 14 0]]
+} -result {1.6060 1.5780}
+
+test centre-tester-all-low "every code low: code 0 half a step over the target" -setup {
+    fresh
+    fake_tester 0 1 0
+} -body {
+    list [format %.4f [search::tester_centre 0 0]] [format %.4f [search::tester_centre 1 0]]
+} -result {1.6340 1.6620}
+
 test centre-unknown-process "a process with no typical step stops the bench" -setup {
     fresh nokit
     array set ::search::trips {0,7 1.61}
@@ -726,13 +743,13 @@ test centre-unknown-process "a process with no typical step stops the bench" -se
 
 # best code and every trip
 
-test best-even-ladder "the tester's pair on an even ladder: two windows, then one once the slope is flat" -setup {
+test best-even-ladder "the tester's pair on an even ladder: one window each, the first reading decides" -setup {
     fresh
     fake_tester 7 8
     ladder_sweeps [linear 1.40 0.03]
 } -body {
     list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
-} -result {7 3 {7 8}}
+} -result {7 2 {7 8}}
 
 test best-upper-neighbour "the upper code of the pair when it is nearer" -setup {
     fresh
@@ -740,7 +757,7 @@ test best-upper-neighbour "the upper code of the pair when it is nearer" -setup 
     ladder_sweeps [linear 1.40 0.03]
 } -body {
     list [search::best_code 1.634 27] [llength $::windows]
-} -result {8 3}
+} -result {8 2}
 
 test best-all-low "every code reading low: codes 0 and 1 swept, code 0 chosen" -setup {
     fresh
@@ -748,7 +765,7 @@ test best-all-low "every code reading low: codes 0 and 1 swept, code 0 chosen" -
     ladder_sweeps [linear 1.70 0.03]
 } -body {
     list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
-} -result {0 5 {0 1}}
+} -result {0 4 {0 1}}
 
 test best-all-high "every code reading high: codes 14 and 15 swept, code 15 chosen" -setup {
     fresh
@@ -756,7 +773,7 @@ test best-all-high "every code reading high: codes 14 and 15 swept, code 15 chos
     ladder_sweeps [linear 1.10 0.03]
 } -body {
     list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
-} -result {15 5 {14 15}}
+} -result {15 4 {14 15}}
 
 test best-walk-up "a pair under the target walks up until it brackets it" -setup {
     fresh
@@ -764,7 +781,7 @@ test best-walk-up "a pair under the target walks up until it brackets it" -setup
     ladder_sweeps [linear 1.405 0.03]
 } -body {
     list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
-} -result {7 6 {5 6 7 8}}
+} -result {7 5 {5 6 7 8}}
 
 test best-walk-down "a pair over the target walks down until it brackets it" -setup {
     fresh
@@ -772,7 +789,7 @@ test best-walk-down "a pair over the target walks down until it brackets it" -se
     ladder_sweeps [linear 1.405 0.03]
 } -body {
     list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
-} -result {7 7 {7 8 9 10}}
+} -result {7 6 {7 8 9 10}}
 
 test all-trips-ladder "the lower code of the pair in two windows, every other code in one" -setup {
     fresh
@@ -791,6 +808,22 @@ test chosen-reports "the chosen code and its trip point are reported and returne
     lassign [search::chosen 27] code trip
     list $code [format %.3f $trip] [llength $::windows]
 } -output "best_code = 7\ntrip_v = 1.61\n" -result {7 1.610 3}
+
+test chosen-read-again "the pair's first readings choose, and only the chosen code is read again about its trip" -setup {
+    fresh
+    fake_tester 7 8
+    set ::windows {}
+    proc ::search::sweep {code temp low high} {
+        lappend ::windows [list $code $temp [format %.4f $low] [format %.4f $high]]
+        set point [expr {1.40 + 0.03 * $code}]
+        set trip [expr {$point - 0.3 * (($low + $high) / 2.0 - $point)}]
+        dict create status ok trip $trip rising $trip falling $trip
+    }
+} -body {
+    lassign [search::chosen 27] code trip
+    set counts [lmap swept {7 8} {llength [lsearch -all -index 0 $::windows $swept]}]
+    list $code [expr {abs($trip - 1.61) <= 0.001}] [expr {[lindex $counts 0] > 1}] [lindex $counts 1]
+} -output "best_code = 7\ntrip_v = *\n" -match glob -result {7 1 1 1}
 
 test chosen-other-temp "at 0 C the code chosen at 27 C is swept once, about its trip at 27 C" -setup {
     fresh

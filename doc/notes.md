@@ -1,7 +1,9 @@
 # Design notes
 
-Figures come from the schematic: kit models with junction areas on every device, the kit's well
-diodes, gmin 1e-15 and estimated wire loads. Nothing is extracted yet. Each figure names its run.
+Figures come from the schematic (kit models with junction areas on every device, the kit's well
+diodes, gmin 1e-15 and estimated wire loads), and from "Drawn core" on with the reference, the
+ladder and the duplicator extracted from their layout. Each figure names its run, and a figure of an
+earlier circuit says which one it was.
 `signoff sim signoff/dewtrip.toml BENCH --corner C` is written as "sim BENCH at C". Runs marked
 "scratch" were plain ngspice decks on the same kit model set, outside the repository, and are
 named by what they did.
@@ -10,7 +12,10 @@ named by what they did.
 
 The first whole circuit worked at tt only. The chain was rebuilt from the reference down, and each
 step below was driven by a scratch run that failed. The first circuit's tables and failures follow
-in the section "The first circuit"; where they disagree with this section, this one holds.
+in the section "The first circuit"; where they disagree with this section, this one holds. The
+sections from "Reference" to "Start-up timeline" give the chain on its schematic before the core
+was drawn; "Trip measurement", "Supply slope of the chain" and "Falling trip" were run on the drawn
+core, and where they differ from an earlier figure they hold.
 
 ### Reference
 
@@ -196,7 +201,11 @@ bench at another temperature then sweeps the chosen code in a window centred on 
   code). The comparator answered in 15 us at tt with 4.4 mV of overdrive at vsel, and in 74 us at
   ff with vsel equal to vdiv, which sets the 200 us floor.
 - Reads at 27 C: 1111111100000000 at tt (pair 7 and 8), every code high at ss (pair 14 and 15),
-  1000000000000000 at ff (pair 0 and 1). The trim at tt on the same search gave 1.60934 V at code 7
+  1000000000000000 at ff (pair 0 and 1).
+- The tester's code against a sixteen-code trim at 27 C (`make trim-check`, which measures every
+  code's trip and takes the nearest): code 7 both ways at tt (1.6093 V, 18 runs), code 15 at
+  ss_cold (1.6157 V, 21 runs) and code 1 at ff_hot (1.6244 V, 20 runs). The tester's search alone
+  takes the tester's run and three to five sweeps. The trim at tt on the same search gave 1.60934 V at code 7
   and steps of 27.96 to 28.93 mV, against 1.6093 V and 28.0 to 28.8 mV from the earlier search.
 - Pulses: a code change that leaves RSTN high must not take it low, and every crossing more than
   the change needs counts as a pulse (tester_pulses, the row code_change_pulses). With 22 ms a code
@@ -281,6 +290,27 @@ first circuit's figure (Choices from these figures, below).
   differ by 4 mV/V, so that figure holds to about 2 mV/V.
 - Rule 5 is met by removing the off switches' leak at ss_cold first, then trimming the two copy
   columns and the reference's line sensitivity at tt and ff_hot, in the chain's redesign.
+
+### Falling trip
+
+The bench fall_trip powers up to 1.98 V or 1.8 V, holds for the settling hold, and lets VDD fall at
+1 mV/us or 0.1 mV/us past the trip point of the code chosen at 27 C, to 80 mV plus the allowance
+under it. The row takes the level at which RSTN crosses VDD/2: above the trip it counts at once,
+below it only past what the brown-out row's 50 us allow at that rate (50 mV at 1 mV/us, 5 mV at
+0.1 mV/us).
+
+| fall | tt, code 7 (trip 1.6093 V) | ss_cold, code 15 (trip 1.6640 V) | ff_hot, code 1 (trip 1.6005 V) |
+|---|---|---|---|
+| 1.8 V at 1 mV/us | 1.5550 V, -54.3 mV | 1.6256 V, -38.5 mV | 1.5823 V, -18.3 mV |
+| 1.98 V at 1 mV/us | 1.5646 V, -44.8 mV | 1.7142 V, +50.2 mV | 1.5822 V, -18.3 mV |
+| 1.8 V at 0.1 mV/us | 1.6013 V, -8.0 mV | 1.6678 V, +3.8 mV | FALL_FF_18 |
+| 1.98 V at 0.1 mV/us | 1.6021 V, -7.2 mV | FALL_SS_198 | FALL_FF_198 |
+
+(sim fall_trip; the level at which RSTN fell, and its offset from the trip.) At ss_cold the fall
+from 1.98 V at 1 mV/us trips 50 mV high: the held rails keep the chain at its 1.98 V level while
+VDD falls faster than their load drains them, and vsel moves 116 mV/V there (Supply slope of the
+chain). At tt the faster falls land 45 to 54 mV low, at most 4.3 mV past their 50 mV allowance.
+The row stands in signoff/pending until rule 5 is met.
 
 ### Selector, decoder and detector
 
