@@ -78,8 +78,8 @@ trim-check: setup layout
 window-check: setup layout
 	mkdir -p build/window-check
 	for bench in range drift; do \
-	    ( signoff sim $(SIGNOFF_CONFIG) $$bench --corner ss_cold --out build/window-check/$${bench}_0 > build/window-check/$${bench}_0.log 2>&1 & \
-	      DEWTRIP_CENTRE_SHIFT_MV=20 signoff sim $(SIGNOFF_CONFIG) $$bench --corner ss_cold --out build/window-check/$${bench}_20 > build/window-check/$${bench}_20.log 2>&1 & \
+	    ( signoff sim $(SIGNOFF_CONFIG) $$bench --corner ss_cold --samples 0 --out build/window-check/$${bench}_0 > build/window-check/$${bench}_0.log 2>&1 & \
+	      DEWTRIP_CENTRE_SHIFT_MV=20 signoff sim $(SIGNOFF_CONFIG) $$bench --corner ss_cold --samples 0 --out build/window-check/$${bench}_20 > build/window-check/$${bench}_20.log 2>&1 & \
 	      wait ) & \
 	done; wait
 	@tail -n 3 build/window-check/*.log

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification by reviewers who had no part in it, and each fault that
 they could show was worked as a concrete case. Revision 2 of the plan carries the fixes DR1 to DR12.
 A second reading of the plan found three more cases, SR1 to SR3. The first whole circuit's runs
-gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. The table keeps each case, the fix,
+gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. A review of the corners
+and the drawn core gave CR1 to CR7, and a reading of revision 4 gave R4-1 to R4-4. The table keeps each case, the fix,
 and the test or run that covers it with its result so far. Results come from the schematic, or from the
 extracted layout where the reference, the ladder and the duplicator are drawn, and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
 bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
@@ -196,3 +197,87 @@ run outside the repository that the design notes describe.
      - After a dropout the selector's wells, the code pins and the settled flag released RSTN near 1.3 V.
      - PMOS wells on a held rail, decoder enable from VDD, slow copy emptied while VDD is gone, precharge restarted by the timer's reset.
      - own row dropout_low: met after the drop to 0.5 V at ss_cold and at tt and ff_hot; 401.9 mV at ss_cold on the ramp back after 200 us at 0 V (sim dropout at ss_cold), until the output stage got a clamp fed from the last supply peak: 0.005 mV after the drop to 0 V and 0.006 mV after the drop to 0.5 V at ss_cold (sim dropout at ss_cold), met.
+   * - CR1
+     - blocker
+     - Benches shared the chosen code through build/search, and CI ran sixteen benches on eight
+       cores; the trim and ramp searches at ss_cold passed signoff's time-out.
+     - Each bench runs the tester's search itself (one power-up to 1.62 V, the code pins stepped
+       through 10 kOhm, RSTN read after each code) and sweeps only the pair; ``signoff run -j``
+       takes the core count.
+     - .ci/run on a clean clone of 811540c: exit 0 in 4381 s with eight benches at once, dewtrip,
+       dewtrip_duplicator and dewtrip_ladder SIGNOFF OPEN, dewtrip_reference SIGNOFF PASS. Longest
+       command bench runs at ss_cold in that run: trim at 27 C 796 s, model 744 s, trim at 0 C
+       679 s, hold 599 s, ramp 558 s; every other under 510 s.
+   * - CR2
+     - major
+     - ``make tt`` failed on a fresh clone, because the layout it simulates is built by ``make layout``.
+     - ``make tt`` draws the layout first, and .ci/run runs it before the tests and the sign-off.
+     - .ci/run on a clean clone of 811540c: ``make tt`` drew the core and gave release_v 1.7466 V
+       at tt before the tests and the sign-off.
+   * - CR3
+     - major
+     - The trip's drift (63.5, 91.1 and 29.8 mV) is left to the leaks, and a flat trip does not fit
+       the trim window.
+     - The trip's temperature law is designed in the chain's redesign, on the figures of this
+       measurement.
+     - drift and untrimmed_in_range at every corner: drift 58.5, 94.6 and 30.1 mV at tt, ss_cold and
+       ff_hot (clean-clone CI), open; untrimmed_in_range met (R4-1).
+   * - CR4
+     - major
+     - The tap chain's supply slope breaks rule 5, so the falling trip depends on the fall's rate.
+     - Own rows vsel_slope (rule 5) and fall_trip (falls from 1.98 V and 1.8 V at 1 and 0.1 mV/us).
+       The slope is met in the chain's redesign.
+     - vsel_slope 10.18, 116.3 and 12.06 mV/V at tt, ss_cold and ff_hot (sim supply_slope), open.
+       fall_trip: every fall at tt and ff_hot and from 1.8 V at ss_cold met (worst 4.4 mV); from
+       1.98 V at ss_cold 50.7 mV at 1 mV/us and 95.5 mV at 0.1 mV/us (clean-clone CI), open.
+   * - CR5
+     - minor
+     - The notes gave the function bench's falling level as 1.522 V, while the chain gave 1.602 V.
+     - Figures rerun or marked with the circuit that gave them.
+     - make tt: fall_v 1.6013 V at tt, 36 mV under code 8's trip; the notes mark 1.522 V as the
+       first circuit of revision 3.
+   * - CR6
+     - minor
+     - At ss_cold the release waits 60 to 70 ms after power-up, whatever the ramp.
+     - The power-up reset time at each corner is in the datasheet; a chain that runs faster while
+       RSTN is low is later work.
+     - Datasheet start-up table: 0.869, 60.5 and 0.818 ms at tt, ss_cold and ff_hot (sim ramp).
+       function and release_delay at ss_cold stay open.
+   * - CR7
+     - minor
+     - layout/core.tcl defined its drawing helpers three times.
+     - One set of rectangle, via, tap and pin helpers for the three cells.
+     - make layout: the three GDS files equal the earlier ones shape for shape (KLayout XOR, 0
+       differences); DRC and LVS pass for the three cells (signoff run --only drc,lvs).
+   * - R4-1
+     - major
+     - The trim window is narrower than first written: about 9 to 12 mV at each end, and no
+       coefficient added alike at every corner fixes both drift and range.
+     - The corner ratio first, then the drift gap between ss_cold and ff_hot, then one
+       coefficient, in the chain's redesign.
+     - range at ss_cold and ff_hot and drift at the three corners on one netlist: untrimmed_in_range
+       179.3, 18.3 and 19.5 mV and drift 58.5, 94.6 and 30.1 mV at tt, ss_cold and ff_hot
+       (clean-clone CI); the law itself is not yet designed.
+   * - R4-2
+     - major
+     - At ss_cold the same tap read 1.6355 V in range and 1.6685 V in drift: the trip moved with the
+       window's place.
+     - Windows of fixed height (30 mV each way), centred on the tester's level for the pair and
+       read again about the trip until centred within 3 mV, or within 1 mV of the fixed point once
+       the slope is known (notes, Trip measurement).
+     - make window-check: range and drift at ss_cold with every window 20 mV higher agree within
+       0.10 to 1.56 mV (notes). make trim-check: the tester's code equals the sixteen-code trim at 27 C at every corner, code 7
+       (1.6094 V) at tt, code 15 (1.6161 V) at ss_cold and code 1 (1.6244 V) at ff_hot.
+   * - R4-3
+     - minor
+     - At ff_hot every code could read low at 1.62 V and the search would find no pair.
+     - Every code low gives codes 0 and 1, every code high codes 14 and 15.
+     - search tests best-all-low and best-all-high (make test); the tester at ss and 27 C reads
+       every code high and takes codes 14 and 15 (sim trim at ss_cold, 27 C).
+   * - R4-4
+     - minor
+     - A rail that follows slow falls and holds on fast ones does not fit the budget.
+     - Rule 5's slope is met instead, with its 18 mV at ss_cold budgeted in fall_trip.
+     - fall_trip at ss_cold from 1.98 V: 50.7 mV at 1 mV/us and 95.5 mV at 0.1 mV/us (clean-clone
+       CI), open until rule 5 is met; brownout_delay 19.6 us at ss_cold, met; supply_current
+       15.96 nA at tt, met.

@@ -84,50 +84,53 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of b020be9 with an empty HOME (every configuration
+Figures from `bash .ci/run` on a clean clone of 811540c with an empty HOME (every configuration
 SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
-and the other blocks from their schematics. They agree within the last digit shown with those of
-the earlier clean-clone CI of 7add33c in every row that both ran. Rows marked open stand in
+and the other blocks from their schematics. Every trip is read in windows centred on it, and every
+bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open stand in
 `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_typical | 1.30 to 1.95 V | 1.7466 V | - | - | met |
 | function | 1.30 to 1.95 V | 1.7466 V | 1.9789 V | 1.8406 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6133 V | 1.6239 V | met |
-| untrimmed_in_range | at least 0 mV | 180.2 mV | 15.6 mV | 19.5 mV | met |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6145 V | 1.6244 V | met |
+| untrimmed_in_range | at least 0 mV | 179.3 mV | 18.3 mV | 19.5 mV | met |
 | untrimmed_in_range_mismatch | at least 0 mV | 97.4 to 176.0 mV, 30 samples | - | - | met |
-| monotonic | at least 0 mV | 28.0 mV | 20.2 mV | 31.4 mV | met |
-| step | at most 30 mV | 28.8 mV | 27.3 mV | 31.6 mV | open (ff_hot) |
-| code_range | at least 420 mV | 426.0 mV | - | - | met |
-| drift | at most 50 mV | 63.5 mV | 91.1 mV | 29.8 mV | open |
+| monotonic | at least 0 mV | 28.0 mV | 24.2 mV | 31.4 mV | met |
+| step | at most 30 mV | 28.9 mV | 27.4 mV | 31.6 mV | open (ff_hot) |
+| code_range | at least 420 mV | 425.3 mV | - | - | met |
+| drift | at most 50 mV | 58.5 mV | 94.6 mV | 30.1 mV | open |
 | startup_glitch (10 us / 1 ms) | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.20 mV | met |
-| release_delay | at most 100 mV | 112.0 mV | 319.8 mV | 18.9 mV | open |
-| brownout_delay | at most 50 us | 22.4 us | 19.5 us | 7.1 us | met |
+| release_delay | at most 100 mV | 111.3 mV | 316.0 mV | 18.9 mV | open |
+| brownout_delay | at most 50 us | 22.4 us | 19.6 us | 7.1 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
 | bias_running | at least 0.1 nA | 0.46 nA | 0.37 nA | 0.79 nA | met |
 | supply_current | at most 20 nA | 15.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 63.5 mV | 91.1 mV | 29.8 mV | stretch, missed |
-| hold_low (own row) | at most 150 mV | 19.6 mV | 0.55 mV | 0.48 mV | met |
+| drift_stretch | at most 25 mV | 58.5 mV | 94.6 mV | 30.1 mV | stretch, missed |
+| hold_low (own row) | at most 150 mV | 20.5 mV | 0.55 mV | 0.48 mV | met |
 | sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.1 to 7.6 us | met |
 | vsel_coupling (own row) | at most 2% | 4.15 / 4.34% | 4.05 / 4.14% | 1.76 / 1.62% | open |
 | dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.04 / 0.002 mV | met |
+| vsel_slope (own row, rule 5) | at most 10 mV/V | 10.18 mV/V | 116.3 mV/V | 12.06 mV/V | open |
+| fall_trip (own row) | at most 25 mV | 4.4 mV | 95.5 mV | -2.2 mV | open (ss_cold) |
+| code_change_pulses (own row) | 0 | 0 | 0 | 0 | met |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | open |
-| model_agreement (model) | at most 10 mV | 1.32 mV | 10.63 mV | 2.01 mV | open (ss_cold) |
+| model_agreement (model) | at most 10 mV | 2.13 mV | 10.39 mV | 2.01 mV | open (ss_cold) |
 | logic_bench (model and decoder) | 0 | 0 | - | - | met |
 | logic_reset (model and decoder) | 0 | 0 | - | - | met |
 | flow_setup_slack (ss_n40C_1v60, routed) | at least 0 ns | 2.357 ns | - | - | met |
 | flow_hold_slack (ff_n40C_1v95, routed) | at least 0 ns | 0.252 ns | - | - | met |
 | flow_violations (router, antenna, KLayout) | 0 | 0 | - | - | met |
 
-At code 8 and 27 C the trip is 1.4460 V at ss, 1.6376 V at tt and 1.8464 V at ff (CI's trim
-runs), a corner ratio of 1.277 ff over ss and 1.128 ff over tt. Every planted fault was caught
-in that run: divider_sixth_unit and comparator_short_input (the model's comparator offset, near
-0.14 V) by spec:function_typical, decoder_no_enable by spec:logic_bench, and reference_mid_via by
-the reference's LVS.
+At code 8 and 27 C the trip is 1.4474 V at ss, 1.6377 V at tt and 1.8468 V at ff (CI's trim
+runs at 27 C), a corner ratio of 1.276 ff over ss and 1.128 ff over tt. The tester's code equals a
+sixteen-code trim at 27 C at every corner (`make trim-check`). Every planted fault was caught in
+that run: divider_sixth_unit and comparator_short_input by spec:function_typical,
+decoder_no_enable by spec:logic_bench, and reference_mid_via by the reference's LVS.
 
 ## Use
 
@@ -149,13 +152,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
-`.ci/run` took 5747 s (96 minutes) on a clean clone of b020be9 with an empty HOME on the eight-core design
-machine, far above the 30 minutes aimed at. Most of it is the 30 mismatch samples and the trip
-searches at ss_cold, whose holds run for 242 ms of simulated time at 0 C, and the model bench,
-which takes about 18 minutes at ss_cold on a free core. The benches of one corner share the chosen
-code through `build/search`, and `signoff run` takes sixteen benches at once, since those waiting
-for a shared search sleep. The whole-circuit search benches have an hour a run (`minutes = 60`),
-because at ss_cold they passed the default 30 minutes beside the other benches.
+`.ci/run` took 4381 s (73 minutes) on a clean clone of 811540c with an empty HOME on the eight-core
+design machine, with eight benches at once, above the 30 minutes aimed at. Every bench chooses its
+code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
+and two or three sweeps before its own run. The longest command bench runs were the trim at ss_cold
+and 27 C (13.3 minutes), the model at ss_cold (12.4 minutes) and the trim at ss_cold and 0 C
+(11.3 minutes), all under half of signoff's 30-minute limit.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
 `tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is

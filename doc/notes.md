@@ -170,13 +170,14 @@ A trip point is the mean of the rising and falling crossings of RSTN through VDD
 holds there for twice the chain's settling time at its process and temperature (tt 12 ms at 27 C,
 ss 54 ms at 27 C and 242 ms at 0 C, at least 2 ms), sweeps up, waits 50 us and sweeps down to 30 mV
 under the foot. The sweep has PWL corners every 40 us (4 mV), on which ngspice steps; the rest of
-the run steps on a 250th of its length. Every bench finds the code and the trips it needs itself,
+the run steps on a 150th of its length. Every bench finds the code and the trips it needs itself,
 in its own run folder, and keeps nothing for another bench.
 
 - Settings, from code 8 at ss_cold and 0 C in a window from 1.44 to 1.52 V (scratch sweeps through
   a probe bench, four runs at once): corners every 5 us with 1000 steps in the hold gave 1.48214 V
   in 88 s, corners every 10 us 1.48214 V in 53 s, and 250 steps in the hold 0.4 mV more (1.48254 V)
-  in 41 s. Corners every 20 us gave the same as every 10 us within 0.005 mV in 39 s. ngspice takes
+  in 41 s (150 steps: 0.2 mV more again and 10% quicker, code 8 in the present windows). Corners
+  every 20 us gave the same as every 10 us within 0.005 mV in 39 s. ngspice takes
   about ten steps after each corner, so the count of corners, not their spacing, sets the run time.
   In the present 30 mV windows (1.4522 to 1.5122 V, same code and corner), corners every 20, 40 and
   80 us read 1.47761, 1.47762 and 1.47769 V in 43, 38 and 35 s.
@@ -193,8 +194,11 @@ at tt, 0.45 ms at ss and 3 us at ff, at 27 C, with the hold's temperature law) a
 and RSTN is read at its end. The first code that reads low and the one under it are the pair around
 1.62 V; where every code reads low the pair is codes 0 and 1, and where every code reads high it is
 codes 14 and 15. Only the pair is swept, in windows centred on 1.62 V, and a code further out only
-while the pair does not bracket 1.62 V. Every bench that needs the chosen code runs this search; a
-bench at another temperature then sweeps the chosen code in a window centred on its trip at 27 C.
+while the pair does not bracket 1.62 V. The first reading of each decides, and only the chosen code
+is read again about its own trip (A trip that does not depend on the window, below). Every bench
+that needs the chosen code runs this search; a bench at another temperature then sweeps the chosen
+code in a window centred on its reading at 27 C. The trim bench starts from the same reads, with
+the pair's first windows half a typical step either side of 1.62 V, and works outwards.
 
 - vsel after a code step settled within 0.3 mV in about 100 us at tt, 0.3 to 1.2 ms at ss and
   8 us at ff, all at 27 C (tester runs with vsel, vdiv and cmp saved, twenty settling constants a
@@ -202,10 +206,11 @@ bench at another temperature then sweeps the chosen code in a window centred on 
   ff with vsel equal to vdiv, which sets the 200 us floor.
 - Reads at 27 C: 1111111100000000 at tt (pair 7 and 8), every code high at ss (pair 14 and 15),
   1000000000000000 at ff (pair 0 and 1).
-- The tester's code against a sixteen-code trim at 27 C (`make trim-check`, which measures every
-  code's trip and takes the nearest): code 7 both ways at tt (1.6093 V, 18 runs), code 15 at
-  ss_cold (1.6157 V, 21 runs) and code 1 at ff_hot (1.6244 V, 20 runs). The tester's search alone
-  takes the tester's run and three to five sweeps. The trim at tt on the same search gave 1.60934 V at code 7
+- The tester's code against a sixteen-code trim at 27 C (`make trim-check` on the search of
+  811540c, which also measures every code's trip and takes the nearest): code 7 both ways at tt
+  (1.6094 V, 18 runs), code 15 at ss_cold (1.6161 V, 21 runs) and code 1 at ff_hot (1.6244 V, 20
+  runs). The earlier settings gave the same codes (1.6093, 1.6157 and 1.6244 V). The tester's
+  search alone takes the tester's run and two to four sweeps. The trim at tt on the same search gave 1.60934 V at code 7
   and steps of 27.96 to 28.93 mV, against 1.6093 V and 28.0 to 28.8 mV from the earlier search.
 - Pulses: a code change that leaves RSTN high must not take it low, and every crossing more than
   the change needs counts as a pulse (tester_pulses, the row code_change_pulses). With 22 ms a code
@@ -241,13 +246,15 @@ ss_cold read:
 
 | figure | windows as in the sign-off | 20 mV higher | difference |
 |---|---|---|---|
-| code 1 at 0 C | 1.30171 V | 1.30239 V | 0.68 mV |
-| code 14 at 0 C | 1.63829 V | 1.63941 V | 1.12 mV |
-| code 15 at 0 C (drift) | 1.66401 V | 1.66378 V | 0.23 mV |
-| code 15 at 27 C (drift) | 1.61572 V | 1.61417 V | 1.55 mV |
-| code 15 at 70 C (drift) | 1.56898 V | 1.56902 V | 0.04 mV |
+| code 1 at 0 C | 1.30172 V | 1.30246 V | 0.74 mV |
+| code 14 at 0 C | 1.63833 V | 1.63857 V | 0.24 mV |
+| code 15 at 0 C (drift) | 1.66353 V | 1.66364 V | 0.11 mV |
+| code 15 at 27 C (drift) | 1.61609 V | 1.61453 V | 1.56 mV |
+| code 15 at 70 C (drift) | 1.56893 V | 1.56903 V | 0.10 mV |
 
-(sim range and drift at ss_cold, corners every 20 us.) Every reading agrees within 2 mV. Before,
+(`make window-check` on the search of 811540c; the first column equals the clean-clone CI's figures.)
+On the earlier settings (corners every 20 us, 250 hold steps, every code of the pair read again) the
+differences were 0.68, 1.12, 0.23, 1.55 and 0.04 mV. Every reading agrees within 2 mV. Before,
 the same tap read 1.6355 V in range and 1.6685 V in drift.
 
 
@@ -299,18 +306,21 @@ under it. The row takes the level at which RSTN crosses VDD/2: above the trip it
 below it only past what the brown-out row's 50 us allow at that rate (50 mV at 1 mV/us, 5 mV at
 0.1 mV/us).
 
-| fall | tt, code 7 (trip 1.6093 V) | ss_cold, code 15 (trip 1.6640 V) | ff_hot, code 1 (trip 1.6005 V) |
+| fall | tt, code 7 (trip 1.6094 V) | ss_cold, code 15 (trip 1.6635 V) | ff_hot, code 1 (trip 1.6005 V) |
 |---|---|---|---|
-| 1.8 V at 1 mV/us | 1.5550 V, -54.3 mV | 1.6256 V, -38.5 mV | 1.5823 V, -18.3 mV |
-| 1.98 V at 1 mV/us | 1.5646 V, -44.8 mV | 1.7142 V, +50.2 mV | 1.5822 V, -18.3 mV |
-| 1.8 V at 0.1 mV/us | 1.6013 V, -8.0 mV | 1.6678 V, +3.8 mV | FALL_FF_18 |
-| 1.98 V at 0.1 mV/us | 1.6021 V, -7.2 mV | FALL_SS_198 | FALL_FF_198 |
+| 1.8 V at 1 mV/us | 1.5550 V, -54.4 mV | 1.6256 V, -38.0 mV | 1.5823 V, -18.3 mV |
+| 1.98 V at 1 mV/us | 1.5646 V, -44.9 mV | 1.7142 V, +50.7 mV | 1.5822 V, -18.3 mV |
+| 1.8 V at 0.1 mV/us | 1.6013 V, -8.1 mV | 1.6678 V, +4.3 mV | 1.5977 V, -2.8 mV |
+| 1.98 V at 0.1 mV/us | 1.6021 V, -7.3 mV | 1.7591 V, +95.5 mV | 1.5977 V, -2.8 mV |
 
-(sim fall_trip; the level at which RSTN fell, and its offset from the trip.) At ss_cold the fall
-from 1.98 V at 1 mV/us trips 50 mV high: the held rails keep the chain at its 1.98 V level while
-VDD falls faster than their load drains them, and vsel moves 116 mV/V there (Supply slope of the
-chain). At tt the faster falls land 45 to 54 mV low, at most 4.3 mV past their 50 mV allowance.
-The row stands in signoff/pending until rule 5 is met.
+(the fall_trip bench in the clean-clone CI of 811540c; the level at which RSTN fell, and its offset
+from the trip.) At ss_cold the falls from 1.98 V trip high, 51 mV at 1 mV/us and 96 mV at
+0.1 mV/us. The plan's review (CR4) reads this as the held rails keeping the chain near its 1.98 V
+level while VDD falls faster than their load drains them, with vsel moving 116 mV/V there (Supply
+slope of the chain). No fall was run with the rails and vsel saved, so neither that nor why the
+slower fall trips higher was shown here. At tt the
+faster falls land 45 to 54 mV low, at most 4.4 mV past their 50 mV allowance. The row stands in
+signoff/pending until rule 5 is met.
 
 ### Selector, decoder and detector
 
@@ -712,12 +722,11 @@ don't-use. The two are tied by the logic proof alone.
 
 ### Datasheet runs
 
-sim trim at tt, ss_cold and ff_hot with `--at temp=27`, sim drift, sim ramp (`--at ramp_us=1000`)
-and sim fall at each corner gave the figures of the clean-clone CI of 7add33c within its last
-digit, except startup_glitch on the 1 ms ramp at ff_hot (0.20 mV against 0.21 mV). At ss and 27 C
-the whole code range lies below 1.62 V (code 15 at 1.6133 V), and the steps there run 17.3 to
-35.4 mV. At ss_cold RSTN was released 60.5 ms after the start of the 1 ms ramp. `doc/plot.tcl`
-draws the datasheet's plots from these runs.
+The datasheet's tables and plots come from the clean-clone CI of 811540c (`tclsh doc/plot.tcl` on
+its build/signoff/dewtrip). At ss and 27 C the whole code range lies below 1.62 V (code 15 at
+1.6145 V), and the steps there run 22.8 to 26.2 mV, where the earlier search gave 17.3 to 35.4 mV
+from windows placed by the neighbouring codes. At ss_cold RSTN was released 60.5 ms after the start
+of the 1 ms ramp in the CI of b020be9 and 48.7 ms in the CI of 811540c (Failures and fixes).
 
 ## The first circuit
 
@@ -940,6 +949,15 @@ passed the hour (6321 s). The windows' place also moved the trip at ss_cold by u
 benches (1.6355 V in range and 1.6685 V in drift for the same tap). Fix: the tester's search, the
 re-centred windows and shorter sweeps (Trip measurement, above), each bench on its own search, and
 `signoff run -j` at the core count.
+
+### The release time at ss_cold moved with the step
+
+The ramp bench now holds for one settling time after the ramp (242 ms at ss_cold) on steps of a
+5000th of the run, where it held for two on a 20000th. Its rows did not move (startup_glitch 0.37 mV
+and release_delay 316.0 mV at ss_cold), but RSTN's release at ss_cold came at 48.7 ms instead of
+60.5 ms: with at most 49 us a step the settled flag's slow timer runs fast. Not fixed yet; the
+datasheet quotes the 24 us run, and the next change to the ramp bench should step on at most 24 us
+after the ramp at ss_cold, or show the release time converged with the step.
 
 ### The bias bench's ramp parameter
 
