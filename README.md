@@ -153,7 +153,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
 `.ci/run` took 4381 s (73 minutes) on a clean clone of 811540c with an empty HOME on the eight-core
-design machine, with eight benches at once, above the 30 minutes aimed at. Every bench chooses its
+design machine, with eight benches at once, and 3750 s (63 minutes) on a clean clone of bc15acf,
+which changed only documents; both are above the 30 minutes aimed at. Every bench chooses its
 code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
 and two or three sweeps before its own run. The longest command bench runs were the trim at ss_cold
 and 27 C (13.3 minutes), the model at ss_cold (12.4 minutes) and the trim at ss_cold and 0 C
