@@ -331,38 +331,22 @@ proc search::trip {code temp centre {first 0}} {
     if {[info exists trips($key)]} {
         return $trips($key)
     }
-    set readings {}
     if {[info exists readings_of($key)]} {
         set readings $readings_of($key)
-        set trip [lindex $readings end 1]
-        if {$first} {
-            return $trip
-        }
-        if {[taken $temp $readings]} {
-            set trips($key) $trip
-            return $trip
-        }
-        set centre [next_centre $readings]
     } else {
         if {![measure::finite $centre]} {
             error "search: code $code at $temp C has no window centre ('$centre')"
         }
         set centre [expr {$centre + [centre_shift]}]
+        set readings {}
     }
     set tried {}
     set statuses {}
-    for {set attempt 0} {$attempt < $attempts} {incr attempt} {
-        set low [expr {max($centre - $window, $coarse_low)}]
-        set high [expr {min($centre + $window, $coarse_high)}]
-        set centre [expr {($low + $high) / 2.0}]
-        set found [sweep $code $temp $low $high]
-        set status [dict get $found status]
-        lappend tried [format "%.4f to %.4f V %s" $low $high $status]
-        if {$status eq "ok"} {
-            set trip [dict get $found trip]
-            lappend readings [list $centre $trip $low $high]
-            set readings_of($key) $readings
-            learn_slope $temp $readings
+    set attempt 0
+    set read [llength $readings]
+    while 1 {
+        if {$read} {
+            set trip [lindex $readings end 1]
             if {$first} {
                 return $trip
             }
@@ -371,6 +355,21 @@ proc search::trip {code temp centre {first 0}} {
                 return $trip
             }
             set centre [next_centre $readings]
+        }
+        if {[incr attempt] > $attempts} {
+            break
+        }
+        set low [expr {max($centre - $window, $coarse_low)}]
+        set high [expr {min($centre + $window, $coarse_high)}]
+        set centre [expr {($low + $high) / 2.0}]
+        set found [sweep $code $temp $low $high]
+        set status [dict get $found status]
+        lappend tried [format "%.4f to %.4f V %s" $low $high $status]
+        set read [expr {$status eq "ok"}]
+        if {$read} {
+            lappend readings [list $centre [dict get $found trip] $low $high]
+            set readings_of($key) $readings
+            learn_slope $temp $readings
             continue
         }
         if {($status eq "below" && $low <= $coarse_low) || ($status eq "above" && $high >= $coarse_high)} {

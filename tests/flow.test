@@ -6,7 +6,7 @@ source [file join $here .. flow reports.tcl]
 set scratch [makeDirectory flow_scratch]
 
 proc case {name} {
-    file join $::here cases $name
+    file join $::here fixtures $name
 }
 
 # a case with exact text replaced; every piece must be found

@@ -800,6 +800,22 @@ test all-trips-ladder "the lower code of the pair in two windows, every other co
     list [expr {[lmap trip $trips {format %.3f $trip}] eq [lmap trip [linear 1.40 0.03] {format %.3f $trip}]}] [swept_codes]
 } -result {1 {7 7 8 6 5 4 3 2 1 0 9 10 11 12 13 14 15}}
 
+test trip-read-then-below "a window after a reading that finds the trip below moves down from there" -setup {
+    fresh
+    set ::windows {}
+    set ::answers [list [dict create status ok trip 1.70 rising 1.70 falling 1.70] [dict create status below]]
+    proc ::search::sweep {code temp low high} {
+        lappend ::windows [format %.3f [expr {($low + $high) / 2.0}]]
+        if {[llength $::answers]} {
+            set ::answers [lassign $::answers answer]
+            return $answer
+        }
+        dict create status ok trip 1.6205 rising 1.6205 falling 1.6205
+    }
+} -body {
+    list [format %.4f [search::trip 7 27 1.62]] $::windows
+} -result {1.6205 {1.620 1.700 1.620}}
+
 test chosen-reports "the chosen code and its trip point are reported and returned" -setup {
     fresh
     fake_tester 7 8
