@@ -199,11 +199,14 @@ proc measure::tester_pair {levels} {
 
 # start-up and response figures
 
+# highest RSTN (mV) after a time while VDD lies 50 mV or more below the trip point, so a hold exactly
+# 50 mV under it counts whole
+
 proc measure::early_rstn_mv {wave trip {after -Inf}} {
     set highest -Inf
     set counted 0
     foreach t [dict get $wave time] v [dict get $wave v(vdd)] r [dict get $wave v(rstn)] {
-        if {$t >= $after && $v < $trip - 0.05} {
+        if {$t >= $after && $v <= $trip - 0.05} {
             set highest [expr {max($highest, $r)}]
             incr counted
         }

@@ -605,20 +605,27 @@ proc search::slow_fall {code temp top rate bottom} {
     list [simulate $name $code $temp $points $stop [expr {$stop / 1000.0}]] $start
 }
 
-# settled at 1.8 V, a drop at 0.1 V/us to a bottom level held for a while, then the 1 ms ramp back
-# to 1.98 V; the run goes on for a settling hold after the ramp. Returns the wave and the time
-# at which the ramp back starts
+# settled at 1.8 V, a drop to a bottom level held for a while, then a ramp back to 1.98 V; the run
+# goes on for a settling hold after the ramp. The drop runs at 0.1 V/us and the ramp at 1.98 V/ms
+# unless their lengths are given. Returns the wave and the time at which the ramp back starts
 
-proc search::dropout {code temp bottom length} {
+proc search::dropout {code temp bottom length {fall ""} {rise ""}} {
     variable ramp
+    if {$fall eq ""} {
+        set fall [expr {(1.8 - $bottom) / 1e5}]
+    }
+    if {$rise eq ""} {
+        set rise [expr {(1.98 - $bottom) / 1.98e3}]
+    }
     set start [expr {$ramp + [hold_time $temp]}]
-    set low [expr {$start + (1.8 - $bottom) / 1e5}]
+    set low [expr {$start + $fall}]
     set back [expr {$low + $length}]
-    set top [expr {$back + (1.98 - $bottom) / 1.98e3}]
+    set top [expr {$back + $rise}]
     set stop [expr {$top + max(1e-3, [hold_time $temp])}]
     set points [list 0 0 $ramp 1.8 $start 1.8 $low $bottom $back $bottom $top 1.98 $stop 1.98]
-    set points [dense $points [expr {$start - 10e-6}] [expr {$top + 0.5e-3}] 2e-6]
-    set wave [simulate [format "dropout_c%02d_%gv" $code $bottom] $code $temp $points $stop [expr {max(2e-6, $stop / 2000.0)}]]
+    set points [dense $points [expr {$start - 10e-6}] [expr {$top + 0.5e-3}] [expr {min(2e-6, $rise / 10.0)}]]
+    set name [format "dropout_c%02d_%gv_%gus" $code $bottom [expr {$rise * 1e6}]]
+    set wave [simulate $name $code $temp $points $stop [expr {max(2e-6, $stop / 2000.0)}]]
     list $wave $back
 }
 

@@ -90,6 +90,11 @@ test early-window-edge "a pulse within 50 mV of the trip does not count, one bel
     list [measure::early_rstn_mv [wave_of ramp 0.9] 1.62] [measure::early_rstn_mv [wave_of ramp 0.9] 1.66]
 } -result {300.0 900.0}
 
+test early-window-boundary "RSTN exactly 50 mV under the trip counts, 1 mV closer does not" -body {
+    set wave [rows_wave {{0 1.0 0.0} {1e-6 1.57 0.5} {2e-6 1.571 0.9} {3e-6 1.6 1.6}}]
+    list [measure::early_rstn_mv $wave 1.62] [measure::early_rstn_mv $wave 1.621]
+} -result {500.0 900.0}
+
 test early-after "a pulse before the given time does not count" -body {
     list [measure::early_rstn_mv [wave_of ramp] 1.62 0.6e-3] [measure::early_rstn_mv [wave_of ramp] 1.62]
 } -result {0.0 300.0}

@@ -946,6 +946,16 @@ test dropout-run "a dropout ramps back at 1.98 V/ms and runs a settling hold pas
     list $wave [format %.6f $back] [format %.5f [dict get $::run stop]] [format %.4g [dict get $::run step]] [format %.3f [supply_at [expr {$back + 0.25e-3}]]]
 } -result {wave 0.014008 0.02650 1.325e-05 1.495}
 
+test dropout-fast-run "a fast dropout falls in 0.2 us, stays 10 us at 0 V and is back at 1.98 V 10 us later" -setup {
+    fresh
+    capture_simulate
+} -body {
+    lassign [search::dropout 7 27 0.0 10e-6 0.2e-6 10e-6] wave back
+    set start [expr {$back - 10.2e-6}]
+    list [dict get $::run name] [format %.3f [supply_at [expr {$start + 0.1e-6}]]] [format %.3f [supply_at [expr {$start + 0.2e-6}]]] \
+        [format %.3f [supply_at [expr {$back + 5e-6}]]] [format %.3f [supply_at [expr {$back + 10e-6}]]]
+} -result {dropout_c07_0v_10us 0.900 0.000 0.990 1.980}
+
 test hold-run "a hold runs two settling holds on steps of a 5000th" -setup {
     fresh
     capture_simulate
