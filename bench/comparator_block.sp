@@ -6,7 +6,7 @@
 
 vsupply supply 0 pwl(0 0 1m {vdd})
 rsupply supply vdd 100
-xbias vdd 0 nbias pbias dewtrip_bias
+xbias vdd 0 nbias pbias start dewtrip_bias
 vmeter vdd vdd_comparator 0
 xdut vdd_comparator 0 inp inn nbias pbias cmp dewtrip_comparator
 

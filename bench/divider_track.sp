@@ -9,7 +9,7 @@ rsupply supply vdd 100
 xdut vdd 0 vdiv dewtrip_divider
 
 * load: the trip comparator with its bias and the estimated wire
-xbias vdd 0 nbias pbias dewtrip_bias
+xbias vdd 0 nbias pbias start dewtrip_bias
 xcomparator vdd 0 vdiv inn nbias pbias cmp dewtrip_comparator
 vinn inn_source 0 0.27
 rinn inn_source inn 1meg

@@ -144,7 +144,7 @@ proc model::chain_run {temp level index with_fall} {
     puts $handle "rsupply supply vdd 100"
     puts $handle "xchain vdd 0 code0 code1 code2 code3 dewtrip_chain"
     puts $handle [search::code_ties $chain_code]
-    set saved [lmap node [list {*}[node_list] gfok vrefok] {string cat "v(xchain." $node ")"}]
+    set saved [lmap node [list {*}[node_list] gfok vrefok stop] {string cat "v(xchain." $node ")"}]
     puts $handle ".save v(vdd) [join $saved { }]"
     puts $handle ".tran [format %.4g [expr {$stop / 1000.0}]] [format %.9g $stop] 0 [format %.4g [expr {$stop / 1000.0}]]"
     puts $handle ".control"
@@ -160,9 +160,10 @@ proc model::chain_run {temp level index with_fall} {
         puts $handle "meas tran gfok_rise_v find v(vdd) when v(xchain.gfok)=half rise=1"
         puts $handle "meas tran gfok_rise_t when v(xchain.gfok)=half rise=1"
         puts $handle "meas tran vrefok_rise_t when v(xchain.vrefok)=half rise=last to=[format %.9g $end]"
+        puts $handle "meas tran stop_rise_t when v(xchain.stop)=half rise=last to=[format %.9g $end]"
         puts $handle "meas tran gfok_fall_v find v(vdd) when v(xchain.gfok)=half fall=1 from=[format %.9g $end]"
         puts $handle "meas tran vrefok_fall_v find v(vdd) when v(xchain.vrefok)=half fall=1 from=[format %.9g $end]"
-        lappend names gfok_rise_v gfok_rise_t vrefok_rise_t
+        lappend names gfok_rise_v gfok_rise_t vrefok_rise_t stop_rise_t
     }
     puts $handle ".endc"
     puts $handle ".end"
@@ -211,9 +212,9 @@ proc model::comparator {temp common} {
     puts $handle ".temp $temp"
     puts $handle "vsupply supply 0 pwl(0 0 1e-3 $level)"
     puts $handle "rsupply supply vdd 100"
-    puts $handle "xbias vdd 0 nbias pbias dewtrip_bias"
+    puts $handle "xbias vdd 0 nbias pbias start dewtrip_bias"
     puts $handle "xcomparator vdd 0 inp inn nbias pbias cmp dewtrip_comparator"
-    puts $handle "xoutput vdd 0 cmp vdd vdd rstn dewtrip_output"
+    puts $handle "xoutput vdd 0 cmp vdd vdd vdd rstn dewtrip_output"
     puts $handle "cload rstn 0 1p"
     puts $handle "vinn inn_source 0 [format %.9g $common]"
     puts $handle "rinn inn_source inn 1meg"
@@ -348,7 +349,8 @@ proc model::parameters {chains comparators corner_temp} {
         lappend delay_fall [dict get $comparator delay_fall]
         lappend detector_rise [dict get $chain gfok_rise_v]
         lappend detector_fall [dict get $chain certified_fall_v]
-        lappend settle [expr {max(1e-6, [dict get $chain vrefok_rise_t] - [dict get $chain gfok_rise_t])}]
+        set certified [expr {max([dict get $chain vrefok_rise_t], [dict get $chain stop_rise_t])}]
+        lappend settle [expr {max(1e-6, $certified - [dict get $chain gfok_rise_t])}]
     }
 
     # one gain, each temperature with its own offset. The selected column carries the selector's

@@ -5,14 +5,16 @@
 vsupply supply 0 pwl(0 0 10u 1.98 20u 1.98 30u {vdd})
 rsupply supply vdd 100
 
-* inputs low through the ramp, cmp and vrefok up at 50 us, gfok last at 100 us, vrefok down at 200 us
+* inputs low through the ramp, cmp, vrefok and stop up at 50 us, gfok last at 100 us, vrefok down at 200 us
 vcmp cmpsrc 0 pwl(0 0 50u 0 50.01u {vdd})
 vgfok gfoksrc 0 pwl(0 0 100u 0 100.01u {vdd})
 vvref vrefsrc 0 pwl(0 0 50u 0 50.01u {vdd} 200u {vdd} 200.01u 0)
+vstop stopsrc 0 pwl(0 0 50u 0 50.01u {vdd})
 rcmp cmpsrc cmp 10k
 rgfok gfoksrc gfok 10k
 rvref vrefsrc vrefok 10k
-xdut vdd 0 cmp gfok vrefok rstn dewtrip_output
+rstop stopsrc stop 10k
+xdut vdd 0 cmp gfok vrefok stop rstn dewtrip_output
 cload rstn 0 1p
 
 .save v(vdd) v(rstn) v(gfok) v(vrefok)

@@ -134,7 +134,7 @@ xselector vquiet 0 dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11
 
 * next stage, the comparator against the divider
 xdivider vdd 0 vdiv dewtrip_divider
-xbias vdd 0 nbias pbias dewtrip_bias
+xbias vdd 0 nbias pbias start dewtrip_bias
 xcomparator vdd 0 vdiv vsel nbias pbias cmp dewtrip_comparator
 cw_vsel vsel 0 3f
 cw_vdiv vdiv 0 2f

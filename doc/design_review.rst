@@ -5,7 +5,8 @@ The plan was read against the specification by reviewers who had no part in it, 
 they could show was worked as a concrete case. Revision 2 of the plan carries the fixes DR1 to DR12.
 A second reading of the plan found three more cases, SR1 to SR3. The first whole circuit's runs
 gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. A review of the corners
-and the drawn core gave CR1 to CR7, and a reading of revision 4 gave R4-1 to R4-4. The table keeps each case, the fix,
+and the drawn core gave CR1 to CR7, a reading of revision 4 gave R4-1 to R4-4, and a run of fast ramps
+that stop below the trip gave FR1. The table keeps each case, the fix,
 and the test or run that covers it with its result so far. Results come from the schematic, or from the
 extracted layout where the reference, the ladder and the duplicator are drawn, and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
 bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
@@ -281,3 +282,8 @@ run outside the repository that the design notes describe.
      - fall_trip at ss_cold from 1.98 V: 50.7 mV at 1 mV/us and 95.5 mV at 0.1 mV/us (clean-clone
        CI), open until rule 5 is met; brownout_delay 19.6 us at ss_cold, met; supply_current
        15.96 nA at tt, met.
+   * - FR1
+     - major
+     - At ff_hot a 10 us ramp stopping 50 mV under the trip, or a 10 us return, pulsed RSTN.
+     - A bias timer, held while the bias starts, extends the precharge, whose stop gates RSTN.
+     - hold_under_trip at most 0.63 mV, fast_return_low at most 0.014 mV (sim, every corner).

@@ -36,8 +36,9 @@ xduplicator vcolumns vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 
 xduplicator_wells vcolumns vss vref tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 vrefcopy vrefbuf
 + dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup11 dup12 dup13 dup14 dup15 dewtrip_duplicator_wells
 
-* vsel carries the selected column's output through its switch; low is the settled flag's low copy
-xprecharge vdd vss vquiet vcolumns gfok vref vrefbuf vsel low dewtrip_precharge
+* vsel carries the selected column's output through its switch; stop holds rstn low while the
+* precharge runs
+xprecharge vdd vss vquiet vcolumns gfok pbias start vref vrefbuf vsel stop dewtrip_precharge
 
 * tap selection on the held rail, so that the on switch's gate does not follow a supply step
 xdecoder vlogic vdd vss code0 code1 code2 code3 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
@@ -48,7 +49,7 @@ xselector vlogic vss dup0 dup1 dup2 dup3 dup4 dup5 dup6 dup7 dup8 dup9 dup10 dup
 
 * supply side
 xdivider vdd vss vdiv dewtrip_divider
-xbias vdd vss nbias pbias dewtrip_bias
+xbias vdd vss nbias pbias start dewtrip_bias
 xcomparator vdd vss vdiv vsel nbias pbias cmp dewtrip_comparator
 xdetector vdd vss gfok dewtrip_detector
 
@@ -56,7 +57,7 @@ xdetector vdd vss gfok dewtrip_detector
 xreplica vcolumns vss vdd vref slow low dewtrip_replica
 xsettled vdd vss slow low nbias pbias vrefok dewtrip_comparator
 
-xoutput vdd vss cmp gfok vrefok rstn dewtrip_output
+xoutput vdd vss cmp gfok vrefok stop rstn dewtrip_output
 
 * estimated wire loads between blocks
 cw_vdiv vdiv vss 2f
@@ -64,6 +65,7 @@ cw_vsel vsel vss 3f
 cw_slow slow vss 2f
 cw_low low vss 2f
 cw_cmp cmp vss 1f
+cw_stop stop vss 1f
 cw_gfok gfok vss 1f
 cw_vrefok vrefok vss 1f
 cw_rstn rstn vss 2f

@@ -1,5 +1,5 @@
 * dewtrip_bias: resistorless nanoamp current reference
-.subckt dewtrip_bias vdd vss nbias pbias
+.subckt dewtrip_bias vdd vss nbias pbias start
 
 * ptat pair, 1:8, sets v(vdd) - v(x) near n ut ln 8
 xp3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,7 +32,8 @@ xn3 pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 
 * start-up
 * the capacitor lifts start on any ramp from 0 V, and the zero-vgs leaker (a few pA) lifts
-* it on slower ones, far below what xn5 sinks once the loop runs
+* it on slower ones, far below what xn5 sinks once the loop runs. start is a port because the
+* precharge holds its bias timer empty while the start-up runs
 xcs vdd start sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xp5 start vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xn5 start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -59,6 +59,7 @@ proc known_chain {temp} {
     dict set chain certified_fall_v 0.95
     dict set chain gfok_rise_t 0.7e-3
     dict set chain vrefok_rise_t [expr {0.7e-3 + 1e-3 * exp((27.0 - $temp) / 20.0)}]
+    dict set chain stop_rise_t [expr {0.7e-3 + 0.5e-3 * exp((27.0 - $temp) / 20.0)}]
     return $chain
 }
 
@@ -132,10 +133,20 @@ test parameters-ratio "tap ratios against vrefbuf" -body {
     list [dict get $parameters ratio0] [dict get $parameters ratio15]
 } -match values -result {0.63 0.81}
 
-test parameters-settle "settling time law from its logarithm" -body {
+test parameters-settle "settling time law from its logarithm, in ms" -body {
     set parameters [known_parameters]
-    list [dict get $parameters settle_27] [dict get $parameters settle_kelvin]
-} -match values -result {1e-3 20}
+    list [expr {[dict get $parameters settle_27] * 1e3}] [dict get $parameters settle_kelvin]
+} -match values -result {1 20}
+
+test parameters-settle-stop "the precharge's stop decides the settling time where it rises after the settled flag" -body {
+    set chains [lmap temp {0 27 70} {
+        set chain [known_chain $temp]
+        dict set chain stop_rise_t [expr {0.7e-3 + 2e-3 * exp((27.0 - $temp) / 30.0)}]
+    }]
+    set comparators [lmap temp {0 27 70} {dict create offset -1e-3 delay_rise 2e-5 delay_fall 1e-5}]
+    set parameters [model::parameters $chains $comparators 27]
+    list [expr {[dict get $parameters settle_27] * 1e3}] [dict get $parameters settle_kelvin]
+} -match values -result {2 30}
 
 test parameters-delays "rise and fall delays keep their sides" -body {
     set parameters [known_parameters]

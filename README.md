@@ -21,9 +21,9 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
      |   vlogic: DECODER <-- CODE[3:0], enable from VDD
      |            sel0..15, sel0b..15b --> SELECTOR (transmission gates) --vsel--> inn
      +-> DIVIDER (five lvt diodes + MIM, VDD/5) --vdiv--> inp   COMPARATOR --cmp-----+
-     +-> BIAS --nbias, pbias--> both comparators                                  |
+     +-> BIAS --nbias, pbias--> both comparators, --pbias, start--> PRECHARGE     |
      +-> DETECTOR (stacked PMOS, glitch-free, sag path) --gfok--------------------+--> OUTPUT --> RSTN
-     +-> PRECHARGE (gfok, timer) --> lifts vref, ties vsel to vrefbuf at power-up  |   (AND of three)
+     +-> PRECHARGE (gfok, timers) -> lifts vref, ties vsel to vrefbuf at power-up  |   (AND of three)
      |   vcolumns: REPLICA (slow and low copies of vref) --> COMPARATOR --vrefok--+
 ```
 
@@ -34,7 +34,7 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`), drawn | zero-VGS stacked-source columns: vref to vrefcopy to vrefbuf, tap k to dup k |
 | ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`), drawn | 83 lvt units on vrefbuf, taps on nodes 53 to 68, MIM pairs on nodes 4 to 75; every node is a port for its well diode |
 | well diodes | `spice/dewtrip_*_wells.spice` (from the same scripts) | the n-well diodes of the three drawn cells at their drawn area and perimeter, which extraction does not give |
-| precharge | `spice/dewtrip_precharge.spice` | lifts vref and ties vsel to vrefbuf while gfok is low or a leakage timer runs |
+| precharge | `spice/dewtrip_precharge.spice` | lifts vref and ties vsel to vrefbuf while gfok is low or one of two timers runs: a leakage timer, and a bias timer held empty while the bias starts up |
 | decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells, both polarities, enable from VDD |
 | selector | `spice/dewtrip_selector.spice` | sixteen transmission gates from dup k to vsel |
 | divider | `spice/dewtrip_divider.spice` | vdiv = VDD/5 from five lvt diodes with a MIM divider in parallel |
@@ -87,19 +87,20 @@ estimated wire loads.
 Figures from `bash .ci/run` on a clean clone of 811540c with an empty HOME (every configuration
 SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
 and the other blocks from their schematics. Every trip is read in windows centred on it, and every
-bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open stand in
-`signoff/pending` with their reason.
+bench chooses its code itself (doc/notes.md, Trip measurement). hold_under_trip and fast_return_low
+come from `signoff sim` runs of their benches at each corner on the circuit with the precharge's bias
+timer and stop in the output's NAND. Rows marked open stand in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_typical | 1.30 to 1.95 V | 1.7466 V | - | - | met |
 | function | 1.30 to 1.95 V | 1.7466 V | 1.9789 V | 1.8406 V | open (ss_cold) |
 | trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6145 V | 1.6244 V | met |
-| untrimmed_in_range | at least 0 mV | 179.3 mV | 18.3 mV | 19.5 mV | met |
+| untrimmed_in_range (at each corner's own temperature) | at least 0 mV | 179.3 mV | 18.3 mV | 19.5 mV | open: now judged at 0 and 70 C at every corner |
 | untrimmed_in_range_mismatch | at least 0 mV | 97.4 to 176.0 mV, 30 samples | - | - | met |
 | monotonic | at least 0 mV | 28.0 mV | 24.2 mV | 31.4 mV | met |
 | step | at most 30 mV | 28.9 mV | 27.4 mV | 31.6 mV | open (ff_hot) |
-| code_range | at least 420 mV | 425.3 mV | - | - | met |
+| code_range | at least 420 mV | 425.3 mV | - | - | open: now judged at every corner |
 | drift | at most 50 mV | 58.5 mV | 94.6 mV | 30.1 mV | open |
 | startup_glitch (10 us / 1 ms) | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.20 mV | met |
 | release_delay | at most 100 mV | 111.3 mV | 316.0 mV | 18.9 mV | open |
@@ -113,6 +114,8 @@ bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open
 | sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.1 to 7.6 us | met |
 | vsel_coupling (own row) | at most 2% | 4.15 / 4.34% | 4.05 / 4.14% | 1.76 / 1.62% | open |
 | dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.04 / 0.002 mV | met |
+| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.61 / 0.63 / 0.60 mV | 0.45 / 0.46 / 0.46 mV | met |
+| fast_return_low (own row) | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | met |
 | vsel_slope (own row, rule 5) | at most 10 mV/V | 10.18 mV/V | 116.3 mV/V | 12.06 mV/V | open |
 | fall_trip (own row) | at most 25 mV | 4.4 mV | 95.5 mV | -2.2 mV | open (ss_cold) |
 | code_change_pulses (own row) | 0 | 0 | 0 | 0 | met |

@@ -41,8 +41,12 @@ While VDD rises from 0 V, the output stage holds RSTN near VSS. The supply detec
 low below about 1.1 V (1.099, 1.184 and 1.172 V on the 1 ms ramp at tt, ss_cold and ff_hot, sim
 detector_block), and RSTN stays low on the ramps and holds of the rows startup_glitch and
 hold_low. Above that level the reference, its copies and the selected tap rise on leakage
-currents, and the settled flag holds RSTN low until they have reached their levels. RSTN is then
-released when VDD/5 passes the selected tap.
+currents, and the settled flag holds RSTN low until they have reached their levels and the
+comparator's bias has left its start-up. RSTN is then released when VDD/5 passes the selected tap.
+A fast ramp that stops below the trip point, or a fast return after a short dropout, leaves RSTN
+low (hold_under_trip and fast_return_low). After a 10 us ramp at ff_hot the taps reach their levels
+only over about 1 ms, and the trip point meanwhile lies up to about 37 mV low, inside the 50 mV that
+the start-up rows allow.
 
 At tt and ff_hot the chain settles within the 1 ms ramp, and RSTN is released shortly after VDD
 passes the trip point. At ss_cold the chain slews on 1 to 23 pA, and the release waits for the
@@ -194,7 +198,9 @@ The source column says what was simulated.
 | schematic | the block alone, from its schematic |
 | model | the real-number model |
 
-The figures come from `bash .ci/run` on a clean clone of 811540c. The best code is the one chosen
+The figures come from `bash .ci/run` on a clean clone of 811540c, except hold_under_trip and
+fast_return_low, which come from `signoff sim` runs of their benches (hold_under and fast_return at
+each corner) on the circuit with the precharge's bias timer. The best code is the one chosen
 at 27 C at each corner, and every trip is read in windows centred on it (doc/notes.md, Trip
 measurement). Rows with one figure hold at tt alone.
 
@@ -203,11 +209,11 @@ measurement). Rows with one figure hold at tt alone.
 | function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7466 V | | | core extracted | met |
 | function | the same at every corner | 1.30 to 1.95 V | 1.7466 V | 1.9789 V | 1.8406 V | core extracted | not met at ss_cold |
 | trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6093 V | 1.6145 V | 1.6244 V | core extracted | met |
-| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14 | at least 0 mV | 179.3 mV | 18.3 mV | 19.5 mV | core extracted | met |
+| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 and 70 C at every corner | at least 0 mV | 179.3 mV | 18.3 mV | 19.5 mV | core extracted | open; the figures are at each corner's own temperature |
 | untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 97.4 to 176.0 mV | | | core extracted | met |
 | monotonic | smallest step between adjacent codes | at least 0 mV | 28.0 mV | 24.2 mV | 31.4 mV | core extracted | met |
 | step | largest step between adjacent codes | at most 30 mV | 28.9 mV | 27.4 mV | 31.6 mV | core extracted | not met at ff_hot |
-| code_range | trip of code 15 less that of code 0 | at least 420 mV | 425.3 mV | | | core extracted | met |
+| code_range | trip of code 15 less that of code 0, at every corner | at least 420 mV | 425.3 mV | | | core extracted | open: judged at tt alone in that CI; at ss_cold its steps, 24.2 to 27.4 mV, span less than 420 mV |
 | drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 58.5 mV | 94.6 mV | 30.1 mV | core extracted | not met at tt and ss_cold |
 | drift_stretch | stretch bound of drift | at most 25 mV | 58.5 mV | 94.6 mV | 30.1 mV | core extracted | stretch, missed |
 | startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.20 mV | core extracted | met |
@@ -221,6 +227,8 @@ measurement). Rows with one figure hold at tt alone.
 | sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.1 to 7.6 us | core extracted | met |
 | vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 4.15 / 4.34% | 4.05 / 4.14% | 1.76 / 1.62% | core extracted | not met at tt and ss_cold |
 | dropout_low | highest RSTN on the ramp back after a drop to 0 V / 0.5 V, until VDD is within 50 mV of the trip | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.04 / 0.002 mV | core extracted | met |
+| hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.61 / 0.63 / 0.60 mV | 0.45 / 0.46 / 0.46 mV | core extracted | met |
+| fast_return_low | highest RSTN until VDD is within 50 mV of the trip, 10 us return to 1.98 V after a fall from 1.8 V to 0 V in 0.2 us and 10 us at 0 V | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | core extracted | met |
 | vsel_slope | move of vsel per volt of VDD between 1.62 V and 1.98 V, chain settled, code 8 | at most 10 mV/V | 10.18 mV/V | 116.3 mV/V | 12.06 mV/V | core extracted | not met |
 | fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 4.4 mV | 95.5 mV | -2.2 mV | core extracted | not met at ss_cold |
 | code_change_pulses | RSTN pulses as the code steps from 0 to 15 with VDD held at 1.62 V | 0 | 0 | 0 | 0 | core extracted | met |

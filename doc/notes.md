@@ -119,10 +119,23 @@ whole circuit, ss_cold). Attempts:
 With this, RSTN stayed below 1 mV with VDD held at 1.1 V and at 1.5 V for 150 to 300 ms at ss_cold
 and at tt (scratch whole circuit), and on the 1 ms ramp at tt RSTN rose at about 0.87 ms.
 On the 10 us ramp at tt the rail's fast rise then lifted the slow copy above the low one for about
-3 us while vsel still lay below vdiv, and RSTN pulsed to 850 mV (sign-off, ramp at tt). The low
-copy is now held at the columns' rail through a pfet_01v8 while the precharge runs, which leaves
-0.8 mV on that ramp (scratch whole circuit). That device conducts only once the rail is near 1 V;
-below that, gfok holds RSTN low.
+3 us while vsel still lay below vdiv, and RSTN pulsed to 850 mV (sign-off, ramp at tt). The
+precharge's stop signal is now a fourth input of the output's NAND, so RSTN stays low while the
+precharge runs whatever the two copies do. An earlier fix held the low copy at the columns' rail
+instead, and its fall of about 0.8 V when the precharge let go pulled vref under its level (Failures
+and fixes, RSTN rose after a fast ramp).
+
+The leakage timer lasts only a few us at ff_hot, and there the precharge and the flag let go while
+the comparator was not yet valid. After a fast ramp the bias stays in its start-up overdrive until
+its start node, lifted by its capacitor, has been discharged through xn5, some 20 us after VDD stops,
+and then settles for about 100 us. The comparators' tails follow it (Failures and fixes, RSTN rose
+after a fast ramp). A second timer, one bias unit into a 10 x 10 um MIM, is held empty while the
+bias's start node is high, and the precharge, and with it RSTN, is held until gfok is high and both
+timers have run out.
+After a 10 us ramp at ff_hot it runs out about 18 us after the start-up ends (scratch, code 1, ramp
+to 1.5505 V). On the 1 ms ramp the start-up ends near VDD = 0.6 V, and the bias timer runs out long
+before gfok rises: at tt the start node falls at 296 us, the bias timer crosses VDD/2 at 378 us,
+the leakage timer at 404 us and gfok rises at 555 us (scratch, code 7), so the release does not move.
 
 ### Held rails
 
@@ -157,6 +170,14 @@ times were compared with the saved nodes of the scratch whole-circuit runs named
 | vrefbuf | 4 pF | 0.48 V | 4.6 nA, 0.37 nA, 0.42 ms, 30 us | 23 pA, 0.33 nA, 83 ms, 6 ms | 0.8 uA, 0.2 us |
 | vsel with its dup | 0.16 pF | 0.35 V | 190 pA, 15 pA, 0.3 ms, 30 us | 1.0 pA, 14 pA, 56 ms, 5 ms | 33 nA, 0.2 us |
 | slow copy | 0.11 pF | 0.45 V | 96 pA, 8 pA, 0.5 ms, 40 us | 0.5 pA, 7 pA, 100 ms, 8 ms | 17 nA, 0.2 us |
+| bias timer (settle) | 0.21 pF | 0 V to VDD/2 | 0.46 nA, 4 pA, 0.37 ms, 15 us | 0.37 nA, 4 pA, 0.45 ms, 17 us | 0.79 nA, 10 us |
+
+The bias timer is fed by one bias unit, not by leakage, and its own junctions (the feeding device's
+drain, about 2 fF) inject about a hundredth of its current while the rail rises. Its slew at ff_hot
+is 0.21 ms at the settled current (injection 5 pA), but after a fast ramp it runs out sooner, because
+the bias current stays several times its settled value for tens of us: 18 us after the start-up
+ended at ff_hot, and 81 us on the 1 ms ramp at tt, where VDD/2 was 0.38 V (scratch runs with the
+node saved, named under Precharge and the settled flag).
 
 At ss_cold every node's own junctions inject ten times its current while the rail rises, so
 nothing settles during the ramp there. vref is lifted instead, and the rest waits for the settled
@@ -586,8 +607,10 @@ had not yet fallen, and cmp was rising, so the NAND's three inputs stood high fo
 the w = 1, l = 0.5 um pull-up took the 1 pF load to 163 mV (scratch rerun with the nodes saved).
 The pull-up is now w = 0.42, l = 2 um: hold_low 17.7 mV at tt and 0.48 mV at ff_hot,
 startup_glitch 1.24 / 0.31 mV at tt and 0.56 / 0.21 mV at ff_hot, brownout_delay 22.4 us at tt
-(sim hold, ramp and fall), and RSTN rises in 0.30 to 0.35 us (sim output_block). The race itself
-remains: vrefok should be low before gfok rises.
+(sim hold, ramp and fall), and RSTN rises in 0.30 to 0.35 us (sim output_block). The race is now
+closed by the precharge's stop, a fourth input of the NAND, which rises only after gfok (Precharge
+and the settled flag). With it the 10 us ramps of hold_under at tt read 0.48 to 0.52 mV, where the
+circuit with the bias timer but without stop in the NAND read 32.3 to 34.5 mV (sim hold_under at tt).
 
 ### Dropout clamp
 
@@ -653,7 +676,7 @@ with the whole circuit's at codes 1, 5, 10 and 14, whose trips never enter the f
 
 | block run | figures |
 |---|---|
-| the top without its output stage (chain), code 8, a 1 ms ramp to a level and a hold as long as the trip search's | vref, vrefbuf, every tap and column output, vsel and vdiv; gfok's rise, the settled flag's rise and the fall at which either drops on a 0.1 V/us fall to 0.5 V |
+| the top without its output stage (chain), code 8, a 1 ms ramp to a level and a hold as long as the trip search's | vref, vrefbuf, every tap and column output, vsel and vdiv; gfok's rise, the later rise of the settled flag and the precharge's stop, and the fall at which gfok or the flag drops on a 0.1 V/us fall to 0.5 V |
 | the same at the trips of codes 1 and 14 estimated from the first run | the slope and bow of vsel against VDD, less the divider's own bow |
 | comparator with its bias and the output stage, inn at the chain's vsel | offset from a triangle at 20 mV/ms, the rise delay on a ramp at 0.4 mV/us and the fall delay on one at 20 mV/us |
 
@@ -1001,6 +1024,50 @@ after the ramp at ss_cold, or show the release time converged with the step.
   neither bias nor leakage. Its coupling raised the threshold at ss_cold by about 30 mV, so the mirror
   was cut to a quarter.
 - The output NAND3's PMOS devices at l = 0.15 um leaked 44 pA at tt and 1.8 V; l = 0.35 um fixed it.
+
+### RSTN rose after a fast ramp that stopped below the trip point
+
+At ff_hot, with code 1 (trip 1.6005 V at 70 C), a 10 us ramp from 0 V that stopped 50 or 80 mV under
+the trip took RSTN to 1551.5 and 1386.8 mV for about 2 us after the ramp (sim hold_under at ff_hot),
+and a 10 us return to 1.98 V after 10 us at 0 V took it to 1033.8 mV at VDD = 1.55 V (sim
+fast_return at ff_hot). hold_low ramps to 1.50 V, 100 mV under that trip, and startup_glitch ramps
+straight to 1.98 V, so neither showed it. Scratch runs with the nodes saved (code 0, ramp to 1.519
+V) gave the cause. At the end of a fast ramp the bias is still in its start-up overdrive, with pbias
+375 mV under VDD against 60 mV once settled, and the comparator's tail falls from 0.86 V to 0.45 V
+over about 100 us. Through the input pair's gate-to-well charge the falling tail pulls vsel about
+8 mV under its level within 1 us, faster than its column restores it, while vdiv on its 2.3 pF
+moves slowly. With the bias replaced by ideal sources at their settled levels (scratch), vsel came
+down from the precharge without a dip. On the fast return the tail rises from -0.16 V to 1.2 V and
+lifts vdiv 37 mV above VDD/5 in the same way. At ff_hot the leakage timer had run out 8 us into the
+ramp, so the settled flag and gfok were both high.
+
+Fix: the bias timer (Precharge and the settled flag). A first try cleared the leakage timer while
+the start node was high. It released the precharge about 18 us after the ramp while the tail still
+fell at 8 mV/us, and vsel came 2 mV under vdiv with VDD 50 mV under the trip (scratch). With the
+bias timer, RSTN stays below 0.5 mV on 10, 30, 100 and 300 us ramps to 50 mV under the trip at
+ff_hot and below 0.02 mV on the fast return (scratch), and supply steps between 1.62 V and 1.98 V in
+5 us at tt and ff_hot leave the precharge off.
+
+With the bias timer in place the same row failed at ss_cold: with code 15 and VDD 50 mV under the
+trip, RSTN rose from 47 to 75 ms after the ramp (1614.5 mV, sim hold_under at ss_cold). The low copy
+of the settled flag was then held at the columns' rail while the precharge ran. When the precharge
+let go, it fell by about 0.8 V, and the gate-to-well charge of its eight followers, whose gates sit
+on vref, pulled vref 22 mV under its level, while vrefcopy, coming down from its lifted level, pulled
+some more. The reference restores that on 4 pA over about 10 ms, and vsel followed down to within
+0.3 mV of vdiv (scratch, steps of at most 20 us; the bench's steps of 97 us gave a deeper dip).
+Holding the low copy also drew the current of its eight followers from the columns' rail, which sat
+0.36 V under VDD while the precharge ran. Fix: the low copy is no longer held, and the precharge's
+stop is a fourth input of the output's NAND. vref now dips 6 mV, vsel stays 7.3 mV above vdiv, and
+the columns' rail sits within 0.13 V of VDD (scratch). hold_under_trip then reads at most 0.63 mV
+and fast_return_low at most 0.014 mV at the three corners (sim hold_under and fast_return at each
+corner).
+
+After a fast ramp at ff_hot the taps also start about 7.6 mV under their DC levels (tap 1 at
+328.3 mV 30 us after the ramp against 335.9 mV after 2 ms, scratch) and reach them over about 1 ms,
+so the trip sits up to about 37 mV low meanwhile. A hold 30 mV under the trip takes RSTN high from
+about 60 to 300 us after the ramp (scratch). That lies inside the 50 mV that the start-up row
+allows, and the row hold_under_trip judges RSTN only while VDD lies 50 mV or more under the trip.
+Its cause is the ladder's start against its DC (tap_start).
 
 ### Open: the trip point falls on a slow supply fall
 
