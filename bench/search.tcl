@@ -141,7 +141,7 @@ proc search::simulate {name code temp points stop {step ""} {saves {}} {longest 
     puts $handle $pins
     puts $handle "cload rstn 0 1p"
     puts $handle ".save [join $vectors { }]"
-    puts $handle ".tran [format %.4g $step] [format %.6g $stop] 0 [format %.4g $longest]"
+    puts $handle ".tran [format %.4g $step] [format %.12g $stop] 0 [format %.4g $longest]"
     puts $handle ".control"
     puts $handle "set wr_singlescale"
     puts $handle "set wr_vecnames"

@@ -288,6 +288,14 @@ test simulate-pin-lines "deck lines drive the pins, saved nodes come back, the l
     list [string match "*$pins*" $::deck_text] [string match "*rcode0 code0*" $::deck_text] [deck_line {^\.save.*$}] [deck_line {^\.tran.*$}] [dict keys $wave]
 } -result {1 0 {.save v(vdd) v(rstn) v(xdut.vsel)} {.tran 1e-06 0.002 0 5e-06} {time v(vdd) v(rstn) v(xdut.vsel)}}
 
+test simulate-stop-digits "the run stops at its stop time to twelve digits, so a tester's last read lies inside it" -setup {
+    fresh
+    deck_keeper
+} -body {
+    search::simulate deck_stop 5 0 {0 0 1e-3 1.62 0.0641918158917667 1.62} 0.0641918158917667 1e-6
+    lindex [deck_line {^\.tran.*$}] 2
+} -result 0.0641918158918
+
 # batch runs, on a stand-in for ngspice
 
 test run-failed-deck "a deck on which ngspice fails stops the bench" -setup {
