@@ -84,45 +84,46 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of 811540c with an empty HOME (every configuration
+Figures from `bash .ci/run` on a clean clone of 505f6f6 with an empty HOME (every configuration
 SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
 and the other blocks from their schematics. Every trip is read in windows centred on it, and every
-bench chooses its code itself (doc/notes.md, Trip measurement). hold_under_trip and fast_return_low
-come from `signoff sim` runs of their benches at each corner on the circuit with the precharge's bias
-timer and stop in the output's NAND. Rows marked open stand in `signoff/pending` with their reason.
+bench chooses its code itself (doc/notes.md, Trip measurement). In that run the range bench stopped
+at tt and 0 C and at ss_cold and 70 C, because a run's stop time was written to six digits and the
+tester's last read fell after the wave's end; those two figures come from `signoff sim` runs of the
+range bench after the fix (1d2f293). Rows marked open stand in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.7466 V | - | - | met |
-| function | 1.30 to 1.95 V | 1.7466 V | 1.9789 V | 1.8406 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6145 V | 1.6244 V | met |
-| untrimmed_in_range (at each corner's own temperature) | at least 0 mV | 179.3 mV | 18.3 mV | 19.5 mV | open: now judged at 0 and 70 C at every corner |
-| untrimmed_in_range_mismatch | at least 0 mV | 97.4 to 176.0 mV, 30 samples | - | - | met |
-| monotonic | at least 0 mV | 28.0 mV | 24.2 mV | 31.4 mV | met |
-| step | at most 30 mV | 28.9 mV | 27.4 mV | 31.6 mV | open (ff_hot) |
-| code_range | at least 420 mV | 425.3 mV | - | - | open: now judged at every corner |
-| drift | at most 50 mV | 58.5 mV | 94.6 mV | 30.1 mV | open |
-| startup_glitch (10 us / 1 ms) | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.20 mV | met |
-| release_delay | at most 100 mV | 111.3 mV | 316.0 mV | 18.9 mV | open |
-| brownout_delay | at most 50 us | 22.4 us | 19.6 us | 7.1 us | met |
+| function_typical | 1.30 to 1.95 V | 1.7465 V | - | - | met |
+| function | 1.30 to 1.95 V | 1.7465 V | 1.9795 V | 1.8406 V | open (ss_cold) |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6143 V | 1.6244 V | met |
+| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 154.2 / 138.7 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | open (ss_cold at 70 C, ff_hot at 0 C) |
+| untrimmed_in_range_mismatch | at least 0 mV | 81.9 to 194.5 mV, 30 samples | - | - | met |
+| monotonic | at least 0 mV | 28.0 mV | 24.3 mV | 31.4 mV | met |
+| step | at most 30 mV | 28.8 mV | 26.8 mV | 31.6 mV | open (ff_hot) |
+| code_range | at least 420 mV | 425.3 mV | 384.6 mV | 472.0 mV | open (ss_cold) |
+| drift | at most 50 mV | 58.5 mV | 93.9 mV | 30.1 mV | open |
+| startup_glitch (10 us / 1 ms) | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | met |
+| release_delay | at most 100 mV | 111.2 mV | 316.5 mV | 18.9 mV | open |
+| brownout_delay | at most 50 us | 22.4 us | 19.5 us | 7.1 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
-| bias_running | at least 0.1 nA | 0.46 nA | 0.37 nA | 0.79 nA | met |
-| supply_current | at most 20 nA | 15.96 nA | - | - | met |
-| supply_current_stretch | at most 5 nA | 15.96 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 58.5 mV | 94.6 mV | 30.1 mV | stretch, missed |
-| hold_low (own row) | at most 150 mV | 20.5 mV | 0.55 mV | 0.48 mV | met |
-| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.1 to 7.6 us | met |
-| vsel_coupling (own row) | at most 2% | 4.15 / 4.34% | 4.05 / 4.14% | 1.76 / 1.62% | open |
-| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.04 / 0.002 mV | met |
+| bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
+| supply_current | at most 20 nA | 15.97 nA | - | - | met |
+| supply_current_stretch | at most 5 nA | 15.97 nA | - | - | stretch, missed |
+| drift_stretch | at most 25 mV | 58.5 mV | 93.9 mV | 30.1 mV | stretch, missed |
+| hold_low (own row) | at most 150 mV | 0.42 mV | 0.54 mV | 0.47 mV | met |
+| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.2 to 7.7 us | met |
+| vsel_coupling (own row) | at most 2% | 4.19 / 4.39% | 4.08 / 4.17% | 1.77 / 1.63% | open |
+| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.002 mV | met |
 | hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.61 / 0.63 / 0.60 mV | 0.45 / 0.46 / 0.46 mV | met |
 | fast_return_low (own row) | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | met |
 | vsel_slope (own row, rule 5) | at most 10 mV/V | 10.18 mV/V | 116.3 mV/V | 12.06 mV/V | open |
-| fall_trip (own row) | at most 25 mV | 4.4 mV | 95.5 mV | -2.2 mV | open (ss_cold) |
+| fall_trip (own row) | at most 25 mV | 4.3 mV | 95.3 mV | -2.1 mV | open (ss_cold) |
 | code_change_pulses (own row) | 0 | 0 | 0 | 0 | met |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | open |
-| model_agreement (model) | at most 10 mV | 2.13 mV | 10.39 mV | 2.01 mV | open (ss_cold) |
+| model_agreement (model) | at most 10 mV | 2.12 mV | 10.51 mV | 2.00 mV | open (ss_cold) |
 | logic_bench (model and decoder) | 0 | 0 | - | - | met |
 | logic_reset (model and decoder) | 0 | 0 | - | - | met |
 | flow_setup_slack (ss_n40C_1v60, routed) | at least 0 ns | 2.357 ns | - | - | met |
@@ -131,9 +132,10 @@ timer and stop in the output's NAND. Rows marked open stand in `signoff/pending`
 
 At code 8 and 27 C the trip is 1.4474 V at ss, 1.6377 V at tt and 1.8468 V at ff (CI's trim
 runs at 27 C), a corner ratio of 1.276 ff over ss and 1.128 ff over tt. The tester's code equals a
-sixteen-code trim at 27 C at every corner (`make trim-check`). Every planted fault was caught in
-that run: divider_sixth_unit and comparator_short_input by spec:function_typical,
-decoder_no_enable by spec:logic_bench, and reference_mid_via by the reference's LVS.
+sixteen-code trim at 27 C at every corner (`make trim-check` on the search of 811540c). Every
+planted fault was caught in that run: divider_sixth_unit and comparator_short_input by
+spec:function_typical, decoder_no_enable by spec:logic_bench, and reference_mid_via by the
+reference's LVS.
 
 ## Use
 
@@ -155,13 +157,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
-`.ci/run` took 4381 s (73 minutes) on a clean clone of 811540c with an empty HOME on the eight-core
-design machine, with eight benches at once, and 3750 s (63 minutes) on a clean clone of bc15acf,
-which changed only documents; both are above the 30 minutes aimed at. Every bench chooses its
+`.ci/run` took 3134 s (52 minutes) on a clean clone of 505f6f6 with an empty HOME on the eight-core
+design machine, with eight benches at once, above the 30 minutes aimed at. Every bench chooses its
 code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
 and two or three sweeps before its own run. The longest command bench runs were the trim at ss_cold
-and 27 C (13.3 minutes), the model at ss_cold (12.4 minutes) and the trim at ss_cold and 0 C
-(11.3 minutes), all under half of signoff's 30-minute limit.
+and 27 C (8.9 minutes), the model at ss_cold (7.2 minutes) and the hold_under runs at ss_cold (6.5
+minutes), all under a third of signoff's 30-minute limit.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
 `tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is

@@ -56,16 +56,15 @@ the 20 nA budget at tt, and RSTN stays low throughout it.
 | 1 ms ramp from 0 V to 1.98 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code chosen at 27 C | 7 | 15 | 1 |
-| trip point of that code at the corner's temperature | 1.6094 V | 1.6635 V | 1.6005 V |
-| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.869 ms | 60.5 ms | 0.818 ms |
+| trip point of that code at the corner's temperature | 1.6094 V | 1.6630 V | 1.6005 V |
+| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.869 ms | 56.5 ms | 0.818 ms |
 | VDD at release | 1.721 V | 1.980 V | 1.620 V |
 
-Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 811540c, except
-the reset time at ss_cold, which comes from the earlier CI of b020be9 on the same circuit with
-ngspice steps of at most 24 us after the ramp. The present bench steps on at most 49 us there and
-reads 48.7 ms, because the settled flag's slow timer at ss_cold depends on the step (doc/notes.md,
-Failures and fixes), and the plot at ss_cold below is of that run. The notes' start-up timeline
-gives 60 to 70 ms for the settled flag at ss_cold on ramps of 1 ms and 10 us.
+Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 505f6f6. The bench
+steps on at most 49 us after the ramp at ss_cold, and the settled flag's slow timer there depends
+on the step (doc/notes.md, Failures and fixes): on an earlier circuit, without the bias timer, the
+same bench read 48.7 ms and a run on steps of at most 24 us 60.5 ms. The reset time at ss_cold is
+therefore known only to about 10 ms.
 
 ![start-up at tt](ramp_tt.png)
 ![start-up at ss_cold](ramp_ss_cold.png)
@@ -78,7 +77,7 @@ sag_delay). The tap chain and the reference run from held rails, each charged fr
 MIM capacitors, so a fast fall does not move the trip point while the comparator answers. On a slow
 fall the falling trip depends on the fall's rate and the level it starts from, which the row
 fall_trip judges: at tt and ff_hot, and from 1.8 V at ss_cold, RSTN falls within 25 mV of the trip
-plus the 50 us allowance, but from 1.98 V at ss_cold it falls 51 to 96 mV above the trip, because
+plus the 50 us allowance, but from 1.98 V at ss_cold it falls 50 to 95 mV above the trip, because
 the tap chain moves with its held rails (vsel_slope).
 
 Two paths pull RSTN low when the supply collapses. The detector's sag path pulls its output low once
@@ -89,7 +88,7 @@ the trip point (dropout_low). At ff_hot the detector alone does not pull its out
 from 1.8 V to 1.0 V (detector_block), and the comparator's path covers that case in the whole
 monitor (sag_delay).
 
-Runs of the plots: the fall bench at each corner in the clean-clone CI of 811540c, VDD from 1.8 V
+Runs of the plots: the fall bench at each corner in the clean-clone CI of 505f6f6, VDD from 1.8 V
 to 1.5 V at 0.1 V/us.
 
 ![brown-out at tt](fall_tt.png)
@@ -107,26 +106,26 @@ were measured at 27 C.
 
 | code | tap node | tap ratio | trip at tt (V) | trip at ss_cold (V) | trip at ff_hot (V) |
 |---|---|---|---|---|---|
-| 0 | 53 | 0.6386 | 1.4125 | 1.2517 | 1.5928 |
-| 1 | 54 | 0.6506 | 1.4405 | 1.2763 | 1.6244 |
-| 2 | 55 | 0.6627 | 1.4685 | 1.3004 | 1.6561 |
-| 3 | 56 | 0.6747 | 1.4966 | 1.3248 | 1.6878 |
-| 4 | 57 | 0.6867 | 1.5247 | 1.3488 | 1.7195 |
-| 5 | 58 | 0.6988 | 1.5528 | 1.3726 | 1.7513 |
+| 0 | 53 | 0.6386 | 1.4125 | 1.2516 | 1.5928 |
+| 1 | 54 | 0.6506 | 1.4405 | 1.2765 | 1.6244 |
+| 2 | 55 | 0.6627 | 1.4686 | 1.3003 | 1.6561 |
+| 3 | 56 | 0.6747 | 1.4966 | 1.3251 | 1.6878 |
+| 4 | 57 | 0.6867 | 1.5247 | 1.3492 | 1.7195 |
+| 5 | 58 | 0.6988 | 1.5528 | 1.3741 | 1.7513 |
 | 6 | 59 | 0.7108 | 1.5810 | 1.3989 | 1.7831 |
-| 7 | 60 | 0.7229 | 1.6093 | 1.4217 | 1.8149 |
+| 7 | 60 | 0.7229 | 1.6093 | 1.4216 | 1.8149 |
 | 8 | 61 | 0.7349 | 1.6377 | 1.4474 | 1.8468 |
-| 9 | 62 | 0.7470 | 1.6660 | 1.4705 | 1.8786 |
-| 10 | 63 | 0.7590 | 1.6945 | 1.4958 | 1.9106 |
-| 11 | 64 | 0.7711 | 1.7230 | 1.5191 | 1.9425 |
-| 12 | 65 | 0.7831 | 1.7515 | 1.5438 | 1.9745 |
-| 13 | 66 | 0.7952 | 1.7802 | 1.5671 | 2.0066 |
-| 14 | 67 | 0.8072 | 1.8090 | 1.5913 | 2.0387 |
-| 15 | 68 | 0.8193 | 1.8379 | 1.6145 | 2.0707 |
+| 9 | 62 | 0.7470 | 1.6660 | 1.4704 | 1.8787 |
+| 10 | 63 | 0.7590 | 1.6945 | 1.4957 | 1.9106 |
+| 11 | 64 | 0.7711 | 1.7229 | 1.5189 | 1.9426 |
+| 12 | 65 | 0.7831 | 1.7516 | 1.5438 | 1.9746 |
+| 13 | 66 | 0.7952 | 1.7802 | 1.5669 | 2.0066 |
+| 14 | 67 | 0.8072 | 1.8090 | 1.5913 | 2.0386 |
+| 15 | 68 | 0.8193 | 1.8379 | 1.6143 | 2.0707 |
 
-Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 811540c. The steps
-run 27.98 to 28.90 mV at tt, 22.81 to 26.24 mV at ss and 31.65 to 32.13 mV at ff_hot. At ss and 27 C the
-whole range lies below 1.62 V, and code 15 is the best code, 5.5 mV low. At ff_hot codes 13 to 15
+Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 505f6f6. The steps
+run 27.99 to 28.85 mV at tt, 22.65 to 25.80 mV at ss and 31.64 to 32.09 mV at ff_hot. At ss and 27 C the
+whole range lies below 1.62 V, and code 15 is the best code, 5.7 mV low. At ff_hot codes 13 to 15
 trip above the supply range. The rows monotonic, step and code_range judge the steps at the
 corners' own temperatures.
 
@@ -139,10 +138,10 @@ peak-to-peak figures of the row drift.
 | corner and best code | trip at 0 C | trip at 27 C | trip at 70 C |
 |---|---|---|---|
 | tt, code 7 | 1.6348 V | 1.6094 V | 1.5763 V |
-| ss_cold, code 15 | 1.6635 V | 1.6161 V | 1.5689 V |
+| ss_cold, code 15 | 1.6630 V | 1.6159 V | 1.5690 V |
 | ff_hot, code 1 | 1.6307 V | 1.6244 V | 1.6005 V |
 
-Runs: the drift bench at each corner in the clean-clone CI of 811540c. Each run measures its own
+Runs: the drift bench at each corner in the clean-clone CI of 505f6f6. Each run measures its own
 trip points, so the figures at 27 C differ from the code table by up to 1.6 mV.
 
 ![trip against temperature](drift.png)
@@ -198,44 +197,44 @@ The source column says what was simulated.
 | schematic | the block alone, from its schematic |
 | model | the real-number model |
 
-The figures come from `bash .ci/run` on a clean clone of 811540c, except hold_under_trip and
-fast_return_low, which come from `signoff sim` runs of their benches (hold_under and fast_return at
-each corner) on the circuit with the precharge's bias timer. The best code is the one chosen
+The figures come from `bash .ci/run` on a clean clone of 505f6f6, except untrimmed_in_range at tt and
+0 C and at ss_cold and 70 C, where that run's range bench stopped on a rounded stop time and the
+figures come from `signoff sim` runs of the range bench after the fix. The best code is the one chosen
 at 27 C at each corner, and every trip is read in windows centred on it (doc/notes.md, Trip
 measurement). Rows with one figure hold at tt alone.
 
 | row | description | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|---|
-| function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7466 V | | | core extracted | met |
-| function | the same at every corner | 1.30 to 1.95 V | 1.7466 V | 1.9789 V | 1.8406 V | core extracted | not met at ss_cold |
-| trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6093 V | 1.6145 V | 1.6244 V | core extracted | met |
-| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 and 70 C at every corner | at least 0 mV | 179.3 mV | 18.3 mV | 19.5 mV | core extracted | open; the figures are at each corner's own temperature |
-| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 97.4 to 176.0 mV | | | core extracted | met |
-| monotonic | smallest step between adjacent codes | at least 0 mV | 28.0 mV | 24.2 mV | 31.4 mV | core extracted | met |
-| step | largest step between adjacent codes | at most 30 mV | 28.9 mV | 27.4 mV | 31.6 mV | core extracted | not met at ff_hot |
-| code_range | trip of code 15 less that of code 0, at every corner | at least 420 mV | 425.3 mV | | | core extracted | open: judged at tt alone in that CI; at ss_cold its steps, 24.2 to 27.4 mV, span less than 420 mV |
-| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 58.5 mV | 94.6 mV | 30.1 mV | core extracted | not met at tt and ss_cold |
-| drift_stretch | stretch bound of drift | at most 25 mV | 58.5 mV | 94.6 mV | 30.1 mV | core extracted | stretch, missed |
-| startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 6.96 / 0.31 mV | 0.67 / 0.37 mV | 0.56 / 0.20 mV | core extracted | met |
-| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 111.3 mV | 316.0 mV | 18.9 mV | core extracted | not met at tt and ss_cold |
-| brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 22.4 us | 19.6 us | 7.1 us | core extracted | met |
+| function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7465 V | | | core extracted | met |
+| function | the same at every corner | 1.30 to 1.95 V | 1.7465 V | 1.9795 V | 1.8406 V | core extracted | not met at ss_cold |
+| trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6093 V | 1.6143 V | 1.6244 V | core extracted | met |
+| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 154.2 / 138.7 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | core extracted | not met at ss_cold and 70 C and at ff_hot and 0 C |
+| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 81.9 to 194.5 mV | | | core extracted | met |
+| monotonic | smallest step between adjacent codes | at least 0 mV | 28.0 mV | 24.3 mV | 31.4 mV | core extracted | met |
+| step | largest step between adjacent codes | at most 30 mV | 28.8 mV | 26.8 mV | 31.6 mV | core extracted | not met at ff_hot |
+| code_range | trip of code 15 less that of code 0 | at least 420 mV | 425.3 mV | 384.6 mV | 472.0 mV | core extracted | not met at ss_cold |
+| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 58.5 mV | 93.9 mV | 30.1 mV | core extracted | not met at tt and ss_cold |
+| drift_stretch | stretch bound of drift | at most 25 mV | 58.5 mV | 93.9 mV | 30.1 mV | core extracted | stretch, missed |
+| startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | core extracted | met |
+| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 111.2 mV | 316.5 mV | 18.9 mV | core extracted | not met at tt and ss_cold |
+| brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 22.4 us | 19.5 us | 7.1 us | core extracted | met |
 | bias_startup | VDD at which the bias current reaches half its settled value, 1 ms ramp | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | schematic | met |
-| bias_running | settled bias current | at least 0.1 nA | 0.46 nA | 0.37 nA | 0.79 nA | schematic | met |
-| supply_current | supply current at 1.8 V | at most 20 nA | 15.96 nA | | | core extracted | met |
-| supply_current_stretch | stretch bound of supply_current | at most 5 nA | 15.96 nA | | | core extracted | stretch, missed |
-| hold_low | highest RSTN on a 10 us ramp to 1.50 V held for 5 ms | at most 150 mV | 20.5 mV | 0.55 mV | 0.48 mV | core extracted | met |
-| sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.1 to 7.6 us | core extracted | met |
-| vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 4.15 / 4.34% | 4.05 / 4.14% | 1.76 / 1.62% | core extracted | not met at tt and ss_cold |
-| dropout_low | highest RSTN on the ramp back after a drop to 0 V / 0.5 V, until VDD is within 50 mV of the trip | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.04 / 0.002 mV | core extracted | met |
+| bias_running | settled bias current | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | schematic | met |
+| supply_current | supply current at 1.8 V | at most 20 nA | 15.97 nA | | | core extracted | met |
+| supply_current_stretch | stretch bound of supply_current | at most 5 nA | 15.97 nA | | | core extracted | stretch, missed |
+| hold_low | highest RSTN on a 10 us ramp to 1.50 V held for 5 ms | at most 150 mV | 0.42 mV | 0.54 mV | 0.47 mV | core extracted | met |
+| sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.2 to 7.7 us | core extracted | met |
+| vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 4.19 / 4.39% | 4.08 / 4.17% | 1.77 / 1.63% | core extracted | not met at tt and ss_cold |
+| dropout_low | highest RSTN on the ramp back after a drop to 0 V / 0.5 V, until VDD is within 50 mV of the trip | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.002 mV | core extracted | met |
 | hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.61 / 0.63 / 0.60 mV | 0.45 / 0.46 / 0.46 mV | core extracted | met |
 | fast_return_low | highest RSTN until VDD is within 50 mV of the trip, 10 us return to 1.98 V after a fall from 1.8 V to 0 V in 0.2 us and 10 us at 0 V | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | core extracted | met |
 | vsel_slope | move of vsel per volt of VDD between 1.62 V and 1.98 V, chain settled, code 8 | at most 10 mV/V | 10.18 mV/V | 116.3 mV/V | 12.06 mV/V | core extracted | not met |
-| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 4.4 mV | 95.5 mV | -2.2 mV | core extracted | not met at ss_cold |
+| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 4.3 mV | 95.3 mV | -2.1 mV | core extracted | not met at ss_cold |
 | code_change_pulses | RSTN pulses as the code steps from 0 to 15 with VDD held at 1.62 V | 0 | 0 | 0 | 0 | core extracted | met |
 | vref_fall_drop | drop of vref 50 us after a fall from 1.98 V to 1.5 V at 0.1 V/us | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | layout | met |
 | tap_start | largest tap error 100 us after the ladder's top is driven up, against its DC level | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | layout | not met |
 | copy_supply | largest change of a column's output between VDD = 1.62 V and 1.98 V | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | layout | not met |
-| model_agreement | largest difference of the model's trip from the whole circuit's at codes 1, 5, 10 and 14 | at most 10 mV | 2.13 mV | 10.39 mV | 2.01 mV | model against core extracted | not met at ss_cold |
+| model_agreement | largest difference of the model's trip from the whole circuit's at codes 1, 5, 10 and 14 | at most 10 mV | 2.12 mV | 10.51 mV | 2.00 mV | model against core extracted | not met at ss_cold |
 | logic_bench | failed checks of the self-checking bench around the model and the decoder | 0 | 0 | | | model and decoder source | met |
 | logic_reset | unknown outputs in the Icarus power-up and reset test | 0 | 0 | | | model and decoder source | met |
 | flow_setup_slack | worst setup slack of the routed decoder at ss_n40C_1v60, 5% derate | at least 0 ns | 2.357 ns | | | routed decoder | met |
@@ -253,14 +252,15 @@ its reason, and no release is cut while one does.
 |---|---|
 | function, release_delay at ss_cold | The release waits for the settled flag, because every node of the tap chain slews on 1 to 23 pA and its own junctions inject ten times that while the rail rises. A hundredfold faster chain would draw far more than 20 nA at tt. Out of reach, with the attempts recorded in doc/notes.md. |
 | release_delay at tt | The comparator takes 17 us to answer on the 1 ms ramp, and vsel sits about 5 mV high while the rail rises. Of four recorded attempts, the faster ones pulse RSTN on the 10 us ramp at ff_hot. |
+| untrimmed_in_range at ss_cold and 70 C and at ff_hot and 0 C, code_range at ss_cold | The 15-step window, with steps of at most 30 mV at tt, does not cover the trip's spread over process and temperature: code 1 trips at 1.6307 V at ff and 0 C, code 14 at 1.5441 V at ss and 70 C, and the steps at ss and 0 C span 384.6 mV. The window is not yet redesigned. |
 | step at ff_hot | Together with code_range it needs a trip ratio of ff_hot over tt of at most 1.071, and the reference gives 1.11 to 1.13. Out of reach after three attempts. |
 | drift at tt and ss_cold | Each millivolt that the chain gains from 0 to 70 C costs about 4 mV of working level at vref or vrefbuf, which raises ff_hot against ss_cold and breaks untrimmed_in_range. The selector's off switches also lift vsel by about 7 mV at ss and 0 C. The best figures, 43.6 and 84.9 mV, came with the reference's lower rows at l = 0.6 um, which moved untrimmed_in_range at ff_hot to -67 mV. |
 | vsel_coupling | The comparator's input charge follows its tail on a supply fall. Three attempts are recorded. |
 | tap_start | The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, which moves every node by about 4.5 mV. At ss_cold the follower gates also lag. The best attempt, 2.10 mV at ff_hot with every pair doubled, was not kept because it slows vrefbuf at ss_cold. |
 | copy_supply | Columns of l = 0.5 um move 3.3 mV per volt of rail, and vrefbuf carries two of them. Longer units miss release_delay at tt. |
-| model_agreement at ss_cold | The miss (10.39 mV at code 10) stays with every window centred on its trip, so the window is not its cause. At ss and 0 C the chain follows a slow sweep through its junctions and its held rails, which the model has no term for; rule 5 removes the cause. Four attempts are recorded in doc/notes.md. |
+| model_agreement at ss_cold | The miss (10.51 mV at code 10) stays with every window centred on its trip, so the window is not its cause. At ss and 0 C the chain follows a slow sweep through its junctions and its held rails, which the model has no term for; rule 5 removes the cause. Four attempts are recorded in doc/notes.md. |
 | vsel_slope | At ss_cold the off switches' gate-induced leak lifts the selected column by 84.5 of the 116 mV/V, and at tt and ff_hot the reference and the two copy columns give 8.9 to 12.6 mV/V at vrefbuf. Met in the chain's redesign, not yet attempted. |
-| fall_trip at ss_cold | On falls from 1.98 V RSTN falls 51 mV (1 mV/us) and 96 mV (0.1 mV/us) above the trip, while the chain stays near its 1.98 V level. Met once vsel_slope is. |
+| fall_trip at ss_cold | On falls from 1.98 V RSTN falls 50 mV (1 mV/us) and 95 mV (0.1 mV/us) above the trip, while the chain stays near its 1.98 V level. Met once vsel_slope is. |
 
 ## Supply current
 
@@ -308,9 +308,10 @@ settle_kelvin) after the detector, and falls with it.
 ramp, and the comparator with its bias and output stage. Figures without a temperature law (tap
 ratios, delays and detector levels) are those of the corner's own temperature, so the file is
 exact at that temperature and follows the temperature laws elsewhere. `model/dewtrip_tt.params` is
-the typical corner's file. The model's trip points agree with the whole circuit's within 1.32 mV at
-tt and 2.01 mV at ff_hot, and within 10.63 mV at ss_cold (sim model at each corner and CI), where the
-measured trip itself depends on the measuring sweep (Rows not met).
+the typical corner's file, taken from the model bench at tt on the circuit of 505f6f6. The model's
+trip points agree with the whole circuit's within 2.12 mV at tt and 2.00 mV at ff_hot, and within
+10.51 mV at ss_cold (clean-clone CI of 505f6f6), where the measured trip itself depends on the
+measuring sweep (Rows not met).
 
 ## Layout
 
@@ -349,7 +350,7 @@ figure or a waveform that its plot needs. The plots here were drawn from these r
 
 | plot | run |
 |---|---|
-| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 811540c (build/signoff/dewtrip) |
+| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 505f6f6 (build/signoff/dewtrip) |
 | drift.png | drift at tt, ss_cold and ff_hot, the same run |
 | ramp_tt.png, ramp_ss_cold.png, ramp_ff_hot.png | ramp with ramp_us = 1000 at each corner, the same run |
 | fall_tt.png, fall_ss_cold.png, fall_ff_hot.png | fall at each corner, the same run |

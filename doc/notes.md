@@ -973,6 +973,16 @@ benches (1.6355 V in range and 1.6685 V in drift for the same tap). Fix: the tes
 re-centred windows and shorter sweeps (Trip measurement, above), each bench on its own search, and
 `signoff run -j` at the core count.
 
+### The tester's run ended before its last read
+
+Once untrimmed_in_range was judged at 0 and 70 C at every corner, the range bench stopped at tt and
+0 C and at ss_cold and 70 C (clean-clone CI of 505f6f6): a run's stop time went into the deck to six
+digits, so ngspice ended the tester's run up to a few hundred ns before the last code's read, which
+the measurement refuses (tt and 0 C: wave to 64.1918 ms against a read at 64.19181589 ms). At 27 C
+and at the corners' own temperatures the rounding had happened to fall upwards. The stop time is now
+written to twelve digits, and both runs give their margins (sim range at tt and 0 C, and at ss_cold
+and 70 C).
+
 ### The release time at ss_cold moved with the step
 
 The ramp bench now holds for one settling time after the ramp (242 ms at ss_cold) on steps of a
