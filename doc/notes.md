@@ -131,8 +131,7 @@ its start node, lifted by its capacitor, has been discharged through xn5, some 2
 and then settles for about 100 us. The comparators' tails follow it (Failures and fixes, RSTN rose
 after a fast ramp). A second timer, one bias unit into a 10 x 10 um MIM, is held empty while the
 bias's start node is high, and the precharge, and with it RSTN, is held until gfok is high and both
-timers have run out.
-After a 10 us ramp at ff_hot it runs out about 18 us after the start-up ends (scratch, code 1, ramp
+timers have run out. After a 10 us ramp at ff_hot it runs out about 18 us after the start-up ends (scratch, code 1, ramp
 to 1.5505 V). On the 1 ms ramp the start-up ends near VDD = 0.6 V, and the bias timer runs out long
 before gfok rises: at tt the start node falls at 296 us, the bias timer crosses VDD/2 at 378 us,
 the leakage timer at 404 us and gfok rises at 555 us (scratch, code 7), so the release does not move.
@@ -1048,8 +1047,8 @@ over about 100 us. Through the input pair's gate-to-well charge the falling tail
 8 mV under its level within 1 us, faster than its column restores it, while vdiv on its 2.3 pF
 moves slowly. With the bias replaced by ideal sources at their settled levels (scratch), vsel came
 down from the precharge without a dip. On the fast return the tail rises from -0.16 V to 1.2 V and
-lifts vdiv 37 mV above VDD/5 in the same way. At ff_hot the leakage timer had run out 8 us into the
-ramp, so the settled flag and gfok were both high.
+lifts vdiv 37 mV above VDD/5 in the same way. At ff_hot the leakage timer had run out before gfok
+rose, 8 us into the ramp, so the precharge had let go and the settled flag and gfok were both high.
 
 Fix: the bias timer (Precharge and the settled flag). A first try cleared the leakage timer while
 the start node was high. It released the precharge about 18 us after the ramp while the tail still
@@ -1075,7 +1074,7 @@ corner).
 After a fast ramp at ff_hot the taps also start about 7.6 mV under their DC levels (tap 1 at
 328.3 mV 30 us after the ramp against 335.9 mV after 2 ms, scratch) and reach them over about 1 ms,
 so the trip sits up to about 37 mV low meanwhile. A hold 30 mV under the trip takes RSTN high from
-about 60 to 300 us after the ramp (scratch). That lies inside the 50 mV that the start-up row
+64 to 250 us after the ramp (scratch, the present circuit, code 1). That lies inside the 50 mV that the start-up row
 allows, and the row hold_under_trip judges RSTN only while VDD lies 50 mV or more under the trip.
 Its cause is the ladder's start against its DC (tap_start).
 
