@@ -84,20 +84,18 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of 505f6f6 with an empty HOME (every configuration
+Figures from `bash .ci/run` on a clean clone of 8b7e037 with an empty HOME (every configuration
 SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
 and the other blocks from their schematics. Every trip is read in windows centred on it, and every
-bench chooses its code itself (doc/notes.md, Trip measurement). In that run the range bench stopped
-at tt and 0 C and at ss_cold and 70 C, because a run's stop time was written to six digits and the
-tester's last read fell after the wave's end; those two figures come from `signoff sim` runs of the
-range bench after the fix (1d2f293). Rows marked open stand in `signoff/pending` with their reason.
+bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open stand in
+`signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_typical | 1.30 to 1.95 V | 1.7465 V | - | - | met |
 | function | 1.30 to 1.95 V | 1.7465 V | 1.9795 V | 1.8406 V | open (ss_cold) |
 | trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6143 V | 1.6244 V | met |
-| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 154.2 / 138.7 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | open (ss_cold at 70 C, ff_hot at 0 C) |
+| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 154.2 / 155.1 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | open (ss_cold at 70 C, ff_hot at 0 C) |
 | untrimmed_in_range_mismatch | at least 0 mV | 81.9 to 194.5 mV, 30 samples | - | - | met |
 | monotonic | at least 0 mV | 28.0 mV | 24.3 mV | 31.4 mV | met |
 | step | at most 30 mV | 28.8 mV | 26.8 mV | 31.6 mV | open (ff_hot) |
@@ -157,12 +155,12 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
-`.ci/run` took 3134 s (52 minutes) on a clean clone of 505f6f6 with an empty HOME on the eight-core
+`.ci/run` took 2948 s (49 minutes) on a clean clone of 8b7e037 with an empty HOME on the eight-core
 design machine, with eight benches at once, above the 30 minutes aimed at. Every bench chooses its
 code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
 and two or three sweeps before its own run. The longest command bench runs were the trim at ss_cold
-and 27 C (8.9 minutes), the model at ss_cold (7.2 minutes) and the hold_under runs at ss_cold (6.5
-minutes), all under a third of signoff's 30-minute limit.
+and 27 C (7.4 minutes), the model at ss_cold (6.5 minutes) and the hold_under and trim runs at
+ss_cold and 0 C (about 6 minutes), all under a quarter of signoff's 30-minute limit.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
 `tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is

@@ -60,7 +60,7 @@ the 20 nA budget at tt, and RSTN stays low throughout it.
 | power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.869 ms | 56.5 ms | 0.818 ms |
 | VDD at release | 1.721 V | 1.980 V | 1.620 V |
 
-Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 505f6f6. The bench
+Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 8b7e037. The bench
 steps on at most 49 us after the ramp at ss_cold, and the settled flag's slow timer there depends
 on the step (doc/notes.md, Failures and fixes): on an earlier circuit, without the bias timer, the
 same bench read 48.7 ms and a run on steps of at most 24 us 60.5 ms. The reset time at ss_cold is
@@ -88,7 +88,7 @@ the trip point (dropout_low). At ff_hot the detector alone does not pull its out
 from 1.8 V to 1.0 V (detector_block), and the comparator's path covers that case in the whole
 monitor (sag_delay).
 
-Runs of the plots: the fall bench at each corner in the clean-clone CI of 505f6f6, VDD from 1.8 V
+Runs of the plots: the fall bench at each corner in the clean-clone CI of 8b7e037, VDD from 1.8 V
 to 1.5 V at 0.1 V/us.
 
 ![brown-out at tt](fall_tt.png)
@@ -123,7 +123,7 @@ were measured at 27 C.
 | 14 | 67 | 0.8072 | 1.8090 | 1.5913 | 2.0386 |
 | 15 | 68 | 0.8193 | 1.8379 | 1.6143 | 2.0707 |
 
-Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 505f6f6. The steps
+Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 8b7e037. The steps
 run 27.99 to 28.85 mV at tt, 22.65 to 25.80 mV at ss and 31.64 to 32.09 mV at ff_hot. At ss and 27 C the
 whole range lies below 1.62 V, and code 15 is the best code, 5.7 mV low. At ff_hot codes 13 to 15
 trip above the supply range. The rows monotonic, step and code_range judge the steps at the
@@ -141,7 +141,7 @@ peak-to-peak figures of the row drift.
 | ss_cold, code 15 | 1.6630 V | 1.6159 V | 1.5690 V |
 | ff_hot, code 1 | 1.6307 V | 1.6244 V | 1.6005 V |
 
-Runs: the drift bench at each corner in the clean-clone CI of 505f6f6. Each run measures its own
+Runs: the drift bench at each corner in the clean-clone CI of 8b7e037. Each run measures its own
 trip points, so the figures at 27 C differ from the code table by up to 1.6 mV.
 
 ![trip against temperature](drift.png)
@@ -197,9 +197,7 @@ The source column says what was simulated.
 | schematic | the block alone, from its schematic |
 | model | the real-number model |
 
-The figures come from `bash .ci/run` on a clean clone of 505f6f6, except untrimmed_in_range at tt and
-0 C and at ss_cold and 70 C, where that run's range bench stopped on a rounded stop time and the
-figures come from `signoff sim` runs of the range bench after the fix. The best code is the one chosen
+The figures come from `bash .ci/run` on a clean clone of 8b7e037. The best code is the one chosen
 at 27 C at each corner, and every trip is read in windows centred on it (doc/notes.md, Trip
 measurement). Rows with one figure hold at tt alone.
 
@@ -208,7 +206,7 @@ measurement). Rows with one figure hold at tt alone.
 | function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7465 V | | | core extracted | met |
 | function | the same at every corner | 1.30 to 1.95 V | 1.7465 V | 1.9795 V | 1.8406 V | core extracted | not met at ss_cold |
 | trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6093 V | 1.6143 V | 1.6244 V | core extracted | met |
-| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 154.2 / 138.7 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | core extracted | not met at ss_cold and 70 C and at ff_hot and 0 C |
+| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 154.2 / 155.1 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | core extracted | not met at ss_cold and 70 C and at ff_hot and 0 C |
 | untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 81.9 to 194.5 mV | | | core extracted | met |
 | monotonic | smallest step between adjacent codes | at least 0 mV | 28.0 mV | 24.3 mV | 31.4 mV | core extracted | met |
 | step | largest step between adjacent codes | at most 30 mV | 28.8 mV | 26.8 mV | 31.6 mV | core extracted | not met at ff_hot |
@@ -310,7 +308,7 @@ ratios, delays and detector levels) are those of the corner's own temperature, s
 exact at that temperature and follows the temperature laws elsewhere. `model/dewtrip_tt.params` is
 the typical corner's file, taken from the model bench at tt on the circuit of 505f6f6. The model's
 trip points agree with the whole circuit's within 2.12 mV at tt and 2.00 mV at ff_hot, and within
-10.51 mV at ss_cold (clean-clone CI of 505f6f6), where the measured trip itself depends on the
+10.51 mV at ss_cold (clean-clone CI of 8b7e037), where the measured trip itself depends on the
 measuring sweep (Rows not met).
 
 ## Layout
@@ -350,7 +348,7 @@ figure or a waveform that its plot needs. The plots here were drawn from these r
 
 | plot | run |
 |---|---|
-| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 505f6f6 (build/signoff/dewtrip) |
+| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 8b7e037 (build/signoff/dewtrip) |
 | drift.png | drift at tt, ss_cold and ff_hot, the same run |
 | ramp_tt.png, ramp_ss_cold.png, ramp_ff_hot.png | ramp with ramp_us = 1000 at each corner, the same run |
 | fall_tt.png, fall_ss_cold.png, fall_ff_hot.png | fall at each corner, the same run |
