@@ -1,4 +1,4 @@
-* divider_track: vdiv against vdd / 6 on the 1 ms ramp, a fast fall and a hold
+* divider_track: vdiv against vdd / 5 on the 1 ms ramp, a fast fall and a hold
 .include ../spice/dewtrip_divider.spice
 .include ../spice/dewtrip_bias.spice
 .include ../spice/dewtrip_comparator.spice
@@ -20,7 +20,7 @@ cwire vdiv 0 2f
 .tran 0.2u 12m 0 2u
 .control
 run
-let error_mv = (v(vdiv) - v(vdd) / 6) * 1e3
+let error_mv = (v(vdiv) - v(vdd) / 5) * 1e3
 meas tran rise_cross when v(vdd)=1.62 rise=1
 meas tran fall_cross when v(vdd)=1.5 fall=1
 meas tran rise_error find error_mv at=$&rise_cross

@@ -5,8 +5,8 @@ The plan was read against the specification by reviewers who had no part in it, 
 they could show was worked as a concrete case. Revision 2 of the plan carries the fixes DR1 to DR12.
 A second reading of the plan found three more cases, SR1 to SR3. The first whole circuit's runs
 gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. A review of the corners
-and the drawn core gave CR1 to CR7, a reading of revision 4 gave R4-1 to R4-4, and a run of fast ramps
-that stop below the trip gave FR1. The table keeps each case, the fix,
+and the drawn core gave CR1 to CR7, a reading of revision 4 gave R4-1 to R4-4, a run of fast ramps
+that stop below the trip gave FR1, and the trip window over the corners gave TW1. The table keeps each case, the fix,
 and the test or run that covers it with its result so far. Results come from the schematic, or from the
 extracted layout where the reference, the ladder and the duplicator are drawn, and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
 bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
@@ -287,3 +287,8 @@ run outside the repository that the design notes describe.
      - At ff_hot a 10 us ramp stopping 50 mV under the trip, or a 10 us return, pulsed RSTN.
      - A bias timer, held while the bias starts, extends the precharge, whose stop gates RSTN.
      - hold_under_trip at most 0.63 mV, fast_return_low at most 0.014 mV (sim, every corner).
+   * - TW1
+     - major
+     - The window followed the reference, missing 1.62 V at ff, 0 C and ss, 70 C.
+     - Narrow over wide divider diodes add a process offset. Selector pmos are lvt, its bus 0.32 pF.
+     - 101 to 186 mV in sim range.

@@ -20,7 +20,7 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
      |                                     dup0..15 <------------ tap0..15 --------+
      |   vlogic: DECODER <-- CODE[3:0], enable from VDD
      |            sel0..15, sel0b..15b --> SELECTOR (transmission gates) --vsel--> inn
-     +-> DIVIDER (five lvt diodes + MIM, VDD/5) --vdiv--> inp   COMPARATOR --cmp-----+
+     +-> DIVIDER (ten lvt diodes + MIM, VDD/5 + offset) --vdiv--> inp   COMPARATOR --cmp-----+
      +-> BIAS --nbias, pbias--> both comparators, --pbias, start--> PRECHARGE     |
      +-> DETECTOR (stacked PMOS, glitch-free, sag path) --gfok--------------------+--> OUTPUT --> RSTN
      +-> PRECHARGE (gfok, timers) -> lifts vref, ties vsel to vrefbuf at power-up  |   (AND of three)
@@ -36,8 +36,8 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | well diodes | `spice/dewtrip_*_wells.spice` (from the same scripts) | the n-well diodes of the three drawn cells at their drawn area and perimeter, which extraction does not give |
 | precharge | `spice/dewtrip_precharge.spice` | lifts vref and ties vsel to vrefbuf while gfok is low or one of two timers runs: a leakage timer, and a bias timer held empty while the bias starts up |
 | decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells, both polarities, enable from VDD |
-| selector | `spice/dewtrip_selector.spice` | sixteen transmission gates from dup k to vsel |
-| divider | `spice/dewtrip_divider.spice` | vdiv = VDD/5 from five lvt diodes with a MIM divider in parallel |
+| selector | `spice/dewtrip_selector.spice` | sixteen transmission gates (lvt pmos) from dup k to vsel, with a 0.32 pF bus capacitor |
+| divider | `spice/dewtrip_divider.spice` (from `spice/divider.tcl`) | vdiv = VDD/5 plus an offset that rises at ff and falls at ss, from ten lvt diodes (narrow above vdiv, wide below) with a MIM divider in parallel |
 | bias | `spice/dewtrip_bias.spice` | self-biased nanoamp current reference with start-up |
 | comparator | `spice/dewtrip_comparator.spice` | two-stage lvt PMOS comparator, cmp high when inp > inn |
 | replica | `spice/dewtrip_replica.spice` | a slow and a low copy of vref; the settled flag vrefok rises when slow passes low; a dropout empties slow |

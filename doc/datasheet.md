@@ -6,9 +6,12 @@ microcontroller on SKY130 (sky130A). It holds the active-low reset RSTN low whil
 low again when VDD sags below that point. The monitor runs on nanoamperes from the supply that it
 watches.
 
-The trip point is set by comparing VDD/5 with a selected fraction of a leakage reference. A
-two-transistor reference (vref near 0.52 V at tt) is copied onto a ladder of 83 leakage units, and
-the code selects one of sixteen taps through transmission gates. A multiple voltage duplicator
+The trip point is set by comparing a fraction of VDD near VDD/5 with a selected fraction of a
+leakage reference. A two-transistor reference (vref near 0.52 V at tt) is copied onto a ladder of 83
+leakage units, and the code selects one of sixteen taps through transmission gates. The reference
+moves about 12% from tt at the slow and fast corners. The divider's narrow and wide diodes add an
+offset to VDD/5 that moves with it, so the sixteen trip points cover 1.62 V with a code to spare at
+every corner and temperature. A multiple voltage duplicator
 carries the reference and every tap to the selector through zero-VGS columns, so no high-impedance
 node of the ladder sees switch leakage. The technique follows "248pW, 0.11mV/°C Glitch-Free
 Programmable Voltage Detector With Multiple Voltage Duplicator for Energy Harvesting" (Someya et
@@ -271,7 +274,7 @@ follows.
 | duplicator columns | 9.6 nA |
 | the two comparators | 3.5 nA |
 | bias | 1.4 nA |
-| divider | 0.9 nA |
+| divider | 1.9 nA |
 | reference | 0.3 nA |
 | detector | 0.2 nA |
 

@@ -592,11 +592,126 @@ pfet_01v8_lvt of l = 0.35 um leaks 0.0015 pA there, and a pfet_01v8 of l = 0.5 u
 holds the ss_cold trips about 35 mV up. With the first tap on node 53, code 14 trips 15.4 mV above
 1.62 V at ss_cold and code 1 19.4 mV below it at ff_hot (sim range), so without the lift
 untrimmed_in_range would miss by about 20 mV at ss_cold, or by about 1 mV at each extreme with the
-range centred again. The switches stay as drawn for now, and the find is listed.
+range centred again. The switches stayed as drawn until the divider's offset took over the lift's
+part, and they are now lvt (next section).
 
-The row stays open. What remains is a higher working level with the ladder lowered to match, as in
-the first attempt with k0 at 53 or 52, and a selector whose off switches do not leak into vsel at ss
-and 0 C, together with a smaller corner ratio to keep untrimmed_in_range.
+The row stayed open until the divider's offset of the next section, whose fall with temperature
+cancels most of the chain's, met it at every corner.
+
+### Trip window over process and temperature
+
+Every trip point scales with vrefbuf, so the 15-step window moves up at ff and down at ss, and
+temperature moves it further the same way at ff and 0 C and at ss and 70 C. With the first divider
+of five equal lvt diodes, code 1 tripped at 1.6307 V at ff and 0 C and code 14 at 1.5441 V at ss
+and 70 C (clean-clone CI of 8b7e037), so untrimmed_in_range read -10.7 and -75.9 mV there. With
+trips of A (k0 + k), the six points need A(ff, 0 C) / A(ss, 70 C) at most (k0 + 14) / (k0 + 1),
+1.241 for k0 = 53, where the chain gave about 1.33.
+
+The divider now adds an offset to VDD/5 that follows the reference's spread. The threshold of a
+pfet_01v8_lvt finger of 0.42 x 4 um moves 212 mV from ss to ff at 27 C, that of a 4 x 4 um device
+165 mV and of an 8 x 4 um device 162 mV, and all of them move within 3 mV of each other from 0 to
+70 C (scratch operating points of single diodes at 100 pA). In a stack of diodes at one current each
+device adds its own threshold, so narrow devices above vdiv and wide ones below it give vdiv an
+offset that rises at ff and falls at ss, and its small-signal gain stays near 1/5. Five diodes at
+0.32 V each could not do it, because a wide device carrying the stack's 0.5 nA at 0.32 V would need
+a W/L below 0.05. Ten diodes of about 0.16 V each can: six groups of 40 fingers of 0.42 x 4 um above
+vdiv, two wide devices of 35.6 x 4 um above it and two below it. Scratch DC of the block alone at
+1.62 V (ratio and gain against 1/5, gain from 1.4 to 1.98 V):
+
+| corner | 0 C | 27 C | 70 C | gain at 27 C | current at 27 C |
+|---|---|---|---|---|---|
+| tt | 1.008 | 1.000 | 0.984 | 0.984 | 1.23 nA |
+| ss | 0.923 | 0.914 | 0.897 | 0.998 | 0.09 nA |
+| ff | 1.075 | 1.067 | 1.056 | 0.970 | 12.1 nA |
+
+The wide diodes' gates and wells below vdiv cut the capacitive ratio to 0.86 of 1/5 with a
+14 x 14 um top unit (scratch, VDD stepped by 0.1 V in 1 us, vdiv read 2 us later). The top unit is
+17 x 14 um, which gives 1.00 at tt and 1.03 at ss. With a top unit of 16.5 x 14 um (0.98 at tt)
+release_delay read 146.8 mV at tt (sim ramp at tt). vdiv as a leakage node, with about 2.3 pF and
+the stacks' conductance I / (n UT) x (1/2 + 1/8), before the whole circuit was run:
+
+| corner | current at 1.62 V | offset to set after power-up | slew C x swing / I | settling C n UT / I | junction injection from the rail |
+|---|---|---|---|---|---|
+| tt | 1.23 nA | none | - | 0.10 ms | none, no junction of vdiv is on the rail |
+| ss_cold | 10.7 pA | 25 mV | 5.4 ms | 10.7 ms | none |
+| ff_hot | 74 nA | 18 mV | 0.6 us | 1.9 us | none |
+
+A scratch rerun of sim hold_under at ss_cold (code 9, 50 mV under the trip, the 16.5 x 14 um top
+unit) with vdiv saved agrees:
+vdiv started 34 mV above its level (9 mV of it the comparator pair's charge) and stood 9.0, 4.1, 2.3
+and 0.3 mV above it at 10, 20, 30 and 50 ms. The divider draws 1.93 nA at 1.8 V and tt (scratch DC
+of the block), about 1 nA more than the first one, and supply_current reads 16.96 nA (sim idd at
+tt).
+
+Two weaknesses of the selector showed once the trips at ss lay near 1.62 V, and both are mended:
+
+- Code steps that change several pins at once pass through other codes for about 40 ns, which left
+  vsel high for about a millisecond at ss and 27 C: 8.0 mV after the step from code 7 to 8, 5.3 mV
+  after 3 to 4, 3.3 mV after 5 to 6 and under 0.4 mV after every step of one pin (scratch tester run
+  with the nodes saved). The tester then read one RSTN pulse at code 8 (sim hold_under at ss_cold,
+  its tester at 27 C). The held logic rail falls from 1.56 to 1.19 V in that step and pulls the off
+  switches' gates and well with it. In a scratch run of the step alone vsel stood 7.9 mV high as
+  drawn, 12.1 mV with four held-rail cells on vlogic and 8.7 mV with lvt switches, while a bus
+  capacitor of 0.32 pF instead of 32 fF left 0.08 mV and brought vsel within 0.1 mV of its level in
+  0.29 ms instead of 1.69 ms. The bus capacitor is 12.6 x 12.6 um. It also brings vsel_coupling to
+  1.30 to 1.65% at the three corners (sim coupling), against 4.39% at tt before.
+- The off pfet_01v8 switches' gate-induced leak grew with VDD. With the new divider the trips at ss
+  and 0 C reach 1.87 V, and the steps there grew from 24 to 40.0 mV (sim trim at ss_cold, code range
+  455.7 mV). The pmos switches are now pfet_01v8_lvt of 0.42 x 0.35 um, and the steps run 22.5 to
+  26.2 mV.
+
+With both, untrimmed_in_range reads (sim range at each corner and temperature, core extracted, the
+ss_cold runs and ff_hot at 0 C with the 16.5 x 14 um top unit, which leaves the DC unchanged):
+
+| corner | 0 C | 70 C |
+|---|---|---|
+| tt | 168.0 mV | 186.1 mV |
+| ss_cold | 133.7 mV | 101.4 mV |
+| ff_hot | 118.4 mV | 119.8 mV |
+
+The trim at 27 C gives steps of 28.27 to 29.34 mV, a code range of 431.5 mV and code 7 at 1.6090 V
+at tt, steps of 22.5 to 26.2 mV, a code range of 370.8 mV (at 0 C) and code 9 at 1.6290 V at
+ss_cold, and steps of 32.54 to 32.78 mV, a code range of 489.2 mV and code 5 at 1.6304 V at ff_hot
+(sim trim). The steps at ff_hot grew from 31.6 mV, because the narrow devices' subthreshold slope
+at ff puts the divider's gain at 0.970 of 1/5. drift reads 18.7, 31.7 and 8.6 mV at tt, ss_cold and
+ff_hot (sim drift), because the offset falls with temperature by about 2.5% of VDD/5 from 0 to
+70 C and cancels most of the chain's fall. model_agreement reads 2.08, 5.99 and 1.04 mV (sim model).
+vsel_slope reads 8.65, 10.003 and 12.05 mV/V (sim supply_slope): the selector's lift at ss_cold fell
+to 0.38 mV/V. fall_trip reads at most 11.3 mV at tt and 24.9 mV at ss_cold (sim fall_trip).
+
+The start-up and the ramp rows moved as follows (sim ramp, hold_under and function). hold_under_trip
+at ss_cold reads 0.59 mV with code 9 at 50 mV under the trip. release_delay reads 136.4 mV at tt,
+against 111.2 mV with the first divider: the wide diodes' gate capacitance below vdiv grows at low
+bias, so on the 1 ms ramp vdiv runs under VDD/5 (0.949 of it at 1.4 V, against 0.979 with the
+first divider, scratch rerun of the ramp with the nodes saved) until the diodes carry enough. At
+ff_hot it reads 17.0 mV. function at ss_cold reads 1.979 V.
+
+Three arrangements were tried first and not kept:
+
+1. The same ten diodes with 8 fingers a narrow group: 245 pA at tt but 2 pA at ss and 0 C, where vdiv
+   would settle in about 57 ms (scratch DC). Sized up to 40 fingers before any whole-circuit run.
+2. Three lvt diodes over two nfet_01v8 diodes, fitted to 1/5 at tt: untrimmed_in_range 68.7 mV at ss
+   and 70 C and 167.9 mV at ff and 0 C (sim range), but the nfet's steeper subthreshold slope puts
+   the gain at 0.78 of 1/5, so the steps at tt run 32.8 to 36.3 mV with a code range of 516.3 mV
+   (sim trim at tt), and at ss and 0 C the search found no trip for code 11 below 2.2 V. The ratio
+   also rises 4.6% from 0 to 70 C at tt (scratch DC), which adds about 75 mV of drift.
+3. Four lvt diodes over one short pfet_01v8 diode (l = 0.2 to 0.25 um): its drain-induced lowering
+   makes the ratio fall from 1.11 to 0.82 of 1/5 between 0 and 70 C at tt (scratch DC), about 29% of
+   trip over temperature. Not run whole.
+
+code_range at ss_cold stays open. With steps of at most 30 mV at tt, 420 mV at ss and 0 C needs
+the steps there to be at least 0.933 of those at tt. The steps follow the divider's gain, and a
+stack of one device type keeps its gain at 1/5 while it moves the levels, so the steps at ss_cold
+stay at 0.86 of those at tt (370.8 against 431.5 mV). Three attempts:
+
+1. This divider with the pfet_01v8 selector: 455.7 mV at ss_cold, but only because the gate-induced
+   leak lifted the upper codes, with steps of 40.0 mV (sim trim at ss_cold).
+2. The nfet divider above, whose gain moves with process: 432.4 mV at ss and 27 C with steps of 26.3
+   to 31.8 mV, but steps of up to 36.3 mV at tt (sim trim).
+3. A ladder of 80 units with its first tap on node 51, which keeps the window centred and makes
+   every step 83/80 as large: on the schematic, 375.9 mV at ss_cold with steps of 20.6 to 28.4 mV,
+   and 427.8 mV at tt with steps of up to 29.43 mV (sim trim --schematic at tt and ss_cold). A
+   ladder short enough for 420 mV at ss_cold puts the steps at tt near 34 mV.
 
 ### Output pull-up
 
@@ -650,6 +765,11 @@ current at tt stays 15.96 nA (sim idd at tt).
   trip's ff/tt ratio at most 1.071; the chain gives 1.11 to 1.13 (sim trim at tt and ff_hot). Three
   attempts: the first circuit's 90-unit ladder, 88 units (tt range 401 mV, ff_hot step 29.7 mV, so
   code_range missed), and 83 units (tt 423 mV, ff_hot 31.4 mV).
+  With the divider's offset the steps at ff_hot run to 32.78 mV (sim trim at ff_hot).
+- code_range at ss_cold: 370.8 mV. With steps of at most 30 mV at tt it needs the steps at ss and
+  0 C to be 0.933 of those at tt, and they are 0.86. Three attempts under "Trip window over process
+  and temperature": the divider with the pfet_01v8 selector, the nfet divider, and an 80-unit
+  ladder.
 - copy_supply (duplicator block, 1 mV): 1.79 to 2.68 mV extracted (`signoff run
   signoff/dewtrip_duplicator.toml`). Attempts: l = 1 um units for every column, l = 1 um for the
   copies with 0.75 um for the taps, and l = 0.5 um everywhere, kept for release_delay. vrefbuf is a
