@@ -10,8 +10,8 @@ set output [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $here dewt
 # the threshold of a 0.42 um finger moves about 212 mV from ss to ff at 27 c, that of a wide device
 # of the same length about 162 mV, with the same temperature law. six narrow devices above vdiv and
 # four wide ones (two above, two below) therefore add an offset to vdd / 5 that rises at ff and falls
-# at ss and with temperature, against the reference's spread: vdiv reads 0.917 of vdd / 5 at ss,
-# 1.066 at ff and 1.000 at tt (27 c, 1.62 v). ten small drops (0.16 v each) instead of five let
+# at ss and with temperature, against the reference's spread: vdiv reads 0.914 of vdd / 5 at ss,
+# 1.067 at ff and 1.000 at tt (27 c, 1.62 v). ten small drops (0.16 v each) instead of five let
 # the offset grow with the number of devices, and let wide devices carry the stack's current.
 #
 # 40 narrow fingers a device hold the stack near 1.2 na at tt and 11 pa at ss and 0 c, so vdiv settles

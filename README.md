@@ -84,7 +84,7 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of 8b7e037 with an empty HOME (every configuration
+Figures from `bash .ci/run` on a clean clone of b57ad9f with an empty HOME (every configuration
 SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
 and the other blocks from their schematics. Every trip is read in windows centred on it, and every
 bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open stand in
@@ -92,48 +92,49 @@ bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.7465 V | - | - | met |
-| function | 1.30 to 1.95 V | 1.7465 V | 1.9795 V | 1.8406 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6093 V | 1.6143 V | 1.6244 V | met |
-| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 154.2 / 155.1 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | open (ss_cold at 70 C, ff_hot at 0 C) |
-| untrimmed_in_range_mismatch | at least 0 mV | 81.9 to 194.5 mV, 30 samples | - | - | met |
-| monotonic | at least 0 mV | 28.0 mV | 24.3 mV | 31.4 mV | met |
-| step | at most 30 mV | 28.8 mV | 26.8 mV | 31.6 mV | open (ff_hot) |
-| code_range | at least 420 mV | 425.3 mV | 384.6 mV | 472.0 mV | open (ss_cold) |
-| drift | at most 50 mV | 58.5 mV | 93.9 mV | 30.1 mV | open |
+| function_typical | 1.30 to 1.95 V | 1.7700 V | - | - | met |
+| function | 1.30 to 1.95 V | 1.7700 V | 1.9789 V | 1.7457 V | open (ss_cold) |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6090 V | 1.6152 V | 1.6065 V | met |
+| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 168.0 / 186.1 mV | 133.1 / 101.0 mV | 118.4 / 119.8 mV | met |
+| untrimmed_in_range_mismatch | at least 0 mV | 78.9 to 201.4 mV, 30 samples | - | - | met |
+| untrimmed_in_range on the schematic (0 C / 70 C) | at least 0 mV | 81.2 / 156.3 mV | 120.6 / 151.9 mV | 35.9 / 119.7 mV | met (sim range --schematic) |
+| monotonic | at least 0 mV | 28.3 mV | 21.8 mV | 32.5 mV | met |
+| step | at most 30 mV | 29.3 mV | 28.1 mV | 32.8 mV | open (ff_hot) |
+| code_range | at least 420 mV | 431.6 mV | 370.3 mV | 489.2 mV | open (ss_cold) |
+| drift | at most 50 mV | 18.4 mV | 30.0 mV | 8.6 mV | met |
 | startup_glitch (10 us / 1 ms) | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | met |
-| release_delay | at most 100 mV | 111.2 mV | 316.5 mV | 18.9 mV | open |
-| brownout_delay | at most 50 us | 22.4 us | 19.5 us | 7.1 us | met |
+| release_delay | at most 100 mV | 136.4 mV | 351.8 mV | 16.9 mV | open |
+| brownout_delay | at most 50 us | 15.1 us | 19.3 us | 7.7 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
 | bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
-| supply_current | at most 20 nA | 15.97 nA | - | - | met |
-| supply_current_stretch | at most 5 nA | 15.97 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 58.5 mV | 93.9 mV | 30.1 mV | stretch, missed |
-| hold_low (own row) | at most 150 mV | 0.42 mV | 0.54 mV | 0.47 mV | met |
-| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.2 to 7.7 us | met |
-| vsel_coupling (own row) | at most 2% | 4.19 / 4.39% | 4.08 / 4.17% | 1.77 / 1.63% | open |
+| supply_current | at most 20 nA | 16.96 nA | - | - | met |
+| supply_current_stretch | at most 5 nA | 16.96 nA | - | - | stretch, missed |
+| drift_stretch | at most 25 mV | 18.4 mV | 30.0 mV | 8.6 mV | stretch, missed (ss_cold) |
+| hold_low (own row) | at most 150 mV | 0.42 mV | 0.54 mV | 0.45 mV | met |
+| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.0 to 15.2 us | 7.3 to 7.8 us | met |
+| vsel_coupling (own row) | at most 2% | 1.39 / 1.47% | 1.26 / 1.32% | 1.65 / 1.53% | met |
 | dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.002 mV | met |
-| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.61 / 0.63 / 0.60 mV | 0.45 / 0.46 / 0.46 mV | met |
-| fast_return_low (own row) | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | met |
-| vsel_slope (own row, rule 5) | at most 10 mV/V | 10.18 mV/V | 116.3 mV/V | 12.06 mV/V | open |
-| fall_trip (own row) | at most 25 mV | 4.3 mV | 95.3 mV | -2.1 mV | open (ss_cold) |
+| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.62 / 0.59 / 0.55 mV | 0.45 / 0.45 / 0.44 mV | met |
+| fast_return_low (own row) | at most 150 mV | 0.013 mV | 0.013 mV | 0.014 mV | met |
+| vsel_slope (own row, rule 5) | at most 10 mV/V | 8.65 mV/V | 9.99 mV/V | 12.05 mV/V | open (ff_hot) |
+| fall_trip (own row) | at most 25 mV | 8.8 mV | 60.6 mV | -2.1 mV | open (ss_cold) |
 | code_change_pulses (own row) | 0 | 0 | 0 | 0 | met |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | open |
-| model_agreement (model) | at most 10 mV | 2.12 mV | 10.51 mV | 2.00 mV | open (ss_cold) |
+| model_agreement (model) | at most 10 mV | 2.06 mV | 5.99 mV | 1.06 mV | met |
 | logic_bench (model and decoder) | 0 | 0 | - | - | met |
 | logic_reset (model and decoder) | 0 | 0 | - | - | met |
 | flow_setup_slack (ss_n40C_1v60, routed) | at least 0 ns | 2.357 ns | - | - | met |
 | flow_hold_slack (ff_n40C_1v95, routed) | at least 0 ns | 0.252 ns | - | - | met |
 | flow_violations (router, antenna, KLayout) | 0 | 0 | - | - | met |
 
-At code 8 and 27 C the trip is 1.4474 V at ss, 1.6377 V at tt and 1.8468 V at ff (CI's trim
-runs at 27 C), a corner ratio of 1.276 ff over ss and 1.128 ff over tt. The tester's code equals a
-sixteen-code trim at 27 C at every corner (`make trim-check` on the search of 811540c). Every
-planted fault was caught in that run: divider_sixth_unit and comparator_short_input by
-spec:function_typical, decoder_no_enable by spec:logic_bench, and reference_mid_via by the
-reference's LVS.
+At code 8 and 27 C the trip is 1.5912 V at ss, 1.6377 V at tt and 1.7385 V at ff (CI's trim
+runs at 27 C), a corner ratio of 1.093 ff over ss, where the reference alone gives about 1.25,
+because the divider's offset follows the reference. In that run the tester's code is the nearest
+of the sixteen trips at 27 C at every corner. Every planted fault was caught in that run:
+divider_wide_diode_thrice and comparator_short_input by spec:function_typical, decoder_no_enable by
+spec:logic_bench, and reference_mid_via by the reference's LVS.
 
 ## Use
 
@@ -155,15 +156,18 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
-`.ci/run` took 2948 s (49 minutes) on a clean clone of 8b7e037 with an empty HOME on the eight-core
-design machine, with eight benches at once, above the 30 minutes aimed at. Every bench chooses its
+`.ci/run` took 4125 s (69 minutes) on a clean clone of b57ad9f with an empty HOME on the eight-core
+design machine, with eight benches at once, above the 30 minutes aimed at. Six scratch range runs
+at the lowest priority shared the machine for about its first 40 minutes. Every bench chooses its
 code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
 and two or three sweeps before its own run. The longest command bench runs were the trim at ss_cold
-and 27 C (7.4 minutes), the model at ss_cold (6.5 minutes) and the hold_under and trim runs at
-ss_cold and 0 C (about 6 minutes), all under a quarter of signoff's 30-minute limit.
+and 0 C (9.8 minutes), the model at ss_cold (9.3 minutes), the trim at ss_cold and 27 C
+(8.4 minutes) and the hold at ss_cold (8.3 minutes), all under a third of signoff's 30-minute
+limit.
 
-The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl` and
-`tclsh spice/duplicator.tcl`; each also writes the well-diode cell of its block. `doc/core.png` is
+The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl`,
+`tclsh spice/duplicator.tcl` and `tclsh spice/divider.tcl`. The first three also write the
+well-diode cell of their block. `doc/core.png` is
 drawn from the built GDS by `klayout -zz -r doc/plot_core.py`.
 Design notes, with every failed attempt, are in `doc/notes.md`; the design review table is in
 `doc/design_review.rst`.

@@ -45,7 +45,7 @@ low below about 1.1 V (1.099, 1.184 and 1.172 V on the 1 ms ramp at tt, ss_cold 
 detector_block), and RSTN stays low on the ramps and holds of the rows startup_glitch and
 hold_low. Above that level the reference, its copies and the selected tap rise on leakage
 currents, and the settled flag holds RSTN low until they have reached their levels and the
-comparator's bias has left its start-up. RSTN is then released when VDD/5 passes the selected tap.
+comparator's bias has left its start-up. RSTN is then released when vdiv passes the selected tap's copy.
 A fast ramp that stops below the trip point, or a fast return after a short dropout, leaves RSTN
 low (hold_under_trip and fast_return_low). After a 10 us ramp at ff_hot the taps reach their levels
 only over about 1 ms, and the trip point meanwhile lies up to about 37 mV low, inside the 50 mV that
@@ -58,12 +58,12 @@ the 20 nA budget at tt, and RSTN stays low throughout it.
 
 | 1 ms ramp from 0 V to 1.98 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| code chosen at 27 C | 7 | 15 | 1 |
-| trip point of that code at the corner's temperature | 1.6094 V | 1.6630 V | 1.6005 V |
-| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.869 ms | 56.5 ms | 0.818 ms |
-| VDD at release | 1.721 V | 1.980 V | 1.620 V |
+| code chosen at 27 C | 7 | 9 | 4 |
+| trip point of that code at the corner's temperature | 1.6089 V | 1.6280 V | 1.5979 V |
+| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.882 ms | 52.2 ms | 0.816 ms |
+| VDD at release | 1.745 V | 1.980 V | 1.615 V |
 
-Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 8b7e037. The bench
+Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of b57ad9f. The bench
 steps on at most 49 us after the ramp at ss_cold, and the settled flag's slow timer there depends
 on the step (doc/notes.md, Failures and fixes): on an earlier circuit, without the bias timer, the
 same bench read 48.7 ms and a run on steps of at most 24 us 60.5 ms. The reset time at ss_cold is
@@ -91,7 +91,7 @@ the trip point (dropout_low). At ff_hot the detector alone does not pull its out
 from 1.8 V to 1.0 V (detector_block), and the comparator's path covers that case in the whole
 monitor (sag_delay).
 
-Runs of the plots: the fall bench at each corner in the clean-clone CI of 8b7e037, VDD from 1.8 V
+Runs of the plots: the fall bench at each corner in the clean-clone CI of b57ad9f, VDD from 1.8 V
 to 1.5 V at 0.1 V/us.
 
 ![brown-out at tt](fall_tt.png)
@@ -109,43 +109,42 @@ were measured at 27 C.
 
 | code | tap node | tap ratio | trip at tt (V) | trip at ss_cold (V) | trip at ff_hot (V) |
 |---|---|---|---|---|---|
-| 0 | 53 | 0.6386 | 1.4125 | 1.2516 | 1.5928 |
-| 1 | 54 | 0.6506 | 1.4405 | 1.2765 | 1.6244 |
-| 2 | 55 | 0.6627 | 1.4686 | 1.3003 | 1.6561 |
-| 3 | 56 | 0.6747 | 1.4966 | 1.3251 | 1.6878 |
-| 4 | 57 | 0.6867 | 1.5247 | 1.3492 | 1.7195 |
-| 5 | 58 | 0.6988 | 1.5528 | 1.3741 | 1.7513 |
-| 6 | 59 | 0.7108 | 1.5810 | 1.3989 | 1.7831 |
-| 7 | 60 | 0.7229 | 1.6093 | 1.4216 | 1.8149 |
-| 8 | 61 | 0.7349 | 1.6377 | 1.4474 | 1.8468 |
-| 9 | 62 | 0.7470 | 1.6660 | 1.4704 | 1.8787 |
-| 10 | 63 | 0.7590 | 1.6945 | 1.4957 | 1.9106 |
-| 11 | 64 | 0.7711 | 1.7229 | 1.5189 | 1.9426 |
-| 12 | 65 | 0.7831 | 1.7516 | 1.5438 | 1.9746 |
-| 13 | 66 | 0.7952 | 1.7802 | 1.5669 | 2.0066 |
-| 14 | 67 | 0.8072 | 1.8090 | 1.5913 | 2.0386 |
-| 15 | 68 | 0.8193 | 1.8379 | 1.6143 | 2.0707 |
+| 0 | 53 | 0.6386 | 1.4095 | 1.3971 | 1.4751 |
+| 1 | 54 | 0.6506 | 1.4378 | 1.4213 | 1.5079 |
+| 2 | 55 | 0.6627 | 1.4662 | 1.4455 | 1.5407 |
+| 3 | 56 | 0.6747 | 1.4946 | 1.4699 | 1.5735 |
+| 4 | 57 | 0.6867 | 1.5231 | 1.4942 | 1.6064 |
+| 5 | 58 | 0.6988 | 1.5516 | 1.5185 | 1.6394 |
+| 6 | 59 | 0.7108 | 1.5802 | 1.5427 | 1.6724 |
+| 7 | 60 | 0.7229 | 1.6090 | 1.5670 | 1.7054 |
+| 8 | 61 | 0.7349 | 1.6377 | 1.5912 | 1.7385 |
+| 9 | 62 | 0.7470 | 1.6664 | 1.6152 | 1.7715 |
+| 10 | 63 | 0.7590 | 1.6954 | 1.6390 | 1.8047 |
+| 11 | 64 | 0.7711 | 1.7244 | 1.6634 | 1.8379 |
+| 12 | 65 | 0.7831 | 1.7535 | 1.6868 | 1.8711 |
+| 13 | 66 | 0.7952 | 1.7825 | 1.7106 | 1.9042 |
+| 14 | 67 | 0.8072 | 1.8118 | 1.7337 | 1.9375 |
+| 15 | 68 | 0.8193 | 1.8411 | 1.7573 | 1.9707 |
 
-Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 8b7e037. The steps
-run 27.99 to 28.85 mV at tt, 22.65 to 25.80 mV at ss and 31.64 to 32.09 mV at ff_hot. At ss and 27 C the
-whole range lies below 1.62 V, and code 15 is the best code, 5.7 mV low. At ff_hot codes 13 to 15
-trip above the supply range. The rows monotonic, step and code_range judge the steps at the
-corners' own temperatures.
+Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of b57ad9f. The steps
+run 28.30 to 29.32 mV at tt, 23.18 to 24.43 mV at ss and 32.79 to 33.25 mV at ff. The best code is
+11.0 mV low at tt, 4.8 mV low at ss and 13.6 mV low at ff. The rows monotonic, step and code_range
+judge the steps at the corners' own temperatures.
 
 ![trip against code](trim.png)
 
-The best code is the one whose trip lies nearest 1.62 V at 27 C. It is code 7 at tt, code 15 at
-ss_cold and code 1 at ff_hot. At that code the trip falls from 0 C to 70 C at every corner, by the
-peak-to-peak figures of the row drift.
+The best code is the one whose trip lies nearest 1.62 V at 27 C. It is code 7 at tt, code 9 at
+ss_cold and code 4 at ff_hot. At that code the trip moves from 0 C to 70 C by the peak-to-peak
+figures of the row drift.
 
 | corner and best code | trip at 0 C | trip at 27 C | trip at 70 C |
 |---|---|---|---|
-| tt, code 7 | 1.6348 V | 1.6094 V | 1.5763 V |
-| ss_cold, code 15 | 1.6630 V | 1.6159 V | 1.5690 V |
-| ff_hot, code 1 | 1.6307 V | 1.6244 V | 1.6005 V |
+| tt, code 7 | 1.6209 V | 1.6089 V | 1.6025 V |
+| ss_cold, code 9 | 1.6280 V | 1.6154 V | 1.5980 V |
+| ff_hot, code 4 | 1.6002 V | 1.6064 V | 1.5979 V |
 
-Runs: the drift bench at each corner in the clean-clone CI of 8b7e037. Each run measures its own
-trip points, so the figures at 27 C differ from the code table by up to 1.6 mV.
+Runs: the drift bench at each corner in the clean-clone CI of b57ad9f. Each run measures its own
+trip points, so the figures at 27 C differ from the code table by up to 0.3 mV.
 
 ![trip against temperature](drift.png)
 
@@ -172,10 +171,10 @@ steps:
 5. Program the code whose trip lies nearer 1.62 V.
 
 These are the steps of the sign-off benches (bench/search.tcl), each of which chooses its code
-itself. Step 3 read 1111111100000000 at tt (pair 7 and 8), every code high at ss and 27 C (pair
-14 and 15) and 1000000000000000 at ff_hot and 27 C (pair 0 and 1), with no pulse on RSTN as the
-code changed (the trim bench's tester runs at 27 C). A sixteen-code trim at 27 C picked the same
-code at every corner (`make trim-check`). The re-measurement in step 4 matters at the slow corner only: at ss and 0 C a trip
+itself. Step 3 read 1111111100000000 at tt (pair 7 and 8), 1111111111000000 at ss and 27 C (pair
+9 and 10) and 1111100000000000 at ff_hot and 27 C (pair 4 and 5), with no pulse on RSTN as the
+code changed (the trim bench's tester runs at 27 C). At each corner the code that the tester chose
+is the nearest of the trim bench's sixteen trips at 27 C. The re-measurement in step 4 matters at the slow corner only: at ss and 0 C a trip
 read in a window that is not centred on it moves about 0.3 mV for each mV of the window's offset.
 
 ## Electrical characteristics
@@ -200,47 +199,52 @@ The source column says what was simulated.
 | schematic | the block alone, from its schematic |
 | model | the real-number model |
 
-The figures come from `bash .ci/run` on a clean clone of 8b7e037. The best code is the one chosen
+The figures come from `bash .ci/run` on a clean clone of b57ad9f. The best code is the one chosen
 at 27 C at each corner, and every trip is read in windows centred on it (doc/notes.md, Trip
 measurement). Rows with one figure hold at tt alone.
 
 | row | description | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|---|
-| function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7465 V | | | core extracted | met |
-| function | the same at every corner | 1.30 to 1.95 V | 1.7465 V | 1.9795 V | 1.8406 V | core extracted | not met at ss_cold |
-| trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6093 V | 1.6143 V | 1.6244 V | core extracted | met |
-| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 154.2 / 155.1 mV | 17.7 / -75.9 mV | -10.7 / 19.4 mV | core extracted | not met at ss_cold and 70 C and at ff_hot and 0 C |
-| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 81.9 to 194.5 mV | | | core extracted | met |
-| monotonic | smallest step between adjacent codes | at least 0 mV | 28.0 mV | 24.3 mV | 31.4 mV | core extracted | met |
-| step | largest step between adjacent codes | at most 30 mV | 28.8 mV | 26.8 mV | 31.6 mV | core extracted | not met at ff_hot |
-| code_range | trip of code 15 less that of code 0 | at least 420 mV | 425.3 mV | 384.6 mV | 472.0 mV | core extracted | not met at ss_cold |
-| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 58.5 mV | 93.9 mV | 30.1 mV | core extracted | not met at tt and ss_cold |
-| drift_stretch | stretch bound of drift | at most 25 mV | 58.5 mV | 93.9 mV | 30.1 mV | core extracted | stretch, missed |
+| function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7700 V | | | core extracted | met |
+| function | the same at every corner | 1.30 to 1.95 V | 1.7700 V | 1.9789 V | 1.7457 V | core extracted | not met at ss_cold |
+| trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6090 V | 1.6152 V | 1.6065 V | core extracted | met |
+| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 168.0 / 186.1 mV | 133.1 / 101.0 mV | 118.4 / 119.8 mV | core extracted | met |
+| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 78.9 to 201.4 mV | | | core extracted | met |
+| monotonic | smallest step between adjacent codes | at least 0 mV | 28.3 mV | 21.8 mV | 32.5 mV | core extracted | met |
+| step | largest step between adjacent codes | at most 30 mV | 29.3 mV | 28.1 mV | 32.8 mV | core extracted | not met at ff_hot |
+| code_range | trip of code 15 less that of code 0 | at least 420 mV | 431.6 mV | 370.3 mV | 489.2 mV | core extracted | not met at ss_cold |
+| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 18.4 mV | 30.0 mV | 8.6 mV | core extracted | met |
+| drift_stretch | stretch bound of drift | at most 25 mV | 18.4 mV | 30.0 mV | 8.6 mV | core extracted | stretch, missed at ss_cold |
 | startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | core extracted | met |
-| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 111.2 mV | 316.5 mV | 18.9 mV | core extracted | not met at tt and ss_cold |
-| brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 22.4 us | 19.5 us | 7.1 us | core extracted | met |
+| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 136.4 mV | 351.8 mV | 16.9 mV | core extracted | not met at tt and ss_cold |
+| brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 15.1 us | 19.3 us | 7.7 us | core extracted | met |
 | bias_startup | VDD at which the bias current reaches half its settled value, 1 ms ramp | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | schematic | met |
 | bias_running | settled bias current | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | schematic | met |
-| supply_current | supply current at 1.8 V | at most 20 nA | 15.97 nA | | | core extracted | met |
-| supply_current_stretch | stretch bound of supply_current | at most 5 nA | 15.97 nA | | | core extracted | stretch, missed |
-| hold_low | highest RSTN on a 10 us ramp to 1.50 V held for 5 ms | at most 150 mV | 0.42 mV | 0.54 mV | 0.47 mV | core extracted | met |
-| sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.0 to 6.5 us | 7.3 to 15.5 us | 7.2 to 7.7 us | core extracted | met |
-| vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 4.19 / 4.39% | 4.08 / 4.17% | 1.77 / 1.63% | core extracted | not met at tt and ss_cold |
+| supply_current | supply current at 1.8 V | at most 20 nA | 16.96 nA | | | core extracted | met |
+| supply_current_stretch | stretch bound of supply_current | at most 5 nA | 16.96 nA | | | core extracted | stretch, missed |
+| hold_low | highest RSTN on a 10 us ramp to 1.50 V held for 5 ms | at most 150 mV | 0.42 mV | 0.54 mV | 0.45 mV | core extracted | met |
+| sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.0 to 6.5 us | 7.0 to 15.2 us | 7.3 to 7.8 us | core extracted | met |
+| vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 1.39 / 1.47% | 1.26 / 1.32% | 1.65 / 1.53% | core extracted | met |
 | dropout_low | highest RSTN on the ramp back after a drop to 0 V / 0.5 V, until VDD is within 50 mV of the trip | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.002 mV | core extracted | met |
-| hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.61 / 0.63 / 0.60 mV | 0.45 / 0.46 / 0.46 mV | core extracted | met |
-| fast_return_low | highest RSTN until VDD is within 50 mV of the trip, 10 us return to 1.98 V after a fall from 1.8 V to 0 V in 0.2 us and 10 us at 0 V | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | core extracted | met |
-| vsel_slope | move of vsel per volt of VDD between 1.62 V and 1.98 V, chain settled, code 8 | at most 10 mV/V | 10.18 mV/V | 116.3 mV/V | 12.06 mV/V | core extracted | not met |
-| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 4.3 mV | 95.3 mV | -2.1 mV | core extracted | not met at ss_cold |
+| hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.62 / 0.59 / 0.55 mV | 0.45 / 0.45 / 0.44 mV | core extracted | met |
+| fast_return_low | highest RSTN until VDD is within 50 mV of the trip, 10 us return to 1.98 V after a fall from 1.8 V to 0 V in 0.2 us and 10 us at 0 V | at most 150 mV | 0.013 mV | 0.013 mV | 0.014 mV | core extracted | met |
+| vsel_slope | move of vsel per volt of VDD between 1.62 V and 1.98 V, chain settled, code 8 | at most 10 mV/V | 8.65 mV/V | 9.99 mV/V | 12.05 mV/V | core extracted | not met at ff_hot |
+| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 8.8 mV | 60.6 mV | -2.1 mV | core extracted | not met at ss_cold |
 | code_change_pulses | RSTN pulses as the code steps from 0 to 15 with VDD held at 1.62 V | 0 | 0 | 0 | 0 | core extracted | met |
 | vref_fall_drop | drop of vref 50 us after a fall from 1.98 V to 1.5 V at 0.1 V/us | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | layout | met |
 | tap_start | largest tap error 100 us after the ladder's top is driven up, against its DC level | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | layout | not met |
 | copy_supply | largest change of a column's output between VDD = 1.62 V and 1.98 V | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | layout | not met |
-| model_agreement | largest difference of the model's trip from the whole circuit's at codes 1, 5, 10 and 14 | at most 10 mV | 2.12 mV | 10.51 mV | 2.00 mV | model against core extracted | not met at ss_cold |
+| model_agreement | largest difference of the model's trip from the whole circuit's at codes 1, 5, 10 and 14 | at most 10 mV | 2.06 mV | 5.99 mV | 1.06 mV | model against core extracted | met |
 | logic_bench | failed checks of the self-checking bench around the model and the decoder | 0 | 0 | | | model and decoder source | met |
 | logic_reset | unknown outputs in the Icarus power-up and reset test | 0 | 0 | | | model and decoder source | met |
 | flow_setup_slack | worst setup slack of the routed decoder at ss_n40C_1v60, 5% derate | at least 0 ns | 2.357 ns | | | routed decoder | met |
 | flow_hold_slack | worst hold slack of the routed decoder at ff_n40C_1v95, 5% derate | at least 0 ns | 0.252 ns | | | routed decoder | met |
 | flow_violations | routing, antenna and KLayout DRC violations of the routed decoder | 0 | 0 | | | routed decoder | met |
+
+The specification names schematic transistors for untrimmed_in_range. With the reference, the
+ladder and the duplicator from their schematics too (`signoff sim signoff/dewtrip.toml range
+--schematic` at each corner and temperature, on the circuit of b57ad9f), the row reads 81.2 /
+156.3 mV at tt, 120.6 / 151.9 mV at ss_cold and 35.9 / 119.7 mV at ff_hot, at 0 C / 70 C.
 
 The plots in this datasheet are drawn from the same CI run as the table.
 
@@ -252,16 +256,13 @@ its reason, and no release is cut while one does.
 | row | reason |
 |---|---|
 | function, release_delay at ss_cold | The release waits for the settled flag, because every node of the tap chain slews on 1 to 23 pA and its own junctions inject ten times that while the rail rises. A hundredfold faster chain would draw far more than 20 nA at tt. Out of reach, with the attempts recorded in doc/notes.md. |
-| release_delay at tt | The comparator takes 17 us to answer on the 1 ms ramp, and vsel sits about 5 mV high while the rail rises. Of four recorded attempts, the faster ones pulse RSTN on the 10 us ramp at ff_hot. |
-| untrimmed_in_range at ss_cold and 70 C and at ff_hot and 0 C, code_range at ss_cold | The 15-step window, with steps of at most 30 mV at tt, does not cover the trip's spread over process and temperature: code 1 trips at 1.6307 V at ff and 0 C, code 14 at 1.5441 V at ss and 70 C, and the steps at ss and 0 C span 384.6 mV. The window is not yet redesigned. |
-| step at ff_hot | Together with code_range it needs a trip ratio of ff_hot over tt of at most 1.071, and the reference gives 1.11 to 1.13. Out of reach after three attempts. |
-| drift at tt and ss_cold | Each millivolt that the chain gains from 0 to 70 C costs about 4 mV of working level at vref or vrefbuf, which raises ff_hot against ss_cold and breaks untrimmed_in_range. The selector's off switches also lift vsel by about 7 mV at ss and 0 C. The best figures, 43.6 and 84.9 mV, came with the reference's lower rows at l = 0.6 um, which moved untrimmed_in_range at ff_hot to -67 mV. |
-| vsel_coupling | The comparator's input charge follows its tail on a supply fall. Three attempts are recorded. |
+| release_delay at tt | The comparator takes 17 us to answer on the 1 ms ramp, and vsel sits about 5 mV high while the rail rises. The divider's wide diodes add gate capacitance below vdiv that grows at low bias, so vdiv runs up to 5% under VDD/5 on the ramp below 1.6 V. Of four recorded attempts on the comparator, the faster ones pulse RSTN on the 10 us ramp at ff_hot. |
+| code_range at ss_cold | With steps of at most 30 mV at tt, 420 mV at ss and 0 C needs steps there of at least 0.933 of those at tt. The steps follow the divider's gain, which a divider of one device type holds near 1/5 while its offset moves the levels, so they stay at 0.86. Out of reach together with step at tt, after three attempts. |
+| step at ff_hot | Together with code_range it needs a trip ratio of ff_hot over tt of at most 1.071, and the reference gives 1.11 to 1.13. The divider's gain of 0.970 of 1/5 at ff adds 3%. Out of reach after three attempts. |
 | tap_start | The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, which moves every node by about 4.5 mV. At ss_cold the follower gates also lag. The best attempt, 2.10 mV at ff_hot with every pair doubled, was not kept because it slows vrefbuf at ss_cold. |
 | copy_supply | Columns of l = 0.5 um move 3.3 mV per volt of rail, and vrefbuf carries two of them. Longer units miss release_delay at tt. |
-| model_agreement at ss_cold | The miss (10.51 mV at code 10) stays with every window centred on its trip, so the window is not its cause. At ss and 0 C the chain follows a slow sweep through its junctions and its held rails, which the model has no term for; rule 5 removes the cause. Four attempts are recorded in doc/notes.md. |
-| vsel_slope | At ss_cold the off switches' gate-induced leak lifts the selected column by 84.5 of the 116 mV/V, and at tt and ff_hot the reference and the two copy columns give 8.9 to 12.6 mV/V at vrefbuf. Met in the chain's redesign, not yet attempted. |
-| fall_trip at ss_cold | On falls from 1.98 V RSTN falls 50 mV (1 mV/us) and 95 mV (0.1 mV/us) above the trip, while the chain stays near its 1.98 V level. Met once vsel_slope is. |
+| vsel_slope at ff_hot | The reference and the two copy columns give 12.6 mV/V at vrefbuf. Met in the chain's redesign, not yet attempted. At ss_cold the row holds with 9.99 mV/V. |
+| fall_trip at ss_cold | On the fall from 1.98 V at 0.1 mV/us RSTN falls 65.6 mV under the trip, past the brown-out allowance. The plan's review (CR4) ties this fall to the chain's slope against the held rails, whose row vsel_slope is not met yet. |
 
 ## Supply current
 
@@ -296,7 +297,7 @@ entry.
 | code0 to code3 | input logic | trim code |
 | rstn | output logic | reset, active low, 0 from time 0 and never unknown |
 
-The model compares VDD/5 with the selected tap's copy. With dT = T - 27 C and each coefficient
+The model compares vdiv, a fraction of VDD near VDD/5, with the selected tap's copy. With dT = T - 27 C and each coefficient
 group a quadratic in dT, vsel = column_gain x ratio(k) x vrefbuf(T) + column(T) + lift(T) +
 slope(T) (VDD - level) + bow(T) (VDD - level)^2, vdiv = divider(T) VDD, and the comparator decides
 high once vdiv - vsel exceeds offset(T). Its decision reaches RSTN after delay_rise or delay_fall
@@ -309,10 +310,9 @@ settle_kelvin) after the detector, and falls with it.
 ramp, and the comparator with its bias and output stage. Figures without a temperature law (tap
 ratios, delays and detector levels) are those of the corner's own temperature, so the file is
 exact at that temperature and follows the temperature laws elsewhere. `model/dewtrip_tt.params` is
-the typical corner's file, taken from the model bench at tt on the circuit of 505f6f6. The model's
-trip points agree with the whole circuit's within 2.12 mV at tt and 2.00 mV at ff_hot, and within
-10.51 mV at ss_cold (clean-clone CI of 8b7e037), where the measured trip itself depends on the
-measuring sweep (Rows not met).
+the typical corner's file, taken from the model bench at tt on the circuit of b57ad9f. The model's
+trip points agree with the whole circuit's within 2.06 mV at tt, 5.99 mV at ss_cold and 1.06 mV at
+ff_hot (clean-clone CI of b57ad9f).
 
 ## Layout
 
@@ -351,7 +351,7 @@ figure or a waveform that its plot needs. The plots here were drawn from these r
 
 | plot | run |
 |---|---|
-| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 8b7e037 (build/signoff/dewtrip) |
+| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of b57ad9f (build/signoff/dewtrip) |
 | drift.png | drift at tt, ss_cold and ff_hot, the same run |
 | ramp_tt.png, ramp_ss_cold.png, ramp_ff_hot.png | ramp with ramp_us = 1000 at each corner, the same run |
 | fall_tt.png, fall_ss_cold.png, fall_ff_hot.png | fall at each corner, the same run |

@@ -495,16 +495,20 @@ with VDD at 1.62 V, at ff and 70 C with the passives high, and at ss and 0 C wit
 | reference_block (fall_drop_mv) | not run: fixed supply levels | 2.52 mV | 0.06 mV |
 | ladder_unit (ladder_tau_ms, no pairs) | 0.0008 ms | 0.0008 ms | 11.9 ms |
 | duplicator_column (offset_low / high) | -16.0 / -15.0 mV | -15.5 / -14.6 mV | -15.4 / -15.1 mV |
-| divider_track (ratio) | 0.2000 | 0.2000 | 0.2000 |
+| divider_track (ratio) | 0.2112 | 0.2095 | 0.1891 |
 | comparator_block (offset, rise delay) | 0.90 mV, 13.6 us | 0.81 mV, 13.2 us | -1.10 mV, 19.0 us |
 | detector_block (threshold, sag delay) | not run: fixed supply levels | no fall on the sag (listed) | 1.183 V, 6.1 us |
 | output_block (rise, fall) | 49 ns, 9 ns | 38 ns, 8 ns | 48 ns, 8 ns |
-| selector_block (fall_pct) | 2.31% | 2.04% | 5.27% |
+| selector_block (fall_pct) | 1.51% | 1.26% | 1.70% |
 | bias (settled, ready) | 0.76 nA at 0.41 V | 0.79 nA at 0.41 V | 0.36 nA at 0.64 V |
 
 Nothing stopped working there that does not fail at the regular corners too: the detector's own
 sag path misses at ff_hot with either passives (listed as detector_sag_ff_hot), and the
 selector's move on a fall is largest at ss_cold, as in vsel_coupling.
+The divider_track and selector_block rows were run again on the ten-diode divider and the selector
+with lvt pmos and the 0.32 pF bus (`signoff sim bench/crossings.toml` for those two benches): the
+ratios are the divider's designed offset at ff and at ss, against 0.2000 for the five equal diodes
+before, and the selector's fall moved 2.31, 2.04 and 5.27% before.
 
 ### Drift
 
@@ -654,37 +658,44 @@ Two weaknesses of the selector showed once the trips at ss lay near 1.62 V, and 
   drawn, 12.1 mV with four held-rail cells on vlogic and 8.7 mV with lvt switches, while a bus
   capacitor of 0.32 pF instead of 32 fF left 0.08 mV and brought vsel within 0.1 mV of its level in
   0.29 ms instead of 1.69 ms. The bus capacitor is 12.6 x 12.6 um. It also brings vsel_coupling to
-  1.30 to 1.65% at the three corners (sim coupling), against 4.39% at tt before.
+  1.26 to 1.65% at the three corners (clean-clone CI of b57ad9f), against 4.39% at tt before.
 - The off pfet_01v8 switches' gate-induced leak grew with VDD. With the new divider the trips at ss
   and 0 C reach 1.87 V, and the steps there grew from 24 to 40.0 mV (sim trim at ss_cold, code range
   455.7 mV). The pmos switches are now pfet_01v8_lvt of 0.42 x 0.35 um, and the steps run 22.5 to
   26.2 mV.
 
-With both, untrimmed_in_range reads (sim range at each corner and temperature, core extracted, the
-ss_cold runs and ff_hot at 0 C with the 16.5 x 14 um top unit, which leaves the DC unchanged):
+With both, untrimmed_in_range reads (clean-clone CI of b57ad9f, core extracted):
 
 | corner | 0 C | 70 C |
 |---|---|---|
 | tt | 168.0 mV | 186.1 mV |
-| ss_cold | 133.7 mV | 101.4 mV |
+| ss_cold | 133.1 mV | 101.0 mV |
 | ff_hot | 118.4 mV | 119.8 mV |
 
-The trim at 27 C gives steps of 28.27 to 29.34 mV, a code range of 431.5 mV and code 7 at 1.6090 V
-at tt, steps of 22.5 to 26.2 mV, a code range of 370.8 mV (at 0 C) and code 9 at 1.6290 V at
-ss_cold, and steps of 32.54 to 32.78 mV, a code range of 489.2 mV and code 5 at 1.6304 V at ff_hot
-(sim trim). The steps at ff_hot grew from 31.6 mV, because the narrow devices' subthreshold slope
-at ff puts the divider's gain at 0.970 of 1/5. drift reads 18.7, 31.7 and 8.6 mV at tt, ss_cold and
-ff_hot (sim drift), because the offset falls with temperature by about 2.5% of VDD/5 from 0 to
-70 C and cancels most of the chain's fall. model_agreement reads 2.08, 5.99 and 1.04 mV (sim model).
-vsel_slope reads 8.65, 10.003 and 12.05 mV/V (sim supply_slope): the selector's lift at ss_cold fell
-to 0.38 mV/V. fall_trip reads at most 11.3 mV at tt and 24.9 mV at ss_cold (sim fall_trip).
+On 30 mismatch samples at tt it runs 78.9 to 201.4 mV.
+With every block from its schematic (sim range --schematic at each corner and temperature) it reads
+81.2 / 156.3 mV at tt, 120.6 / 151.9 mV at ss_cold and 35.9 / 119.7 mV at ff_hot, at 0 C / 70 C. The
+first divider gave -21.6 mV at ss and 70 C and -90.1 mV at ff and 0 C on the schematic in the same
+bench.
 
-The start-up and the ramp rows moved as follows (sim ramp, hold_under and function). hold_under_trip
-at ss_cold reads 0.59 mV with code 9 at 50 mV under the trip. release_delay reads 136.4 mV at tt,
+In the same CI the trim at 27 C puts code 7 at 1.6090 V at tt, code 9 at 1.6152 V at ss and code 4
+at 1.6065 V at ff. At the corners' own temperatures the steps run 28.30 to 29.32 mV at tt, 21.80 to
+28.06 mV at ss_cold and 32.54 to 32.79 mV at ff_hot, and the code range is 431.6, 370.3 and
+489.2 mV. The steps at ff_hot grew from 31.6 mV, because the narrow devices' subthreshold slope at
+ff puts the divider's gain at 0.970 of 1/5. drift reads 18.4, 30.0 and 8.6 mV at tt, ss_cold and
+ff_hot, because the offset falls with temperature by about 2.5% of VDD/5 from 0 to 70 C and cancels
+most of the chain's fall. model_agreement reads 2.06, 5.99 and 1.06 mV. vsel_slope reads 8.65, 9.99
+and 12.05 mV/V, with the selector's lift at ss_cold down to 0.38 mV/V (sim supply_slope at
+ss_cold). fall_trip reads at most 8.8 mV at tt and 24.9 mV at ss_cold from 1.8 V, and 60.6 mV at
+ss_cold on the fall from 1.98 V at 0.1 mV/us, where RSTN now falls 65.6 mV under the trip instead of
+95.3 mV above it.
+
+The start-up and the ramp rows moved as follows (same CI). hold_under_trip at ss_cold reads 0.62,
+0.59 and 0.55 mV with code 9 at 30, 50 and 80 mV under the trip. release_delay reads 136.4 mV at tt,
 against 111.2 mV with the first divider: the wide diodes' gate capacitance below vdiv grows at low
 bias, so on the 1 ms ramp vdiv runs under VDD/5 (0.949 of it at 1.4 V, against 0.979 with the
 first divider, scratch rerun of the ramp with the nodes saved) until the diodes carry enough. At
-ff_hot it reads 17.0 mV. function at ss_cold reads 1.979 V.
+ff_hot it reads 16.9 mV. function reads 1.770, 1.979 and 1.746 V.
 
 Three arrangements were tried first and not kept:
 
@@ -702,7 +713,7 @@ Three arrangements were tried first and not kept:
 code_range at ss_cold stays open. With steps of at most 30 mV at tt, 420 mV at ss and 0 C needs
 the steps there to be at least 0.933 of those at tt. The steps follow the divider's gain, and a
 stack of one device type keeps its gain at 1/5 while it moves the levels, so the steps at ss_cold
-stay at 0.86 of those at tt (370.8 against 431.5 mV). Three attempts:
+stay at about 0.86 of those at tt (370.3 against 431.6 mV in the CI). Three attempts:
 
 1. This divider with the pfet_01v8 selector: 455.7 mV at ss_cold, but only because the gate-induced
    leak lifted the upper codes, with steps of 40.0 mV (sim trim at ss_cold).
@@ -765,8 +776,8 @@ current at tt stays 15.96 nA (sim idd at tt).
   trip's ff/tt ratio at most 1.071; the chain gives 1.11 to 1.13 (sim trim at tt and ff_hot). Three
   attempts: the first circuit's 90-unit ladder, 88 units (tt range 401 mV, ff_hot step 29.7 mV, so
   code_range missed), and 83 units (tt 423 mV, ff_hot 31.4 mV).
-  With the divider's offset the steps at ff_hot run to 32.78 mV (sim trim at ff_hot).
-- code_range at ss_cold: 370.8 mV. With steps of at most 30 mV at tt it needs the steps at ss and
+  With the divider's offset the steps at ff_hot run to 32.79 mV (clean-clone CI of b57ad9f).
+- code_range at ss_cold: 370.3 mV. With steps of at most 30 mV at tt it needs the steps at ss and
   0 C to be 0.933 of those at tt, and they are 0.86. Three attempts under "Trip window over process
   and temperature": the divider with the pfet_01v8 selector, the nfet divider, and an 80-unit
   ladder.
