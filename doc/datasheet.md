@@ -11,13 +11,12 @@ leakage reference. A two-transistor reference (vref near 0.52 V at tt) is copied
 leakage units, and the code selects one of sixteen taps through transmission gates. The reference
 moves about 12% from tt at the slow and fast corners. The divider's narrow and wide diodes add an
 offset to VDD/5 that moves with it, so the sixteen trip points cover 1.62 V with a code to spare at
-every corner and temperature. A multiple voltage duplicator
-carries the reference and every tap to the selector through zero-VGS columns, so no high-impedance
-node of the ladder sees switch leakage. The technique follows "248pW, 0.11mV/°C Glitch-Free
-Programmable Voltage Detector With Multiple Voltage Duplicator for Energy Harvesting" (Someya et
-al.), Sections II and III. RSTN is the AND of the trip comparator, a glitch-free stacked-PMOS supply
-detector and a settled flag, which confirms that the tap chain has reached its level after
-power-up.
+every corner and temperature. A multiple voltage duplicator carries the reference and every tap to
+the selector through zero-VGS columns, so no high-impedance node of the ladder sees switch leakage.
+The technique follows "248pW, 0.11mV/°C Glitch-Free Programmable Voltage Detector With Multiple
+Voltage Duplicator for Energy Harvesting" (Someya et al.), Sections II and III. RSTN is the AND of
+the trip comparator, a glitch-free stacked-PMOS supply detector and a settled flag, which confirms
+that the tap chain has reached its level after power-up.
 
 ## Pins
 
