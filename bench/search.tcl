@@ -28,6 +28,10 @@ namespace eval search {
     variable settle_kelvin 18.0
     variable shortest_hold 2e-3
 
+    # every hold multiplied by this, to show that a trip read after the hold does not move with a
+    # longer one (bench/settle.tcl); 1 in every other bench
+    variable hold_factor 1.0
+
     # window about a centre, swept at 0.1 mV/us each way, and the windows tried before a code fails
     variable window 0.03
     variable rate 100.0
@@ -93,7 +97,8 @@ proc search::settled {temp} {
 proc search::hold_time {temp} {
     variable settle_count
     variable shortest_hold
-    expr {max($shortest_hold, $settle_count * [settled $temp])}
+    variable hold_factor
+    expr {$hold_factor * max($shortest_hold, $settle_count * [settled $temp])}
 }
 
 proc search::code_ties {code} {
@@ -296,6 +301,7 @@ proc search::dense {points from to interval} {
 
 proc search::sweep {code temp low high} {
     variable ramp
+    variable hold_factor
     variable rate
     variable below
     variable sweep_interval
@@ -307,6 +313,9 @@ proc search::sweep {code temp low high} {
     set stop [expr {$turn + ($high - $bottom) / $rate}]
     set points [dense [list 0 0 $ramp $low $start $low $top $high $turn $high $stop $bottom] $start $stop $sweep_interval]
     set name [format "trip_c%02d_t%s_%.1f" $code $temp [expr {($low + $high) * 500.0}]]
+    if {$hold_factor != 1.0} {
+        append name [format "_hold%gx" $hold_factor]
+    }
     set step [expr {$stop / $hold_steps}]
     measure::trip [simulate $name $code $temp $points $stop $step {} $step] $start
 }
@@ -508,6 +517,37 @@ proc search::tester_centre {code temp} {
     variable boundaries
     tester $temp
     expr {[target] + [dict get $steps [setting PROCESS]] * ($code - $boundaries($temp) + 0.5)}
+}
+
+# a taken trip read again after a hold a factor longer, in the window that it was taken in, so that
+# only the hold differs. A trip that the longer hold moves out of that window is searched afresh
+# under the longer hold
+
+proc search::trip_after_longer_hold {code temp factor} {
+    variable trips
+    variable readings_of
+    variable hold_factor
+    set key $temp,$code
+    if {![info exists trips($key)]} {
+        error "search: code $code at $temp C has no trip taken yet to read again"
+    }
+    lassign [lindex $readings_of($key) end] centre first low high
+    set kept $hold_factor
+    set hold_factor [expr {$kept * $factor}]
+    try {
+        set found [sweep $code $temp $low $high]
+        if {[dict get $found status] eq "ok"} {
+            return [dict get $found trip]
+        }
+        puts "note: after the longer hold code $code at $temp C trips [dict get $found status]\
+            [format "%.4f to %.4f V" $low $high], so it is searched afresh"
+        unset trips($key) readings_of($key)
+        set again [trip $code $temp $first]
+        unset trips($key) readings_of($key)
+        return $again
+    } finally {
+        set hold_factor $kept
+    }
 }
 
 # every code's trip at one temperature: the tester's pair first, then the codes outwards from it

@@ -538,6 +538,55 @@ test trip-no-centre "a code with no centre names its code and temperature" -setu
     search::trip 4 0 ""
 } -returnCodes error -result {search: code 4 at 0 C has no window centre ('')}
 
+# a stand-in for the sweep of one trip that lies higher after a longer hold, and the holds asked for
+proc hold_sweep {plain longer} {
+    set ::windows {}
+    set ::hold_trips [list $plain $longer]
+    proc ::search::sweep {code temp low high} {
+        lappend ::windows [list $code $temp [format %.3f $low] [format %.3f $high] $::search::hold_factor]
+        set trip [lindex $::hold_trips [expr {$::search::hold_factor > 1.0}]]
+        if {$low > $trip} {
+            return [dict create status below]
+        }
+        if {$high < $trip} {
+            return [dict create status above]
+        }
+        dict create status ok trip $trip rising $trip falling $trip
+    }
+}
+
+test longer-hold-same-window "the taken trip is read again in its own window after a hold ten times longer" -setup {
+    fresh
+    hold_sweep 1.6100 1.6125
+} -body {
+    search::trip 7 27 1.62
+    list [format %.4f [search::trip_after_longer_hold 7 27 10]] [lindex $::windows end] $search::hold_factor
+} -result {1.6125 {7 27 1.570 1.650 10.0} 1.0}
+
+test longer-hold-lower "a trip that a longer hold lowers reads lower, so the change has its sign" -setup {
+    fresh
+    hold_sweep 1.6100 1.6060
+} -body {
+    search::trip 7 27 1.62
+    format %.4f [search::trip_after_longer_hold 7 27 10]
+} -result 1.6060
+
+test longer-hold-moved "a trip that the longer hold moves out of the window is searched afresh under that hold" -setup {
+    fresh
+    hold_sweep 1.6100 1.7000
+} -body {
+    search::trip 7 27 1.62
+    set long [search::trip_after_longer_hold 7 27 10]
+    list [format %.4f $long] [lmap window [lrange $::windows 2 end] {lindex $window 4}] [info exists search::trips(27,7)]
+} -match glob -output "*searched afresh*" -result {1.7000 {10.0 10.0 10.0} 0}
+
+test longer-hold-untaken "a code with no taken trip cannot be read again" -setup {
+    fresh
+    hold_sweep 1.6100 1.6125
+} -body {
+    search::trip_after_longer_hold 7 27 10
+} -returnCodes error -result {search: code 7 at 27 C has no trip taken yet to read again}
+
 test trip-kept "a trip found once is not swept again, whatever the centre" -setup {
     fresh
     ladder_sweeps [linear 1.40 0.03]
