@@ -20,12 +20,19 @@ namespace eval search {
     array set boundaries {}
 
     # supply ramp from 0 V, then a hold for the reference side to settle. The hold is a count of the
-    # ladder's settling constant at each process at 27 C (about 6 ms at tt), which leakage sets: it
-    # grows about 4.5 times from 27 C to 0 C. At ss the settled flag rises within the same time
+    # tap chain's settling time, which leakage sets: the ladder's taps take longest, with a slow tail
+    # whose time constant is about 10 s at ss and 0 C, 1 s at ss and 27 C and 50 ms at ss and 70 C.
+    # After the hold, two of the times below, vsel - vdiv at a window's foot lies within 0.05 mV of
+    # its level at the end of a run held there (runs of 0.2 to 20 s at the foot of the best code's
+    # window at each process and 0, 27 and 70 C, at ss and 0 C 600 s, core extracted, vsel and vdiv
+    # saved). Between and beyond those temperatures the time is exponential in temperature, piece
+    # by piece. At ss the settled flag rises within the same time
     variable ramp 1e-3
     variable settle_count 2
-    variable settled_27 [dict create tt 6e-3 ss 27e-3 ff 0.6e-3]
-    variable settle_kelvin 18.0
+    variable settled_at [dict create \
+        tt [dict create 0 0.6 27 0.1 70 10e-3] \
+        ss [dict create 0 30.0 27 2.0 70 0.15] \
+        ff [dict create 0 50e-3 27 10e-3 70 3e-3]]
     variable shortest_hold 2e-3
 
     # every hold multiplied by this, to show that a trip read after the hold does not move with a
@@ -58,9 +65,10 @@ namespace eval search {
     variable coarse_high 2.2
 
     # the tester's settle after a code change: a count of vsel's settling constant at 27 C (about
-    # 35 us at tt, 0.45 ms at ss and 3 us at ff, sim tester runs with vsel saved), growing with the
-    # hold's law towards 0 C, and at least what the comparator takes with under 1 mV of overdrive
+    # 35 us at tt, 0.45 ms at ss and 3 us at ff, sim tester runs with vsel saved), growing e times
+    # every 18 K towards 0 C, and at least what the comparator takes with under 1 mV of overdrive
     variable code_settled_27 [dict create tt 35e-6 ss 0.45e-3 ff 3e-6]
+    variable code_settle_kelvin 18.0
     variable code_settle_count 4
     variable shortest_code_settle 200e-6
     variable pin_edge 1e-6
@@ -85,13 +93,26 @@ proc search::corner_temp {} {
 }
 
 proc search::settled {temp} {
-    variable settled_27
-    variable settle_kelvin
+    variable settled_at
     set process [setting PROCESS]
-    if {![dict exists $settled_27 $process]} {
+    if {![dict exists $settled_at $process]} {
         error "search: no settling time for process '$process'"
     }
-    expr {[dict get $settled_27 $process] * exp((27.0 - $temp) / $settle_kelvin)}
+    if {![measure::finite $temp]} {
+        error "search: temperature '$temp' is not a number"
+    }
+    set table [lsort -real -stride 2 -index 0 [dict get $settled_at $process]]
+    set temps [dict keys $table]
+    # the piece whose ends lie about the temperature, else the end piece on that side
+    set piece 0
+    while {$piece < [llength $temps] - 2 && $temp > [lindex $temps $piece+1]} {
+        incr piece
+    }
+    set t0 [lindex $temps $piece]
+    set t1 [lindex $temps $piece+1]
+    set s0 [dict get $table $t0]
+    set s1 [dict get $table $t1]
+    expr {$s0 * exp(log($s1 / $s0) * ($temp - $t0) / ($t1 - $t0))}
 }
 
 proc search::hold_time {temp} {
@@ -184,13 +205,13 @@ proc search::pwl_text {points} {
 proc search::code_settle {temp} {
     variable code_settled_27
     variable code_settle_count
-    variable settle_kelvin
+    variable code_settle_kelvin
     variable shortest_code_settle
     set process [setting PROCESS]
     if {![dict exists $code_settled_27 $process]} {
         error "search: no code settling time for process '$process'"
     }
-    set settled [expr {[dict get $code_settled_27 $process] * exp((27.0 - $temp) / $settle_kelvin)}]
+    set settled [expr {[dict get $code_settled_27 $process] * exp((27.0 - $temp) / $code_settle_kelvin)}]
     expr {max($shortest_code_settle, $code_settle_count * $settled)}
 }
 
@@ -316,13 +337,19 @@ proc search::sweep {code temp low high} {
     if {$hold_factor != 1.0} {
         append name [format "_hold%gx" $hold_factor]
     }
-    set step [expr {$stop / $hold_steps}]
+    # the longest step is that of the run with the plain hold, so that a longer hold changes only
+    # the hold: at ss and 0 C a step ten times longer or shorter moves the trip by about 2 mV
+    set plain [expr {$stop - [hold_time $temp] * (1.0 - 1.0 / $hold_factor)}]
+    set step [expr {$plain / $hold_steps}]
     measure::trip [simulate $name $code $temp $points $stop $step {} $step] $start
 }
 
 # trip point of one code in a window of fixed half-height about a centre. A window that the trip
-# lies outside moves two half-heights that way, and where two neighbouring windows each put the trip
-# in the other, the window between them is swept. At ss and 0 C the rails' junctions couple the sweep
+# lies outside moves one and a half half-heights that way, so that the new window overlaps the old
+# by a quarter: a trip just past the old window's top would otherwise sit at the new window's foot,
+# where the comparator hovers near balance through the whole hold (at ss and 0 C such a run took
+# over 20 minutes, against half a minute). Where two neighbouring windows each put the trip in the
+# other, the window between them is swept. At ss and 0 C the rails' junctions couple the sweep
 # into the chain, which the node cannot pull out within the sweep: each half's crossing moves with
 # its distance from the window's end, and the trip moves about 0.3 mV per mV of the window's place.
 # A trip read off its window's centre is read again in a window centred on it, or on the fixed
@@ -384,7 +411,7 @@ proc search::trip {code temp centre {first 0}} {
         if {($status eq "below" && $low <= $coarse_low) || ($status eq "above" && $high >= $coarse_high)} {
             break
         }
-        set move [expr {$status eq "below" ? -2.0 * $window : 2.0 * $window}]
+        set move [expr {$status eq "below" ? -1.5 * $window : 1.5 * $window}]
         if {[llength $statuses] && [lindex $statuses end] ne $status} {
             set move [expr {$move / 2.0}]
         }

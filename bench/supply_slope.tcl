@@ -12,12 +12,10 @@ namespace eval slope {
     variable ramp 1e-3
     variable edge 5e-6
 
-    # the power-up hold is long because the ladder's taps keep a slow tail well past the search's
-    # hold: they still crept 4 uV/ms at tt 120 ms after the ramp, and at ss_cold about 1 uV/ms after
-    # seconds, which the gap between the two steps' slopes shows. Four settling times a step also
-    # cover the held rails coming down after the falling step (vquiet about 220 ms at ss_cold,
-    # vlogic about 20 ms at tt)
-    variable powerup_count 32
+    # the power-up hold is two of the search's settling holds, which cover the ladder's taps' slow
+    # tail. Four settling times a step also cover the held rails coming down after the falling step
+    # (vquiet about 220 ms at ss_cold, vlogic about 20 ms at tt)
+    variable powerup_count 4
     variable step_count 4
     variable shortest_powerup 10e-3
     variable shortest_hold 2e-3

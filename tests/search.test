@@ -51,17 +51,18 @@ proc ladder_sweeps {trips} {
     }
 }
 
-# a stand-in for the sweep of one trip whose hold releases RSTN from 5 mV under the trip, while the
-# sweep needs 5 mV past it
-proc slack_sweep {trip} {
+# a stand-in for the sweep of one trip whose hold releases RSTN from a slack (5 mV unless given)
+# under the trip, while the sweep needs as much past it
+proc slack_sweep {trip {slack 0.005}} {
     set ::windows {}
     set ::slack $trip
+    set ::slack_width $slack
     proc ::search::sweep {code temp low high} {
         lappend ::windows [list $code $temp [format %.3f $low] [format %.3f $high]]
-        if {$low > $::slack - 0.005} {
+        if {$low > $::slack - $::slack_width} {
             return [dict create status below]
         }
-        if {$high < $::slack + 0.005} {
+        if {$high < $::slack + $::slack_width} {
             return [dict create status above]
         }
         dict create status ok trip $::slack rising $::slack falling $::slack
@@ -211,13 +212,31 @@ test hold-process "the hold follows the process and falls with temperature" -set
     fresh ss
 } -body {
     lmap temp {0 27 70} {format %.4f [search::hold_time $temp]}
-} -result {0.2420 0.0540 0.0050}
+} -result {60.0000 4.0000 0.3000}
 
-test hold-shortest "a fast corner still holds 2 ms" -setup {
+test hold-between "between two temperatures of the table the time is exponential in temperature" -setup {
+    fresh
+} -body {
+    format %.4f [search::hold_time 13.5]
+} -result 0.4899
+
+test hold-beyond "above 70 C the piece from 27 to 70 C goes on" -setup {
+    fresh
+} -body {
+    format %.6f [search::hold_time 91.5]
+} -result 0.006325
+
+test hold-shortest "a fast corner above the table still holds 2 ms" -setup {
     fresh ff
 } -body {
-    search::hold_time 70
+    search::hold_time 120
 } -result 0.002
+
+test hold-garbled-temperature "a temperature that is not a number stops the bench" -setup {
+    fresh
+} -body {
+    search::hold_time warm
+} -returnCodes error -result {search: temperature 'warm' is not a number}
 
 test hold-unknown-process "a process with no settling time stops the bench" -setup {
     fresh nokit
@@ -378,15 +397,15 @@ test sweep-window-down "a window sweep returns 50 mV below the window's foot" -s
     format %.3f [lindex [dict get $::run points] end]
 } -result 1.550
 
-test sweep-supply "ramp to the foot, hold to 13 ms, up at 0.1 mV/us, 50 us at the top, down at the same rate" -setup {
+test sweep-supply "ramp to the foot, hold to 201 ms, up at 0.1 mV/us, 50 us at the top, down at the same rate" -setup {
     fresh
     capture_simulate
 } -body {
     catch {search::sweep 8 27 1.60 1.68}
-    set read [lmap time {1e-3 0.013 0.0134 0.0138 0.01385 0.0145} {format %.4f [supply_at $time]}]
+    set read [lmap time {1e-3 0.201 0.2014 0.2018 0.20185 0.2025} {format %.4f [supply_at $time]}]
     set points [dict get $::run points]
     list {*}$read [format %.5f [lindex $points end-1]] [format %.3f [lindex $points end]]
-} -result {1.6000 1.6000 1.6400 1.6800 1.6800 1.6150 0.01515 1.550}
+} -result {1.6000 1.6000 1.6400 1.6800 1.6800 1.6150 0.20315 1.550}
 
 test sweep-corners "corners no further apart than the sweep interval from the hold's end" -setup {
     fresh
@@ -399,7 +418,7 @@ test sweep-corners "corners no further apart than the sweep interval from the ho
         set widest [expr {max($widest, $later - $earlier)}]
     }
     list [format %.4f [lindex $times 2]] [expr {$widest <= $search::sweep_interval * (1 + 1e-6)}] [expr {$widest >= $search::sweep_interval * 0.5}]
-} -result {0.0130 1 1}
+} -result {0.2010 1 1}
 
 test sweep-run "a sweep names its code, temperature and centre and steps a 150th of the run" -setup {
     fresh
@@ -407,7 +426,16 @@ test sweep-run "a sweep names its code, temperature and centre and steps a 150th
 } -body {
     catch {search::sweep 8 27 1.60 1.68}
     list [dict get $::run name] [dict get $::run code] [format %.4g [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3g [dict get $::run longest]] [dict get $::run saves]
-} -result {trip_c08_t27_1640.0 8 0.01515 0.000101 0.000101 {}}
+} -result {trip_c08_t27_1640.0 8 0.2031 0.00135 0.00135 {}}
+
+test sweep-longer-hold "a hold ten times longer keeps the longest step of the plain run" -setup {
+    fresh
+    capture_simulate
+} -body {
+    set search::hold_factor 10.0
+    catch {search::sweep 8 27 1.60 1.68}
+    list [dict get $::run name] [format %.5f [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3g [dict get $::run longest]]
+} -result {trip_c08_t27_1640.0_hold10x 2.00315 0.00135 0.00135}
 
 test sweep-cold-start "a sweep at ss and 0 C starts after the longer hold" -setup {
     fresh ss
@@ -415,7 +443,7 @@ test sweep-cold-start "a sweep at ss and 0 C starts after the longer hold" -setu
 } -body {
     catch {search::sweep 8 0 1.60 1.68}
     format %.4f [lindex [dict get $::run points] 4]
-} -result 0.2430
+} -result 60.0010
 
 # tester
 
@@ -457,7 +485,7 @@ test tester-run "one run to the last code's settle, kept for the next call" -set
     search::tester 27 {vsel}
     search::tester 27
     set ::runs
-} -output "tester_pulses = 0\nnote: tester at 27 C read RSTN 1111111100000000 for codes 0 to 15, pair 7 and 8\n" -result {{tester_t27 0.016 vsel}}
+} -output "tester_pulses = 0\nnote: tester at 27 C read RSTN 1111111100000000 for codes 0 to 15, pair 7 and 8\n" -result {{tester_t27 0.204 vsel}}
 
 test tester-all-low "every code reading low gives codes 0 and 1" -setup {
     fresh
@@ -468,68 +496,83 @@ test tester-all-low "every code reading low gives codes 0 and 1" -setup {
 
 # trip windows
 
-test trip-below "a trip below the window moves it two half-heights down, then centres on it" -setup {
+test trip-below "a trip below the window moves it one and a half half-heights down, then centres on it" -setup {
     fresh
     ladder_sweeps [linear 1.40 0.03]
 } -body {
     list [format %.4f [search::trip 3 27 1.62]] [lows]
-} -result {1.4900 {1.580 1.500 1.420 1.450}}
+} -result {1.4900 {1.580 1.520 1.460 1.450}}
 
-test trip-above "a trip above the window moves it two half-heights up, then centres on it" -setup {
+test trip-above "a trip above the window moves it one and a half half-heights up, then centres on it" -setup {
     fresh
     ladder_sweeps [linear 1.40 0.05]
 } -body {
     list [format %.4f [search::trip 7 27 1.62]] [lows]
-} -result {1.7500 {1.580 1.660 1.740 1.710}}
+} -result {1.7500 {1.580 1.640 1.700 1.710}}
 
-test trip-turn-down "above, then below: the window between the two" -setup {
+test trip-overlap-up "a trip just above the window lies a quarter of the window inside the next one" -setup {
     fresh
     slack_sweep 1.662
 } -body {
     list [search::trip 9 27 1.62] [lows]
-} -result {1.662 {1.580 1.660 1.620}}
+} -result {1.662 {1.580 1.640 1.622}}
 
-test trip-turn-up "below, then above: the window between the two" -setup {
+test trip-overlap-down "a trip just below the window lies a quarter of the window inside the next one" -setup {
     fresh
     slack_sweep 1.578
 } -body {
     list [search::trip 9 27 1.62] [lows]
-} -result {1.578 {1.580 1.500 1.540}}
+} -result {1.578 {1.580 1.520 1.538}}
+
+# windows that overlap by a quarter turn only where the trip needs more slack than the overlap
+test trip-turn-down "above, then below: the window between the two" -setup {
+    fresh
+    slack_sweep 1.652 0.015
+} -body {
+    list [search::trip 9 27 1.62] [lows]
+} -result {1.652 {1.580 1.640 1.610}}
+
+test trip-turn-up "below, then above: the window between the two" -setup {
+    fresh
+    slack_sweep 1.588 0.015
+} -body {
+    list [search::trip 9 27 1.62] [lows]
+} -result {1.588 {1.580 1.520 1.550}}
 
 test trip-floor "a window clipped at 1.22 V still finds a trip at its centre" -setup {
     fresh
     ladder_sweeps [linear 1.24 0.03]
 } -body {
     list [format %.4f [search::trip 0 27 1.30]] [spans]
-} -result {1.2400 {1.260-1.340 1.220-1.260}}
+} -result {1.2400 {1.260-1.340 1.220-1.280}}
 
 test trip-ceiling "windows stop at 2.2 V" -setup {
     fresh
     ladder_sweeps [linear 1.715 0.03]
 } -body {
     list [format %.4f [search::trip 15 27 2.10]] [spans]
-} -result {2.1650 {2.060-2.140 2.140-2.200 2.125-2.200}}
+} -result {2.1650 {2.060-2.140 2.120-2.200 2.125-2.200}}
 
 test trip-under-floor "a trip under 1.22 V fails at the floor and lists the windows" -setup {
     fresh
     ladder_sweeps [linear 1.10 0.03]
 } -body {
     search::trip 0 0 1.30
-} -returnCodes error -result {search: code 0 at 0 C has no centred trip point in the windows 1.2600 to 1.3400 V below, 1.2200 to 1.2600 V below}
+} -returnCodes error -result {search: code 0 at 0 C has no centred trip point in the windows 1.2600 to 1.3400 V below, 1.2200 to 1.2800 V below}
 
 test trip-over-ceiling "a trip over 2.2 V fails at the ceiling and lists the windows" -setup {
     fresh
     ladder_sweeps [linear 2.50 0.03]
 } -body {
     search::trip 0 70 2.10
-} -returnCodes error -result {search: code 0 at 70 C has no centred trip point in the windows 2.0600 to 2.1400 V above, 2.1400 to 2.2000 V above}
+} -returnCodes error -result {search: code 0 at 70 C has no centred trip point in the windows 2.0600 to 2.1400 V above, 2.1200 to 2.2000 V above}
 
 test trip-attempts "six windows at most" -setup {
     fresh
     ladder_sweeps [linear 1.95 0.03]
 } -body {
     search::trip 0 27 1.30
-} -returnCodes error -result {search: code 0 at 27 C has no centred trip point in the windows 1.2600 to 1.3400 V above, 1.3400 to 1.4200 V above, 1.4200 to 1.5000 V above, 1.5000 to 1.5800 V above, 1.5800 to 1.6600 V above, 1.6600 to 1.7400 V above}
+} -returnCodes error -result {search: code 0 at 27 C has no centred trip point in the windows 1.2600 to 1.3400 V above, 1.3200 to 1.4000 V above, 1.3800 to 1.4600 V above, 1.4400 to 1.5200 V above, 1.5000 to 1.5800 V above, 1.5600 to 1.6400 V above}
 
 test trip-no-centre "a code with no centre names its code and temperature" -setup {
     fresh
@@ -822,7 +865,7 @@ test best-all-low "every code reading low: codes 0 and 1 swept, code 0 chosen" -
     ladder_sweeps [linear 1.70 0.03]
 } -body {
     list [search::best_code 1.62 27] [llength $::windows] [lsort -integer -unique [swept_codes]]
-} -result {0 4 {0 1}}
+} -result {0 5 {0 1}}
 
 test best-all-high "every code reading high: codes 14 and 15 swept, code 15 chosen" -setup {
     fresh
@@ -871,7 +914,7 @@ test trip-read-then-below "a window after a reading that finds the trip below mo
     }
 } -body {
     list [format %.4f [search::trip 7 27 1.62]] $::windows
-} -result {1.6205 {1.620 1.700 1.620}}
+} -result {1.6205 {1.620 1.700 1.640 1.636}}
 
 test chosen-reports "the chosen code and its trip point are reported and returned" -setup {
     fresh
@@ -918,7 +961,7 @@ test slow-fall-supply "settled at the top until the hold's end, 1 mV/us down to 
     list $wave [format %.4f $start] [format %.3f [supply_at [expr {$start - 5e-6}]]] \
         [format %.3f [supply_at [expr {$start + 100e-6}]]] [format %.3f [supply_at [expr {$start + 300e-6}]]] \
         [format %.2f [expr {([lindex $points end-1] - $start) * 1e6}]] [lindex $points end]
-} -result {wave 0.0130 1.800 1.700 1.500 500.00 1.5}
+} -result {wave 0.2010 1.800 1.700 1.500 500.00 1.5}
 
 test slow-fall-rate "2.5 mV/us reaches 1.55 V in 100 us and the bottom in 120 us" -setup {
     fresh
@@ -948,8 +991,8 @@ test slow-fall-run "the run's name and a step of a 1000th of it" -setup {
     capture_simulate
 } -body {
     lassign [search::slow_fall 7 0 1.8 1.0 1.5] wave start
-    list [dict get $::run name] [format %.4f $start] [format %.4g [dict get $::run stop]] [format %.4g [dict get $::run step]]
-} -result {slow_fall_c07_1.8v_1mv_per_us 0.2430 0.2435 0.0002435}
+    list [dict get $::run name] [format %.4f $start] [format %.4f [dict get $::run stop]] [format %.4g [dict get $::run step]]
+} -result {slow_fall_c07_1.8v_1mv_per_us 60.0010 60.0015 0.06}
 
 test slow-fall-no-rate "a rate of 0 mV/us is refused" -setup {
     fresh
@@ -985,15 +1028,15 @@ test ramp-run "a ramp runs one settling hold past its end on steps of a 5000th" 
 } -body {
     search::ramp 7 0 1e-3
     list [dict get $::run name] [format %.5f [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3f [supply_at 0.5e-3]]
-} -result {ramp_c07_1000us 0.24301 4.86e-05 0.990}
+} -result {ramp_c07_1000us 60.00100 0.012 0.990}
 
 test fall-run "a fall runs 200 us past its bottom on steps of a 2000th" -setup {
     fresh
     capture_simulate
 } -body {
     search::fall 7 27 1.5
-    list [dict get $::run name] [format %.6f [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3f [supply_at 0.0130015]]
-} -result {fall_c07_1.8v_1.5v 0.013203 6.6e-06 1.650}
+    list [dict get $::run name] [format %.6f [dict get $::run stop]] [format %.3g [dict get $::run step]] [format %.3f [supply_at 0.2010015]]
+} -result {fall_c07_1.8v_1.5v 0.201203 0.000101 1.650}
 
 test dropout-run "a dropout ramps back at 1.98 V/ms and runs a settling hold past the top" -setup {
     fresh
@@ -1001,7 +1044,7 @@ test dropout-run "a dropout ramps back at 1.98 V/ms and runs a settling hold pas
 } -body {
     lassign [search::dropout 7 27 1.0 1e-3] wave back
     list $wave [format %.6f $back] [format %.5f [dict get $::run stop]] [format %.4g [dict get $::run step]] [format %.3f [supply_at [expr {$back + 0.25e-3}]]]
-} -result {wave 0.014008 0.02650 1.325e-05 1.495}
+} -result {wave 0.202008 0.40250 0.0002013 1.495}
 
 test dropout-fast-run "a fast dropout falls in 0.2 us, stays 10 us at 0 V and is back at 1.98 V 10 us later" -setup {
     fresh
@@ -1019,6 +1062,6 @@ test hold-run "a hold runs two settling holds on steps of a 5000th" -setup {
 } -body {
     search::hold 7 27 1.0 1e-4 1e-3
     list [dict get $::run name] [format %.4f [dict get $::run stop]] [format %.3g [dict get $::run step]]
-} -result {hold_c07_1v 0.0241 4.82e-06}
+} -result {hold_c07_1v 0.4001 8e-05}
 
 cleanupTests

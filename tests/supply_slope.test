@@ -135,13 +135,13 @@ test settle-tt "the chain's settling time at tt and 27 C" -setup {
     set ::env(SIGNOFF_PROCESS) tt
 } -body {
     search::settled 27
-} -match near -result {6e-3 1e-12}
+} -match near -result {0.1 1e-12}
 
-test settle-ss-cold "about 4.5 times longer at 0 C" -setup {
+test settle-ss-cold "fifteen times longer at 0 C than at 27 C" -setup {
     set ::env(SIGNOFF_PROCESS) ss
 } -body {
-    search::settled 0
-} -match near -result {0.12101 1e-4}
+    list [search::settled 0] [search::settled 27]
+} -match pairs -result {30.0 2.0}
 
 test settle-unknown "a process without a settling time" -setup {
     set ::env(SIGNOFF_PROCESS) nokit

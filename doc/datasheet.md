@@ -103,8 +103,11 @@ to 1.5 V at 0.1 V/us.
 
 Tap k lies on node 53 + k of the 83-unit ladder, at (53 + k)/83 of vrefbuf, the buffered copy of
 vref. The trip point of a code is the mean of the VDD levels at which RSTN crosses VDD/2 on a
-rising and a falling sweep at 0.1 mV/us, after power-up and a settling hold. The trip points below
-were measured at 27 C.
+rising and a falling sweep at 0.1 mV/us, after power-up and a settling hold of twice the tap
+chain's settling time: 0.2 s at tt, 4 s at ss and 20 ms at ff at 27 C, and at 0 C 1.2 s, 60 s and
+0.1 s. The taps settle on leakage, so until then the trip point differs from its settled value:
+after a quarter of a second at ss and 0 C code 9 trips about 110 mV higher (Trip points were read
+before the tap chain settled, in doc/notes.md). The trip points below were measured at 27 C.
 
 | code | tap node | tap ratio | trip at tt (V) | trip at ss_cold (V) | trip at ff_hot (V) |
 |---|---|---|---|---|---|
@@ -154,7 +157,7 @@ steps:
 
 1. Drive VDD through at most 100 Ohm and tie the code pins through 10 kOhm, so that they follow
    VDD from 0 V.
-2. Ramp VDD from 0 V to 1.62 V in 1 ms and hold it for 54 ms, twice the settling time of the tap
+2. Ramp VDD from 0 V to 1.62 V in 1 ms and hold it for 4 s, twice the settling time of the tap
    chain at the slow process and 27 C.
 3. Step the code from 0 upwards through the 10 kOhm and read RSTN at the end of each code, held
    for 200 us at tt and ff and 1.8 ms at ss (four settling constants of vsel at 27 C, and at

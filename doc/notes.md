@@ -187,11 +187,22 @@ at ss_cold, out of reach within 20 nA at tt (release_delay and function at ss_co
 
 A trip point is the mean of the rising and falling crossings of RSTN through VDD/2 on a sweep at
 0.1 mV/us in a window 30 mV either side of a centre. The run ramps to the window's foot in 1 ms and
-holds there for twice the chain's settling time at its process and temperature (tt 12 ms at 27 C,
-ss 54 ms at 27 C and 242 ms at 0 C, at least 2 ms), sweeps up, waits 50 us and sweeps down to 30 mV
-under the foot. The sweep has PWL corners every 40 us (4 mV), on which ngspice steps; the rest of
-the run steps on a 150th of its length. Every bench finds the code and the trips it needs itself,
-in its own run folder, and keeps nothing for another bench.
+holds there for twice the tap chain's settling time at its process and temperature, sweeps up,
+waits 50 us and sweeps down to 30 mV under the foot. The settling times are a table at 0, 27 and
+70 C for each process, exponential in temperature between and beyond those points (Trip points were
+read before the tap chain settled, under Failures and fixes), which makes these holds:
+
+| process | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| tt | 1.2 s | 0.2 s | 20 ms |
+| ss | 60 s | 4 s | 0.3 s |
+| ff | 0.1 s | 20 ms | 6 ms |
+
+The sweep has PWL corners every 40 us (4 mV), on which ngspice steps; the rest of the run steps on
+a 150th of its length. Every bench finds the code and the trips it needs itself, in its own run
+folder, and keeps nothing for another bench. The bench settle reads the chosen code's trip again
+after a hold ten times as long, in the window in which it was taken and on the same longest step,
+and the own row trip_settled takes the difference at each corner and at 0, 27 and 70 C.
 
 - Settings, from code 8 at ss_cold and 0 C in a window from 1.44 to 1.52 V (scratch sweeps through
   a probe bench, four runs at once): corners every 5 us with 1000 steps in the hold gave 1.48214 V
@@ -210,7 +221,7 @@ in its own run folder, and keeps nothing for another bench.
 The code is chosen as a tester would choose it. One run ramps VDD to 1.62 V and holds it for the
 settling hold, then the code pins, driven through 10 kOhm from 1.62 V, step from code 0 to code 15.
 Each code is held for four of vsel's settling constants at the run's process and temperature (35 us
-at tt, 0.45 ms at ss and 3 us at ff, at 27 C, with the hold's temperature law) and at least 200 us,
+at tt, 0.45 ms at ss and 3 us at ff, at 27 C, growing e times every 18 K towards 0 C) and at least 200 us,
 and RSTN is read at its end. The first code that reads low and the one under it are the pair around
 1.62 V; where every code reads low the pair is codes 0 and 1, and where every code reads high it is
 codes 14 and 15. Only the pair is swept, in windows centred on 1.62 V, and a code further out only
@@ -280,9 +291,11 @@ the same tap read 1.6355 V in range and 1.6685 V in drift.
 
 ### Supply slope of the chain
 
-The bench supply_slope holds code 8 and powers up to 1.62 V, holds for 32 of the chain's settling
-times (192 ms at tt, 3.9 s at ss_cold, at least 10 ms), steps VDD to 1.98 V in 5 us, holds for four
-settling times, steps back to 1.62 V and holds again. Each node is read at the end of each hold, and
+The bench supply_slope holds code 8 and powers up to 1.62 V, holds for four of the chain's settling
+times (0.4 s at tt, 120 s at ss_cold, 12 ms at ff_hot, at least 10 ms), steps VDD to 1.98 V in 5 us,
+holds for four settling times, steps back to 1.62 V and holds again. Until the settling times were
+retaken (Trip points were read before the tap chain settled) the power-up took 32 of the earlier,
+shorter ones (192 ms at tt, 3.9 s at ss_cold), and the tables below come from those runs. Each node is read at the end of each hold, and
 its drift over the last quarter of the hold is printed beside it. The row vsel_slope takes the
 larger of the two steps' slopes against rule 5's 10 mV/V. Code 8's column lies mid-ladder with a
 neighbour either side, so the selected column's excess over its neighbours' mean shows the off
@@ -1208,6 +1221,50 @@ so the trip sits up to about 37 mV low meanwhile. A hold 30 mV under the trip ta
 64 to 250 us after the ramp (scratch, the present circuit, code 1). That lies inside the 50 mV that the start-up row
 allows, and the row hold_under_trip judges RSTN only while VDD lies 50 mV or more under the trip.
 Its cause is the ladder's start against its DC (tap_start).
+
+### Trip points were read before the tap chain settled
+
+Every trip was read after the window's foot had been held for twice a settling time of 6 ms at
+tt, 27 ms at ss and 0.6 ms at ff, at 27 C, growing e times every 18 K towards 0 C, at least 2 ms.
+The ladder's taps settle far more slowly, with a tail that leakage sets. Runs held at the foot of
+the best code's window, vsel and vdiv saved, at each process and 0, 27 and 70 C (scratch, core
+extracted, signoff's start-up file), put vsel - vdiv at the end of the old hold away from its level
+at the end of the run by:
+
+| process | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| tt | -1.62 mV (0.054 s, run 6 s) | -2.14 mV (12 ms, run 2 s) | -0.96 mV (2 ms, run 0.5 s) |
+| ss | +26.80 mV (0.24 s, run 600 s) | +1.25 mV (54 ms, run 20 s) | +5.06 mV (5 ms, run 1 s) |
+| ff | -4.82 mV (5.4 ms, run 2 s) | -2.84 mV (2 ms, run 0.6 s) | -0.01 mV (2 ms, run 0.2 s) |
+
+The trip moves about five times as much. At ss and 0 C the taps fall for about a minute with a time
+constant near 10 s (tap 9 from 317 mV at 1 s to 294 mV at 60 s, scratch), so code 9's trip there fell
+from 1.6280 V after the old hold of 0.24 s to 1.5186 V after 60 s (sim settle at ss_cold, 0 C).
+The own row trip_settled (bench settle) reads the chosen code's trip after the hold and after ten
+times the hold in the same window; with the old holds it read 11.06 mV at tt and 27 C (1.6089 V
+against 1.6199 V) and 13.26 mV at ff_hot and 27 C (1.6064 V against 1.6197 V, sim settle).
+
+Fix: the settling times are a table at 0, 27 and 70 C for each process, exponential in temperature
+between those points, with the holds in Trip measurement (above). At the end of each hold vsel - vdiv
+lies within 0.05 mV of its level at the end of the same runs (0.009 mV at ss and 0 C). sim settle
+at tt and 27 C then read 1.6200 V and 1.6202 V after 0.2 s and 2 s (0.15 mV), and at ss_cold and 0 C 1.5186 V and
+1.5183 V after 60 s and 600 s (0.25 mV).
+
+A first run of the new bench at ss_cold and 0 C read 2.32 mV (1.51856 V after 60 s, 1.52088 V
+after 600 s), because the longest step was a 150th of each run, 0.4 s and 4 s. Reruns of the
+bench's deck (scratch, signoff's start-up file) gave 1.51860 V after 120 s and 1.51885 V after
+600 s on 0.4 s steps, and after 60 s 1.52069 V on 4 s steps, 1.51975 V on 0.1 s and 1.52094 V on
+0.04 s. A longer hold now keeps the plain run's longest step. The trip at ss and 0 C thus depends
+on the step by about 2 mV, which is the numerical uncertainty of the figures there. The power-up of
+supply_slope, 32 of the old settling times, is now four of the new ones.
+
+On the long holds a window whose foot lies just under the trip runs for many minutes at ss and
+0 C, because the comparator then hovers near balance through the whole hold: code 9 in a window
+from 1.5172 V (trip 1.5186 V) took 9.5 minutes against half a minute in a window centred on the
+trip, and code 14 in a window from 1.663 V, after one that read it above 1.663 V, ran for over 25
+minutes (sim settle and sim range at ss_cold, 0 C). A window that misses the trip moved two
+half-heights, so its successor's foot lay on the old top; it now moves one and a half, and the two
+overlap by a quarter of the window.
 
 ### Open: the trip point falls on a slow supply fall
 
