@@ -111,26 +111,26 @@ before the tap chain settled, in doc/notes.md). The trip points below were measu
 
 | code | tap node | tap ratio | trip at tt (V) | trip at ss_cold (V) | trip at ff_hot (V) |
 |---|---|---|---|---|---|
-| 0 | 53 | 0.6386 | 1.4095 | 1.3971 | 1.4751 |
-| 1 | 54 | 0.6506 | 1.4378 | 1.4213 | 1.5079 |
-| 2 | 55 | 0.6627 | 1.4662 | 1.4455 | 1.5407 |
-| 3 | 56 | 0.6747 | 1.4946 | 1.4699 | 1.5735 |
-| 4 | 57 | 0.6867 | 1.5231 | 1.4942 | 1.6064 |
-| 5 | 58 | 0.6988 | 1.5516 | 1.5185 | 1.6394 |
-| 6 | 59 | 0.7108 | 1.5802 | 1.5427 | 1.6724 |
-| 7 | 60 | 0.7229 | 1.6090 | 1.5670 | 1.7054 |
-| 8 | 61 | 0.7349 | 1.6377 | 1.5912 | 1.7385 |
-| 9 | 62 | 0.7470 | 1.6664 | 1.6152 | 1.7715 |
-| 10 | 63 | 0.7590 | 1.6954 | 1.6390 | 1.8047 |
-| 11 | 64 | 0.7711 | 1.7244 | 1.6634 | 1.8379 |
-| 12 | 65 | 0.7831 | 1.7535 | 1.6868 | 1.8711 |
-| 13 | 66 | 0.7952 | 1.7825 | 1.7106 | 1.9042 |
-| 14 | 67 | 0.8072 | 1.8118 | 1.7337 | 1.9375 |
-| 15 | 68 | 0.8193 | 1.8411 | 1.7573 | 1.9707 |
+| 0 | 53 | 0.6386 | 1.4196 | 1.3812 | 1.4890 |
+| 1 | 54 | 0.6506 | 1.4481 | 1.4062 | 1.5216 |
+| 2 | 55 | 0.6627 | 1.4767 | 1.4315 | 1.5543 |
+| 3 | 56 | 0.6747 | 1.5053 | 1.4568 | 1.5869 |
+| 4 | 57 | 0.6867 | 1.5339 | 1.4820 | 1.6196 |
+| 5 | 58 | 0.6988 | 1.5626 | 1.5074 | 1.6523 |
+| 6 | 59 | 0.7108 | 1.5913 | 1.5326 | 1.6850 |
+| 7 | 60 | 0.7229 | 1.6200 | 1.5581 | 1.7177 |
+| 8 | 61 | 0.7349 | 1.6489 | 1.5834 | 1.7504 |
+| 9 | 62 | 0.7470 | 1.6776 | 1.6090 | 1.7831 |
+| 10 | 63 | 0.7590 | 1.7066 | 1.6342 | 1.8158 |
+| 11 | 64 | 0.7711 | 1.7353 | 1.6598 | 1.8488 |
+| 12 | 65 | 0.7831 | 1.7643 | 1.6853 | 1.8813 |
+| 13 | 66 | 0.7952 | 1.7933 | 1.7109 | 1.9141 |
+| 14 | 67 | 0.8072 | 1.8221 | 1.7364 | 1.9467 |
+| 15 | 68 | 0.8193 | 1.8512 | 1.7621 | 1.9795 |
 
-Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of b57ad9f. The steps
-run 28.30 to 29.32 mV at tt, 23.18 to 24.43 mV at ss and 32.79 to 33.25 mV at ff. The best code is
-11.0 mV low at tt, 4.8 mV low at ss and 13.6 mV low at ff. The rows monotonic, step and code_range
+Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 1440703. The steps
+run 28.51 to 29.00 mV at tt, 25.08 to 25.70 mV at ss and 32.51 to 32.94 mV at ff. The best code is
+0.02 mV low at tt, 11.0 mV low at ss and 0.4 mV low at ff. The rows monotonic, step and code_range
 judge the steps at the corners' own temperatures.
 
 ![trip against code](trim.png)
@@ -141,12 +141,13 @@ figures of the row drift.
 
 | corner and best code | trip at 0 C | trip at 27 C | trip at 70 C |
 |---|---|---|---|
-| tt, code 7 | 1.6209 V | 1.6089 V | 1.6025 V |
-| ss_cold, code 9 | 1.6280 V | 1.6154 V | 1.5980 V |
-| ff_hot, code 4 | 1.6002 V | 1.6064 V | 1.5979 V |
+| tt, code 7 | 1.6283 V | 1.6200 V | 1.6070 V |
+| ss_cold, code 9 | 1.5194 V | 1.6090 V | 1.5709 V |
+| ff_hot, code 4 | 1.6261 V | 1.6196 V | 1.5979 V |
 
-Runs: the drift bench at each corner in the clean-clone CI of b57ad9f. Each run measures its own
-trip points, so the figures at 27 C differ from the code table by up to 0.3 mV.
+Runs: the drift bench at each corner in the clean-clone CI of 1440703. Each run measures its own
+trip points; the figures at 27 C equal the code table's within 0.1 mV. At ss_cold the settled tap
+chain puts the trip at 0 C 89.5 mV under that at 27 C, and the row drift is not met there.
 
 ![trip against temperature](drift.png)
 
