@@ -292,3 +292,8 @@ run outside the repository that the design notes describe.
      - The window followed the reference, missing 1.62 V at ff, 0 C and ss, 70 C.
      - Narrow over wide divider diodes add a process offset. Selector pmos are lvt, its bus 0.32 pF.
      - 101 to 186 mV in sim range.
+   * - TS1
+     - major
+     - Trips were read after holds of 2 to 242 ms, while the taps settle for up to a minute.
+     - Holds from settling times tabled per process at 0, 27 and 70 C.
+     - trip_settled: at most 0.38 mV (clean-clone CI).

@@ -84,7 +84,8 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of b57ad9f with an empty HOME (every configuration
+Figures from `bash .ci/run` on a clean clone of 971b83a with an empty HOME (dewtrip SIGNOFF FAIL
+on hold_under_trip at ss_cold alone, which the pending list now holds; the other configurations
 SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
 and the other blocks from their schematics. Every trip is read in windows centred on it, and every
 bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open stand in
@@ -94,43 +95,44 @@ bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open
 |---|---|---|---|---|---|
 | function_typical | 1.30 to 1.95 V | 1.7700 V | - | - | met |
 | function | 1.30 to 1.95 V | 1.7700 V | 1.9789 V | 1.7457 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6090 V | 1.6152 V | 1.6065 V | met |
-| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 168.0 / 186.1 mV | 133.1 / 101.0 mV | 118.4 / 119.8 mV | met |
-| untrimmed_in_range_mismatch | at least 0 mV | 78.9 to 201.4 mV, 30 samples | - | - | met |
-| untrimmed_in_range on the schematic (0 C / 70 C) | at least 0 mV | 81.2 / 156.3 mV | 120.6 / 151.9 mV | 35.9 / 119.7 mV | met (sim range --schematic) |
-| monotonic | at least 0 mV | 28.3 mV | 21.8 mV | 32.5 mV | met |
-| step | at most 30 mV | 29.3 mV | 28.1 mV | 32.8 mV | open (ff_hot) |
-| code_range | at least 420 mV | 431.6 mV | 370.3 mV | 489.2 mV | open (ss_cold) |
-| drift | at most 50 mV | 18.4 mV | 30.0 mV | 8.6 mV | met |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6200 V | 1.6090 V | 1.6196 V | met |
+| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 162.6 / 185.7 mV | 41.4 / 82.3 mV | 92.0 / 119.7 mV | met |
+| untrimmed_in_range_mismatch | at least 0 mV | 50.5 to 181.3 mV, 30 samples | - | - | met |
+| untrimmed_in_range on the schematic (0 C / 70 C) | at least 0 mV | 81.2 / 156.3 mV | 120.6 / 151.9 mV | 35.9 / 119.7 mV | met (sim range --schematic on the earlier holds, not run again) |
+| monotonic | at least 0 mV | 28.5 mV | 25.8 mV | 32.5 mV | met |
+| step | at most 30 mV | 29.0 mV | 29.6 mV | 32.8 mV | open (ff_hot) |
+| code_range | at least 420 mV | 431.5 mV | 412.7 mV | 489.2 mV | open (ss_cold) |
+| drift | at most 50 mV | 21.2 mV | 89.5 mV | 28.2 mV | open (ss_cold) |
 | startup_glitch (10 us / 1 ms) | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | met |
-| release_delay | at most 100 mV | 136.4 mV | 351.8 mV | 16.9 mV | open |
-| brownout_delay | at most 50 us | 15.1 us | 19.3 us | 7.7 us | met |
+| release_delay | at most 100 mV | 125.3 mV | 460.6 mV | 16.9 mV | open |
+| brownout_delay | at most 50 us | 14.6 us | 68.7 us | 7.7 us | open (ss_cold) |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
 | bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
 | supply_current | at most 20 nA | 16.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 16.96 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 18.4 mV | 30.0 mV | 8.6 mV | stretch, missed (ss_cold) |
+| drift_stretch | at most 25 mV | 21.2 mV | 89.5 mV | 28.2 mV | stretch, missed (ss_cold, ff_hot) |
 | hold_low (own row) | at most 150 mV | 0.42 mV | 0.54 mV | 0.45 mV | met |
-| sag_delay (own row) | at most 50 us | 5.0 to 6.5 us | 7.0 to 15.2 us | 7.3 to 7.8 us | met |
+| sag_delay (own row) | at most 50 us | 5.1 to 6.6 us | 5.9 to 14.1 us | 7.3 to 7.8 us | met |
 | vsel_coupling (own row) | at most 2% | 1.39 / 1.47% | 1.26 / 1.32% | 1.65 / 1.53% | met |
-| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.002 mV | met |
-| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.50 / 0.48 mV | 0.62 / 0.59 / 0.55 mV | 0.45 / 0.45 / 0.44 mV | met |
-| fast_return_low (own row) | at most 150 mV | 0.013 mV | 0.013 mV | 0.014 mV | met |
-| vsel_slope (own row, rule 5) | at most 10 mV/V | 8.65 mV/V | 9.99 mV/V | 12.05 mV/V | open (ff_hot) |
-| fall_trip (own row) | at most 25 mV | 8.8 mV | 60.6 mV | -2.1 mV | open (ss_cold) |
+| dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.001 mV | met |
+| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.51 / 0.49 mV | 0.57 / 1469.4 / 1439.4 mV | 0.45 / 0.45 / 0.44 mV | open (ss_cold) |
+| fast_return_low (own row) | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | met |
+| vsel_slope (own row, rule 5) | at most 10 mV/V | 8.52 mV/V | 7.54 mV/V | 12.05 mV/V | open (ff_hot) |
+| fall_trip (own row) | at most 25 mV | 8.1 mV | 74.7 mV | -2.1 mV | open (ss_cold) |
+| trip_settled (own row, 0 / 27 / 70 C) | at most 1 mV | 0.31 / 0.14 / 0.03 mV | 0.38 / 0.22 / 0.03 mV | 0.06 / 0.04 / 0.00 mV | met |
 | code_change_pulses (own row) | 0 | 0 | 0 | 0 | met |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
 | copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | open |
-| model_agreement (model) | at most 10 mV | 2.06 mV | 5.99 mV | 1.06 mV | met |
+| model_agreement (model) | at most 10 mV | 1.83 mV | 1.24 mV | 1.06 mV | met |
 | logic_bench (model and decoder) | 0 | 0 | - | - | met |
 | logic_reset (model and decoder) | 0 | 0 | - | - | met |
 | flow_setup_slack (ss_n40C_1v60, routed) | at least 0 ns | 2.357 ns | - | - | met |
 | flow_hold_slack (ff_n40C_1v95, routed) | at least 0 ns | 0.252 ns | - | - | met |
 | flow_violations (router, antenna, KLayout) | 0 | 0 | - | - | met |
 
-At code 8 and 27 C the trip is 1.5912 V at ss, 1.6377 V at tt and 1.7385 V at ff (CI's trim
-runs at 27 C), a corner ratio of 1.093 ff over ss, where the reference alone gives about 1.25,
+At code 8 and 27 C the trip is 1.5834 V at ss, 1.6489 V at tt and 1.7504 V at ff (CI's trim
+runs at 27 C), a corner ratio of 1.105 ff over ss, where the reference alone gives about 1.25,
 because the divider's offset follows the reference. In that run the tester's code is the nearest
 of the sixteen trips at 27 C at every corner. Every planted fault was caught in that run:
 divider_wide_diode_thrice and comparator_short_input by spec:function_typical, decoder_no_enable by
@@ -156,14 +158,14 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
-`.ci/run` took 4125 s (69 minutes) on a clean clone of b57ad9f with an empty HOME on the eight-core
-design machine, with eight benches at once, above the 30 minutes aimed at. Six scratch range runs
-at the lowest priority shared the machine for about its first 40 minutes. Every bench chooses its
-code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
-and two or three sweeps before its own run. The longest command bench runs were the trim at ss_cold
-and 0 C (9.8 minutes), the model at ss_cold (9.3 minutes), the trim at ss_cold and 27 C
-(8.4 minutes) and the hold at ss_cold (8.3 minutes), all under a third of signoff's 30-minute
-limit.
+`.ci/run` took 7822 s (130 minutes) on a clean clone of 971b83a with an empty HOME on the eight-core
+design machine, with eight benches at once, far above the 30 minutes aimed at. Every bench chooses
+its code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at
+27 C and two or three sweeps before its own run, and each sweep first holds the tap chain until it
+has settled: 0.2 s at tt and 27 C, 60 s at ss and 0 C. A window whose foot lies just under the
+trip at ss and 0 C keeps the comparator near balance through that minute, and such a run takes 10
+to 25 minutes. The longest command bench runs were the hold at ss_cold (31.4 minutes), the hold_under runs at ss_cold (26.8 to 28.6 minutes) and the settle run at ss_cold and 0 C (24.5 minutes). The whole-circuit command benches
+allow 90 minutes a run (minutes = 90 in signoff/dewtrip.toml) against signoff's default of 30.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl`,
 `tclsh spice/duplicator.tcl` and `tclsh spice/divider.tcl`. The first three also write the

@@ -1128,12 +1128,14 @@ and 70 C).
 
 ### The release time at ss_cold moved with the step
 
-The ramp bench now holds for one settling time after the ramp (242 ms at ss_cold) on steps of a
-5000th of the run, where it held for two on a 20000th. Its rows did not move (startup_glitch 0.37 mV
-and release_delay 316.0 mV at ss_cold), but RSTN's release at ss_cold came at 48.7 ms instead of
-60.5 ms: with at most 49 us a step the settled flag's slow timer runs fast. Not fixed yet; the
-datasheet quotes the 24 us run, and the next change to the ramp bench should step on at most 24 us
-after the ramp at ss_cold, or show the release time converged with the step.
+The ramp bench held for one settling time after the ramp (then 242 ms at ss_cold) on steps of a
+5000th of the run, where it had held for two on a 20000th. Its rows did not move (startup_glitch
+0.37 mV and release_delay 316.0 mV at ss_cold), but RSTN's release at ss_cold came at 48.7 ms
+instead of 60.5 ms: with at most 49 us a step the settled flag's slow timer runs fast. Not fixed
+yet. Since the settling hold at ss_cold became 60 s (Trip points were read before the tap chain
+settled), the bench steps on up to 12 ms after its first millisecond past the ramp there, and read
+61.7 ms (clean-clone CI of 971b83a), a figure known only to about that step. The ramp bench should
+step on at most 24 us after the ramp at ss_cold, or show the release time converged with the step.
 
 ### The bias bench's ramp parameter
 
@@ -1265,6 +1267,26 @@ trip, and code 14 in a window from 1.663 V, after one that read it above 1.663 V
 minutes (sim settle and sim range at ss_cold, 0 C). A window that misses the trip moved two
 half-heights, so its successor's foot lay on the old top; it now moves one and a half, and the two
 overlap by a quarter of the window.
+
+On the settled chain (clean-clone CI of 971b83a, core extracted) the best codes stay 7, 9 and 4,
+and their trips at 27 C read 1.6200, 1.6090 and 1.6196 V (1.6090, 1.6152 and 1.6065 V before). At
+ss_cold the settled taps at 0 C lie far lower than at 27 C: code 9 trips at 1.5194 V at 0 C,
+1.6090 V at 27 C and 1.5709 V at 70 C, so drift reads 89.5 mV there (21.2 mV at tt, 28.2 mV at
+ff_hot), and the brown-out fall from 1.8 V to 1.5 V ends only 19 mV under the trip, so
+brownout_delay reads 68.7 us at ss_cold against 50 us. Both rows, met on the unsettled readings
+(30.0 mV and 19.3 us), stand open. code_range at ss_cold rose from 370.3 to 412.7 mV, because
+the steps at ss and 0 C now run 25.8 to 29.6 mV; the reading that put it out of reach together
+with step at tt was made on the unsettled trips. untrimmed_in_range at ss_cold and 0 C fell from
+133.1 to 41.4 mV (code 14 at 1.6614 V), and release_delay at ss_cold rose to 460.6 mV because the
+trip it is measured from fell.
+
+hold_under_trip failed at ss_cold in the same CI: 1469.4 mV 50 mV under the settled trip and
+1439.4 mV 80 mV under. The hold bench holds for two settling holds, now 120 s at ss_cold, on steps
+of a 5000th of the run (24 ms) after its first 5 ms, and RSTN went high for one or two of those
+steps at 71 and 215 ms, while the settled flag rises. A scratch rerun of the 80 mV deck for its
+first second showed pulses from 45 to 65 ms and 107 to 141 ms on steps of at most 1 ms, and RSTN
+at 0.000 mV on steps of at most 50 us. The pulses are the steps', not the circuit's. Not fixed yet:
+the hold bench should step finely through the start-up part of the hold, and the row stands open.
 
 ### Open: the trip point falls on a slow supply fall
 
