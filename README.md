@@ -162,9 +162,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 design machine, with eight benches at once, far above the 30 minutes aimed at. Every bench chooses
 its code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at
 27 C and two or three sweeps before its own run, and each sweep first holds the tap chain until it
-has settled: 0.2 s at tt and 27 C, 60 s at ss and 0 C. A window whose foot lies just under the
-trip at ss and 0 C keeps the comparator near balance through that minute, and such a run takes 10
-to 25 minutes. The longest command bench runs were the hold at ss_cold (31.4 minutes), the hold_under runs at ss_cold (26.8 to 28.6 minutes) and the settle run at ss_cold and 0 C (24.5 minutes). The whole-circuit command benches
+has settled: 0.2 s at tt and 27 C, 60 s at ss and 0 C. Where the trip approaches or passes a
+window's foot during that minute, the comparator sits near balance for part of it, and every run
+at ss_cold and 0 C spent 10 to 20 minutes in such a window (the second window of the chosen code). The longest command bench runs were the hold at ss_cold (31.4 minutes), the hold_under runs at ss_cold (26.8 to 28.6 minutes) and the settle run at ss_cold and 0 C (24.5 minutes). The whole-circuit command benches
 allow 90 minutes a run (minutes = 90 in signoff/dewtrip.toml) against signoff's default of 30.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl`,

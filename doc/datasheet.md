@@ -88,8 +88,9 @@ brown-out row's fall ends, and RSTN falls 68.7 us after VDD crosses it, against 
 falling trip depends on the fall's rate and the level it starts from, which the row fall_trip
 judges. At tt and ff_hot RSTN falls within 8.1 mV above the trip or within the 50 us allowance
 below it. At ss_cold it falls 45 to 81 mV under the settled trip, past the allowance on three of
-the four falls (74.7 mV from 1.98 V at 0.1 mV/us, with RSTN falling at 1.4398 V), because the tap
-chain follows its held rails down (vsel_slope, and the plan's review, CR4).
+the four falls (74.7 mV from 1.98 V at 0.1 mV/us, with RSTN falling at 1.4398 V). The plan's
+review (CR4) ties such falls to the tap chain following its held rails down (vsel_slope); that
+reading is not yet checked on the settled chain.
 
 Two paths pull RSTN low when the supply collapses. The detector's sag path pulls its output low once
 VDD falls about 0.6 V below its last peak. An output clamp, fed from the last supply peak held on a
@@ -221,7 +222,7 @@ measurement). Rows with one figure hold at tt alone.
 | function | the same at every corner | 1.30 to 1.95 V | 1.7700 V | 1.9789 V | 1.7457 V | core extracted | not met at ss_cold |
 | trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6200 V | 1.6090 V | 1.6196 V | core extracted | met |
 | untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 162.6 / 185.7 mV | 41.4 / 82.3 mV | 92.0 / 119.7 mV | core extracted | met |
-| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 50.5 to 181.3 mV |  |  | met | | met |
+| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 50.5 to 181.3 mV | | | core extracted | met |
 | monotonic | smallest step between adjacent codes | at least 0 mV | 28.5 mV | 25.8 mV | 32.5 mV | core extracted | met |
 | step | largest step between adjacent codes | at most 30 mV | 29.0 mV | 29.6 mV | 32.8 mV | core extracted | not met at ff_hot |
 | code_range | trip of code 15 less that of code 0 | at least 420 mV | 431.5 mV | 412.7 mV | 489.2 mV | core extracted | not met at ss_cold |
