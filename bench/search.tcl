@@ -55,6 +55,16 @@ namespace eval search {
     variable sweep_interval 40e-6
     variable hold_steps 150.0
 
+    # PWL corners through the start-up part of every run whose RSTN is read from a power-up (ramp,
+    # hold, dropout). Elsewhere ngspice takes the longest step allowed, which its error control does
+    # not shorten: on the 80 mV hold under the trip at ss and 0 C, RSTN pulsed high from 45 to 118 ms
+    # on steps of 0.5 ms and stayed under 3 nV on steps of 250, 100 and 50 us (runs of 0.4 s,
+    # scratch, doc/notes.md). ngspice cuts its step at every corner, so on corners 100 us apart the
+    # longest step was 53 us (RSTN at most 2.2 nV). The span is twice the last pulse seen there, at
+    # every corner
+    variable startup_span 0.3
+    variable startup_corner 100e-6
+
     # the typical step between codes at each process, for the first window of a code far from those
     # measured (trim and range at the corners, about 28, 26 and 30 mV)
     variable steps [dict create tt 0.028 ss 0.026 ff 0.030]
@@ -318,6 +328,14 @@ proc search::dense {points from to interval} {
     return $result
 }
 
+# PWL corners through the start-up span that begins at a power-up, up to the run's end
+
+proc search::startup {points from stop} {
+    variable startup_span
+    variable startup_corner
+    dense $points $from [expr {min($stop, $from + $startup_span)}] $startup_corner
+}
+
 # one window: ramp to the window's foot, hold, sweep up to its top and back down below the foot
 
 proc search::sweep {code temp low high} {
@@ -504,8 +522,13 @@ proc search::centre_shift {} {
 }
 
 # the first window's centre: the line through the trips known at this temperature (the process's
-# typical step from a lone one), else the code's trip or first reading at 27 C, else the tester's
-# reads at this temperature with the typical step
+# typical step from a lone one), else at 27 C the code's trip or first reading there, else the
+# tester's reads at this temperature with the typical step. Away from 27 C the tester at the run's
+# own temperature is run rather than the 27 C trip taken: at ss and 0 C the settled trip lies up to
+# 90 mV under the 27 C one, so the first window missed and the second's foot came to lie 13 mV over
+# the trip, which then fell through the foot 18 s into the minute's hold; the comparator crossing
+# at the slow pace of the chain took 17 of a search's 19 minutes (sim settle at ss_cold and 0 C).
+# The tester's reads put the window within about half a step of the trip
 
 proc search::centre {code temp} {
     variable trips
@@ -527,10 +550,7 @@ proc search::centre {code temp} {
         lassign [lindex $known 0] c0 t0
         return [expr {$t0 + $step * ($code - $c0)}]
     }
-    if {[info exists trips(27,$code)]} {
-        return $trips(27,$code)
-    }
-    if {[info exists readings_of(27,$code)]} {
+    if {$temp == 27 && [info exists readings_of(27,$code)]} {
         return [lindex $readings_of(27,$code) end 1]
     }
     tester_centre $code $temp
@@ -632,11 +652,13 @@ proc search::report {name value} {
 
 # start-up ramp from 0 V to 1.98 V, held at the top for a settling hold, so a release that waits
 # for the reference side at ss and 0 C is still seen. The hold runs on steps of a 5000th of the run
+# after the start-up span
 
 proc search::ramp {code temp seconds} {
     set stop [expr {$seconds + max(1e-3, [hold_time $temp])}]
     set step [expr {min($seconds / 200.0, 1e-6)}]
     set points [dense [dense [list 0 0 $seconds 1.98 $stop 1.98] 0 $seconds $step] $seconds [expr {$seconds + 1e-3}] 2e-6]
+    set points [startup $points 0 $stop]
     simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp $points $stop [expr {max($step, $stop / 5000.0)}]
 }
 
@@ -691,6 +713,7 @@ proc search::dropout {code temp bottom length {fall ""} {rise ""}} {
     set stop [expr {$top + max(1e-3, [hold_time $temp])}]
     set points [list 0 0 $ramp 1.8 $start 1.8 $low $bottom $back $bottom $top 1.98 $stop 1.98]
     set points [dense $points [expr {$start - 10e-6}] [expr {$top + 0.5e-3}] [expr {min(2e-6, $rise / 10.0)}]]
+    set points [startup $points $back $stop]
     set name [format "dropout_c%02d_%gv_%gus" $code $bottom [expr {$rise * 1e6}]]
     set wave [simulate $name $code $temp $points $stop [expr {max(2e-6, $stop / 2000.0)}]]
     list $wave $back
@@ -701,5 +724,6 @@ proc search::dropout {code temp bottom length {fall ""} {rise ""}} {
 proc search::hold {code temp level seconds length} {
     set stop [expr {$seconds + max($length, 2 * [hold_time $temp])}]
     set points [dense [list 0 0 $seconds $level $stop $level] 0 [expr {min($stop, 5e-3)}] 2e-6]
+    set points [startup $points 0 $stop]
     simulate [format "hold_c%02d_%gv" $code $level] $code $temp $points $stop [expr {max(1e-6, $stop / 5000.0)}]
 }

@@ -804,13 +804,22 @@ test centre-one "one known trip and the process's typical step" -setup {
     set read
 } -result {1.6940 1.5540 1.6880 1.5580 1.7000 1.5500}
 
-test centre-from-27 "no trip known at the temperature: the code's trip at 27 C" -setup {
+test centre-from-27 "at 27 C with no trip known: the code's first reading there" -setup {
+    fresh
+    fake_tester 7 8
+    set ::search::readings_of(27,10) {{1.62 1.6925 1.59 1.65} {1.6925 1.70 1.6625 1.7225}}
+} -body {
+    list [search::centre 10 27] $::tester_temps
+} -result {1.70 {}}
+
+test centre-away-from-27 "away from 27 C the tester at that temperature, not the 27 C trip or reading" -setup {
     fresh
     fake_tester 7 8
     array set ::search::trips {27,10 1.70}
+    set ::search::readings_of(27,10) {{1.62 1.70 1.59 1.65}}
 } -body {
-    list [search::centre 10 0] $::tester_temps
-} -result {1.70 {}}
+    list [format %.4f [search::centre 10 0]] [format %.4f [search::centre 10 70]] $::tester_temps
+} -result {1.6900 1.6900 {0 70}}
 
 test centre-tester "no trip known: the tester's pair at the temperature and the typical step" -setup {
     fresh
@@ -941,14 +950,14 @@ test chosen-read-again "the pair's first readings choose, and only the chosen co
     list $code [expr {abs($trip - 1.61) <= 0.001}] [expr {[lindex $counts 0] > 1}] [lindex $counts 1]
 } -output "best_code = 7\ntrip_v = *\n" -match glob -result {7 1 1 1}
 
-test chosen-other-temp "at 0 C the code chosen at 27 C is swept once, about its trip at 27 C" -setup {
+test chosen-other-temp "at 0 C the code chosen at 27 C is swept about the tester's place at 0 C, then about its trip" -setup {
     fresh
     fake_tester 7 8
     ladder_sweeps [linear 1.40 0.03]
 } -body {
     search::chosen 0
     lsearch -all -inline -index 1 $::windows 0
-} -output "best_code = 7\ntrip_v = 1.61\n" -result {{7 0 1.570 1.650}}
+} -output "best_code = 7\ntrip_v = 1.61\n" -result {{7 0 1.566 1.646} {7 0 1.570 1.650}}
 
 # supply runs
 
@@ -1055,6 +1064,44 @@ test dropout-fast-run "a fast dropout falls in 0.2 us, stays 10 us at 0 V and is
     list [dict get $::run name] [format %.3f [supply_at [expr {$start + 0.1e-6}]]] [format %.3f [supply_at [expr {$start + 0.2e-6}]]] \
         [format %.3f [supply_at [expr {$back + 5e-6}]]] [format %.3f [supply_at [expr {$back + 10e-6}]]]
 } -result {dropout_c07_0v_10us 0.900 0.000 0.990 1.980}
+
+# the longest time between two supply corners from one time to another, and the corners after a time
+proc largest_gap {from to} {
+    set times [lmap {t v} [dict get $::run points] {if {$t < $from || $t > $to} continue; set t}]
+    set gap 0.0
+    foreach a [lrange $times 0 end-1] b [lrange $times 1 end] {
+        set gap [expr {max($gap, $b - $a)}]
+    }
+    format %.3g $gap
+}
+
+proc corners_after {time} {
+    lmap {t v} [dict get $::run points] {if {$t <= $time} continue; format %.8g $t}
+}
+
+test startup-hold "a hold at ss and 0 C has a corner every 100 us through its first 0.3 s and none after but its end" -setup {
+    fresh ss
+    capture_simulate
+} -body {
+    search::hold 7 0 1.4 10e-6 0
+    list [largest_gap 0 0.3] [corners_after 0.3]
+} -result {0.0001 120.00001}
+
+test startup-ramp "a ramp's start-up corners begin at 0 V and end with a run shorter than the span" -setup {
+    fresh
+    capture_simulate
+} -body {
+    search::ramp 7 27 1e-3
+    list [largest_gap 0 1] [format %.5f [dict get $::run stop]]
+} -result {0.0001 0.20100}
+
+test startup-dropout "a dropout's start-up corners begin where the supply returns, not at the first power-up" -setup {
+    fresh
+    capture_simulate
+} -body {
+    lassign [search::dropout 7 27 1.0 1e-3] wave back
+    list [largest_gap $back 1] [largest_gap 1e-3 [expr {$back - 1e-3}]]
+} -result {0.0001 0.2}
 
 test hold-run "a hold runs two settling holds on steps of a 5000th" -setup {
     fresh

@@ -227,8 +227,10 @@ and RSTN is read at its end. The first code that reads low and the one under it 
 codes 14 and 15. Only the pair is swept, in windows centred on 1.62 V, and a code further out only
 while the pair does not bracket 1.62 V. The first reading of each decides, and only the chosen code
 is read again about its own trip (A trip that does not depend on the window, below). Every bench
-that needs the chosen code runs this search; a bench at another temperature then sweeps the chosen
-code in a window centred on its reading at 27 C. The trim bench starts from the same reads, with
+that needs the chosen code runs this search; a bench at another temperature then runs the tester at
+its own temperature and sweeps the chosen code first in the window that those reads give, half a
+typical step per code from the first code that reads low (The searches away from 27 C waited on a
+window's foot, under Failures and fixes). The trim bench starts from the same reads, with
 the pair's first windows half a typical step either side of 1.62 V, and works outwards.
 
 - vsel after a code step settled within 0.3 mV in about 100 us at tt, 0.3 to 1.2 ms at ss and
@@ -1133,9 +1135,12 @@ The ramp bench held for one settling time after the ramp (then 242 ms at ss_cold
 0.37 mV and release_delay 316.0 mV at ss_cold), but RSTN's release at ss_cold came at 48.7 ms
 instead of 60.5 ms: with at most 49 us a step the settled flag's slow timer runs fast. Not fixed
 yet. Since the settling hold at ss_cold became 60 s (Trip points were read before the tap chain
-settled), the bench steps on up to 12 ms after its first millisecond past the ramp there, and read
-61.7 ms (clean-clone CI of 971b83a), a figure known only to about that step. The ramp bench should
-step on at most 24 us after the ramp at ss_cold, or show the release time converged with the step.
+settled), the bench stepped on up to 12 ms after its first millisecond past the ramp there, and read
+61.7 ms (clean-clone CI of 971b83a), a figure known only to about that step. The ramp now has
+corners every 100 us through its first 0.3 s (steps of at most about 53 us; Trip points were read
+before the tap chain settled, below), which takes in the release at ss_cold. That the release time
+has converged with the step is not shown: steps of 49 us read 48.7 ms where steps of 12 us read
+60.5 ms.
 
 ### The bias bench's ramp parameter
 
@@ -1285,8 +1290,45 @@ hold_under_trip failed at ss_cold in the same CI: 1469.4 mV 50 mV under the sett
 of a 5000th of the run (24 ms) after its first 5 ms, and RSTN went high for one or two of those
 steps at 71 and 215 ms, while the settled flag rises. A scratch rerun of the 80 mV deck for its
 first second showed pulses from 45 to 65 ms and 107 to 141 ms on steps of at most 1 ms, and RSTN
-at 0.000 mV on steps of at most 50 us. The pulses are the steps', not the circuit's. Not fixed yet:
-the hold bench should step finely through the start-up part of the hold, and the row stands open.
+at 0.000 mV on steps of at most 50 us. The pulses are the steps', not the circuit's.
+
+Fix: every run whose RSTN is read from a power-up, the ramp, the hold and the dropout's return, has
+supply corners every 100 us through the first 0.3 s after that power-up (search::startup). After
+its first 5 ms ngspice takes the longest step allowed, which its error control does not shorten, and
+cuts its step at every corner. Scratch reruns of the 80 mV deck at ss_cold and 0 C over 0.4 s,
+signoff's start-up file:
+
+| steps from 5 ms to 0.3 s | RSTN after 1 ms | points | run |
+|---|---|---|---|
+| at most 500 us | pulses from 45 to 118 ms | 12028 | 195 s |
+| at most 250 us | 0.06 nV | 12791 | 210 s |
+| at most 100 us | 0.7 nV | 15150 | 242 s |
+| at most 50 us | 2.1 nV | 19112 | 274 s |
+| corners every 250 us (longest step 133 us) | 3.4 nV | 16415 | 155 s |
+| corners every 100 us (longest step 53 us) | 2.2 nV | 24267 | 211 s |
+
+The span is twice the last pulse seen on the longest steps. A first try with corners every 20 us
+(sim hold_under at ss_cold, 80 mV under, on the schematic) read 0.56 mV, the peak coming 4.5 us
+into the 10 us ramp, with RSTN at most 0.6 nV after 1 ms, but its hold run took 11.5 minutes:
+ngspice took 65447 steps of 3.3 us (median) in the span. The corners are now 100 us apart. After
+the span that run stepped on a 5000th of the run as before, and RSTN stayed under 0.05 nV from
+0.3 s to 120 s on those steps.
+
+### The searches away from 27 C waited on a window's foot
+
+The clean-clone CI of 971b83a took 7822 s, over the two hours that a CI run may take. Every
+whole-circuit bench at ss_cold spent most of its time at 0 C in one window of the chosen code. The
+first window, centred on the code's reading at 27 C (1.6072 V), missed under the trip; the second,
+from 1.5322 to 1.5922 V, held its foot 13 mV over the settled trip of 1.5194 V, and 18.2 s into
+the minute's hold the falling trip passed the foot. The comparator's slow crossing took about 3300
+of the run's 3768 points and 17 of the 19 minutes of that search (settle at ss_cold and 0 C in that
+CI; the same three windows ran in every bench at ss_cold and 0 C).
+
+Fix: away from 27 C the first window comes from the tester's reads at the run's own temperature
+(search::centre), which place the code within about half a step and the step spread. In sim
+hold_under at ss_cold, 80 mV under, the tester at 0 C took 2 minutes, the first window (1.4730 to
+1.5330 V) 22 s and the one centred on 1.5194 V 31 s: the search at 0 C took 3 minutes instead of
+19.
 
 ### Open: the trip point falls on a slow supply fall
 
