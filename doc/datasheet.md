@@ -31,11 +31,15 @@ that the tap chain has reached its level after power-up.
 
 The code pins are static and belong to the VDD domain. They must follow VDD from 0 V, so each is
 tied to vdd or vss, directly or through a resistor of up to 10 kOhm as in every testbench, and the
-code cannot come from a register that RSTN clears. RSTN is specified into 1 pF, into which it rises
-in 0.30 to 0.35 us (sim output_block). Its pull-up is a weak PMOS (w = 0.42 um, l = 2 um), and no
+code cannot come from a register that RSTN clears. RSTN must be loaded by at least 1 pF. With a
+lighter load, such as one gate input, it pulses high during power-up. Into 1 pF it rises in 0.30 to
+0.35 us (sim output_block). Its pull-up is a weak PMOS (w = 0.42 um, l = 2 um), and no
 resistive load on RSTN has been simulated.
 
 ## Operation
+
+RSTN has no hysteresis, so noise can toggle it more than once while VDD crosses the trip point
+slowly, on a power-up or a brown-out, and the logic that it resets must tolerate that.
 
 ### Power-up
 
