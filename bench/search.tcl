@@ -55,15 +55,17 @@ namespace eval search {
     variable sweep_interval 40e-6
     variable hold_steps 150.0
 
-    # PWL corners through the start-up part of every run whose RSTN is read from a power-up (ramp,
-    # hold, dropout). Elsewhere ngspice takes the longest step allowed, which its error control does
-    # not shorten: on the 80 mV hold under the trip at ss and 0 C, RSTN pulsed high from 45 to 118 ms
-    # on steps of 0.5 ms and stayed under 3 nV on steps of 250, 100 and 50 us (runs of 0.4 s,
-    # scratch, doc/notes.md). ngspice cuts its step at every corner, so on corners 100 us apart the
-    # longest step was 53 us (RSTN at most 2.2 nV). The span is twice the last pulse seen there, at
-    # every corner
+    # the start-up part of every run whose RSTN is read from a power-up (ramp, hold, dropout). After
+    # its first 5 ms ngspice takes the longest step allowed, which its error control does not
+    # shorten: on the 80 mV hold under the trip at ss and 0 C, RSTN pulsed high from 45 to 118 ms on
+    # steps of 0.5 ms and stayed under 3 nV on steps of 250, 100 and 50 us (runs of 0.4 s, scratch,
+    # doc/notes.md). Through the span a run whose longest step is longer than startup_longest gets
+    # PWL corners startup_corner apart; ngspice cuts its step at every corner, and on corners 250 us
+    # apart its longest step was 133 us (RSTN at most 3.4 nV). The span is twice the last pulse seen
+    # there, at every corner
     variable startup_span 0.3
-    variable startup_corner 100e-6
+    variable startup_longest 150e-6
+    variable startup_corner 250e-6
 
     # the typical step between codes at each process, for the first window of a code far from those
     # measured (trim and range at the corners, about 28, 26 and 30 mV)
@@ -328,11 +330,16 @@ proc search::dense {points from to interval} {
     return $result
 }
 
-# PWL corners through the start-up span that begins at a power-up, up to the run's end
+# PWL corners through the start-up span that begins at a power-up, up to the run's end, where the
+# run's longest step is longer than the start-up allows
 
-proc search::startup {points from stop} {
+proc search::startup {points from stop step} {
     variable startup_span
+    variable startup_longest
     variable startup_corner
+    if {$step <= $startup_longest} {
+        return $points
+    }
     dense $points $from [expr {min($stop, $from + $startup_span)}] $startup_corner
 }
 
@@ -658,8 +665,9 @@ proc search::ramp {code temp seconds} {
     set stop [expr {$seconds + max(1e-3, [hold_time $temp])}]
     set step [expr {min($seconds / 200.0, 1e-6)}]
     set points [dense [dense [list 0 0 $seconds 1.98 $stop 1.98] 0 $seconds $step] $seconds [expr {$seconds + 1e-3}] 2e-6]
-    set points [startup $points 0 $stop]
-    simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp $points $stop [expr {max($step, $stop / 5000.0)}]
+    set longest [expr {max($step, $stop / 5000.0)}]
+    set points [startup $points 0 $stop $longest]
+    simulate [format "ramp_c%02d_%gus" $code [expr {$seconds * 1e6}]] $code $temp $points $stop $longest
 }
 
 # supply fall from a top level to a lower one at 0.1 V/us, after settling at the top
@@ -713,9 +721,10 @@ proc search::dropout {code temp bottom length {fall ""} {rise ""}} {
     set stop [expr {$top + max(1e-3, [hold_time $temp])}]
     set points [list 0 0 $ramp 1.8 $start 1.8 $low $bottom $back $bottom $top 1.98 $stop 1.98]
     set points [dense $points [expr {$start - 10e-6}] [expr {$top + 0.5e-3}] [expr {min(2e-6, $rise / 10.0)}]]
-    set points [startup $points $back $stop]
+    set longest [expr {max(2e-6, $stop / 2000.0)}]
+    set points [startup $points $back $stop $longest]
     set name [format "dropout_c%02d_%gv_%gus" $code $bottom [expr {$rise * 1e6}]]
-    set wave [simulate $name $code $temp $points $stop [expr {max(2e-6, $stop / 2000.0)}]]
+    set wave [simulate $name $code $temp $points $stop $longest]
     list $wave $back
 }
 
@@ -724,6 +733,7 @@ proc search::dropout {code temp bottom length {fall ""} {rise ""}} {
 proc search::hold {code temp level seconds length} {
     set stop [expr {$seconds + max($length, 2 * [hold_time $temp])}]
     set points [dense [list 0 0 $seconds $level $stop $level] 0 [expr {min($stop, 5e-3)}] 2e-6]
-    set points [startup $points 0 $stop]
-    simulate [format "hold_c%02d_%gv" $code $level] $code $temp $points $stop [expr {max(1e-6, $stop / 5000.0)}]
+    set longest [expr {max(1e-6, $stop / 5000.0)}]
+    set points [startup $points 0 $stop $longest]
+    simulate [format "hold_c%02d_%gv" $code $level] $code $temp $points $stop $longest
 }

@@ -1079,29 +1079,32 @@ proc corners_after {time} {
     lmap {t v} [dict get $::run points] {if {$t <= $time} continue; format %.8g $t}
 }
 
-test startup-hold "a hold at ss and 0 C has a corner every 100 us through its first 0.3 s and none after but its end" -setup {
+test startup-hold "a hold at ss and 0 C has a corner every 250 us through its first 0.3 s and none after but its end" -setup {
     fresh ss
     capture_simulate
 } -body {
     search::hold 7 0 1.4 10e-6 0
-    list [largest_gap 0 0.3] [corners_after 0.3]
-} -result {0.0001 120.00001}
+    list [largest_gap 5e-3 0.3] [corners_after 0.3] [dict get $::run step]
+} -result {0.00025 120.00001 0.024000002}
 
-test startup-ramp "a ramp's start-up corners begin at 0 V and end with a run shorter than the span" -setup {
-    fresh
+test startup-ramp "a ramp at ss and 0 C gets start-up corners from 0 V, one at tt on 40 us steps none" -setup {
+    fresh ss
     capture_simulate
 } -body {
+    search::ramp 7 0 1e-3
+    set ss [list [largest_gap 2e-3 0.3] [lindex [corners_after 0.3] 0]]
+    set ::env(SIGNOFF_PROCESS) tt
     search::ramp 7 27 1e-3
-    list [largest_gap 0 1] [format %.5f [dict get $::run stop]]
-} -result {0.0001 0.20100}
+    list {*}$ss [largest_gap 1e-3 1] [format %.3g [dict get $::run step]]
+} -result {0.00025 60.001 0.199 4.02e-05}
 
 test startup-dropout "a dropout's start-up corners begin where the supply returns, not at the first power-up" -setup {
     fresh
     capture_simulate
 } -body {
     lassign [search::dropout 7 27 1.0 1e-3] wave back
-    list [largest_gap $back 1] [largest_gap 1e-3 [expr {$back - 1e-3}]]
-} -result {0.0001 0.2}
+    list [largest_gap $back 1] [largest_gap 1e-3 [expr {$back - 1e-3}]] [format %.3g [dict get $::run step]]
+} -result {0.00025 0.2 0.000201}
 
 test hold-run "a hold runs two settling holds on steps of a 5000th" -setup {
     fresh

@@ -1293,10 +1293,10 @@ first second showed pulses from 45 to 65 ms and 107 to 141 ms on steps of at mos
 at 0.000 mV on steps of at most 50 us. The pulses are the steps', not the circuit's.
 
 Fix: every run whose RSTN is read from a power-up, the ramp, the hold and the dropout's return, has
-supply corners every 100 us through the first 0.3 s after that power-up (search::startup). After
-its first 5 ms ngspice takes the longest step allowed, which its error control does not shorten, and
-cuts its step at every corner. Scratch reruns of the 80 mV deck at ss_cold and 0 C over 0.4 s,
-signoff's start-up file:
+supply corners every 250 us through the first 0.3 s after that power-up where its own longest step
+is over 150 us (search::startup). After its first 5 ms ngspice takes the longest step allowed,
+which its error control does not shorten, and cuts its step at every corner. Scratch reruns of the
+80 mV deck at ss_cold and 0 C over 0.4 s, signoff's start-up file:
 
 | steps from 5 ms to 0.3 s | RSTN after 1 ms | points | run |
 |---|---|---|---|
@@ -1310,9 +1310,13 @@ signoff's start-up file:
 The span is twice the last pulse seen on the longest steps. A first try with corners every 20 us
 (sim hold_under at ss_cold, 80 mV under, on the schematic) read 0.56 mV, the peak coming 4.5 us
 into the 10 us ramp, with RSTN at most 0.6 nV after 1 ms, but its hold run took 11.5 minutes:
-ngspice took 65447 steps of 3.3 us (median) in the span. The corners are now 100 us apart. After
-the span that run stepped on a 5000th of the run as before, and RSTN stayed under 0.05 nV from
-0.3 s to 120 s on those steps.
+ngspice took 65447 steps of 3.3 us (median) in the span. After the span that run stepped on a
+5000th of the run as before, and RSTN stayed under 0.05 nV from 0.3 s to 120 s on those steps. The
+next try, corners every 100 us in every such run, read hold_low at 0.54 mV at ss_cold (sim hold,
+schematic) but doubled the hold runs at tt, whose own steps of 80 us were already short: hold at
+tt took 804 s against 379 s (clean-clone CI of cd305c1 against that of 971b83a). The corners now
+lie 250 us apart and only where the run's own longest step is over 150 us: at ss_cold in the
+ramp, hold and dropout runs, at tt in the dropout runs (steps of 0.2 ms), and at ff_hot in none.
 
 ### The searches away from 27 C waited on a window's foot
 
