@@ -6,7 +6,8 @@ they could show was worked as a concrete case. Revision 2 of the plan carries th
 A second reading of the plan found three more cases, SR1 to SR3. The first whole circuit's runs
 gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. A review of the corners
 and the drawn core gave CR1 to CR7, a reading of revision 4 gave R4-1 to R4-4, a run of fast ramps
-that stop below the trip gave FR1, and the trip window over the corners gave TW1. The table keeps each case, the fix,
+that stop below the trip gave FR1, the trip window over the corners gave TW1, and the settling of
+the tap chain gave TS1 and TS2. The table keeps each case, the fix,
 and the test or run that covers it with its result so far. Results come from the schematic, or from the
 extracted layout where the reference, the ladder and the duplicator are drawn, and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
 bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
@@ -296,4 +297,13 @@ run outside the repository that the design notes describe.
      - major
      - Trips were read after holds of 2 to 242 ms, while the taps settle for up to a minute.
      - Holds from settling times tabled per process at 0, 27 and 70 C.
-     - trip_settled: at most 0.38 mV (clean-clone CI).
+     - trip_settled: at most 0.85 mV (clean-clone CI of 201590e, 0.38 mV in that of 971b83a).
+   * - TS2
+     - major
+     - On the settled holds the hold bench stepped on 24 ms through the start-up at ss_cold and showed
+       RSTN pulses there, and each bench at ss_cold spent 17 minutes on a window whose foot the trip
+       fell through during the hold; CI took 7822 s.
+     - Start-up corners 250 us apart through the first 0.3 s after a power-up, where a run steps on
+       more than 150 us; away from 27 C the first window comes from the tester at that temperature.
+     - hold_under_trip at most 0.58 mV at every corner; .ci/run on a clean clone of 201590e: exit 0
+       in 5357 s.

@@ -84,11 +84,11 @@ estimated wire loads.
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of 971b83a with an empty HOME (dewtrip SIGNOFF FAIL
-on hold_under_trip at ss_cold alone, which the pending list now holds; the other configurations
-SIGNOFF PASS or OPEN), with the reference, the ladder and the duplicator extracted from their layout
-and the other blocks from their schematics. Every trip is read in windows centred on it, and every
-bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open stand in
+Figures from `bash .ci/run` on a clean clone of 201590e with an empty HOME (dewtrip,
+dewtrip_duplicator and dewtrip_ladder SIGNOFF OPEN, dewtrip_reference SIGNOFF PASS), with the
+reference, the ladder and the duplicator extracted from their layout and the other blocks from
+their schematics. Every trip is read in windows centred on it, and every bench chooses its code
+itself (doc/notes.md, Trip measurement). Rows marked open stand in
 `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ff_hot | state |
@@ -102,24 +102,24 @@ bench chooses its code itself (doc/notes.md, Trip measurement). Rows marked open
 | monotonic | at least 0 mV | 28.5 mV | 25.8 mV | 32.5 mV | met |
 | step | at most 30 mV | 29.0 mV | 29.6 mV | 32.8 mV | open (ff_hot) |
 | code_range | at least 420 mV | 431.5 mV | 412.7 mV | 489.2 mV | open (ss_cold) |
-| drift | at most 50 mV | 21.2 mV | 89.5 mV | 28.2 mV | open (ss_cold) |
+| drift | at most 50 mV | 21.9 mV | 89.3 mV | 28.2 mV | open (ss_cold) |
 | startup_glitch (10 us / 1 ms) | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | met |
-| release_delay | at most 100 mV | 125.3 mV | 460.6 mV | 16.9 mV | open |
+| release_delay | at most 100 mV | 125.3 mV | 459.8 mV | 16.9 mV | open |
 | brownout_delay | at most 50 us | 14.6 us | 68.7 us | 7.7 us | open (ss_cold) |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
 | bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
 | supply_current | at most 20 nA | 16.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 16.96 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 21.2 mV | 89.5 mV | 28.2 mV | stretch, missed (ss_cold, ff_hot) |
+| drift_stretch | at most 25 mV | 21.9 mV | 89.3 mV | 28.2 mV | stretch, missed (ss_cold, ff_hot) |
 | hold_low (own row) | at most 150 mV | 0.42 mV | 0.54 mV | 0.45 mV | met |
 | sag_delay (own row) | at most 50 us | 5.1 to 6.6 us | 5.9 to 14.1 us | 7.3 to 7.8 us | met |
 | vsel_coupling (own row) | at most 2% | 1.39 / 1.47% | 1.26 / 1.32% | 1.65 / 1.53% | met |
 | dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.001 mV | met |
-| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.51 / 0.49 mV | 0.57 / 1469.4 / 1439.4 mV | 0.45 / 0.45 / 0.44 mV | open (ss_cold) |
+| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.51 / 0.49 mV | 0.57 / 0.58 / 0.56 mV | 0.45 / 0.45 / 0.44 mV | met |
 | fast_return_low (own row) | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | met |
 | vsel_slope (own row, rule 5) | at most 10 mV/V | 8.52 mV/V | 7.54 mV/V | 12.05 mV/V | open (ff_hot) |
-| fall_trip (own row) | at most 25 mV | 8.1 mV | 74.7 mV | -2.1 mV | open (ss_cold) |
-| trip_settled (own row, 0 / 27 / 70 C) | at most 1 mV | 0.31 / 0.14 / 0.03 mV | 0.38 / 0.22 / 0.03 mV | 0.06 / 0.04 / 0.00 mV | met |
+| fall_trip (own row) | at most 25 mV | 8.1 mV | 74.9 mV | -2.1 mV | open (ss_cold) |
+| trip_settled (own row, 0 / 27 / 70 C) | at most 1 mV | 0.49 / 0.14 / 0.02 mV | 0.85 / 0.22 / 0.03 mV | 0.05 / 0.04 / 0.00 mV | met |
 | code_change_pulses (own row) | 0 | 0 | 0 | 0 | met |
 | vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
 | tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
@@ -158,14 +158,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
-`.ci/run` took 7822 s (130 minutes) on a clean clone of 971b83a with an empty HOME on the eight-core
-design machine, with eight benches at once, far above the 30 minutes aimed at. Every bench chooses
-its code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at
-27 C and two or three sweeps before its own run, and each sweep first holds the tap chain until it
-has settled: 0.2 s at tt and 27 C, 60 s at ss and 0 C. Where the trip approaches or passes a
-window's foot during that minute, the comparator sits near balance for part of it, and every run
-at ss_cold and 0 C spent 10 to 20 minutes in such a window (the second window of the chosen code). The longest command bench runs were the hold at ss_cold (31.4 minutes), the hold_under runs at ss_cold (26.8 to 28.6 minutes) and the settle run at ss_cold and 0 C (24.5 minutes). The whole-circuit command benches
-allow 90 minutes a run (minutes = 90 in signoff/dewtrip.toml) against signoff's default of 30.
+`.ci/run` took 5357 s (89 minutes) on a clean clone of 201590e with an empty HOME on the eight-core
+design machine, with eight benches at once, above the 30 minutes aimed at. Every bench chooses its
+code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
+and two to four sweeps before its own run, and each sweep first holds the tap chain until it has
+settled: 0.2 s at tt and 27 C, 60 s at ss and 0 C. A bench away from 27 C runs the tester again at
+its own temperature and places its first window from those reads (doc/notes.md, The searches away
+from 27 C waited on a window's foot). signoff starts the benches in the order of the rows that read
+them, and the own rows put the longest benches first. The longest runs were the hold at ss_cold
+(16.5 minutes), the trim at ss_cold and 0 C (12.5 minutes) and the hold_under runs at ss_cold (9.8
+to 12.2 minutes). The whole-circuit command benches allow 90 minutes a run (minutes = 90 in
+signoff/dewtrip.toml) against signoff's default of 30.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl`,
 `tclsh spice/duplicator.tcl` and `tclsh spice/divider.tcl`. The first three also write the

@@ -50,13 +50,12 @@ hold_low. Above that level the reference, its copies and the selected tap rise o
 currents, and the settled flag holds RSTN low until they have reached their levels and the
 comparator's bias has left its start-up. RSTN is then released when vdiv passes the selected tap's copy.
 A fast return after a short dropout leaves RSTN low (fast_return_low), and so does a fast ramp
-that stops below the trip point at tt and ff_hot (hold_under_trip). After a 10 us ramp at ff_hot the
-taps reach their levels only over about 1 ms, and the trip point meanwhile lies up to about 37 mV
-low, inside the 50 mV that the start-up rows allow. At ss_cold the row hold_under_trip stands open:
-its bench now holds for 120 s on steps of up to 24 ms, and on those steps RSTN shows pulses 50 and
-80 mV under the settled trip. A scratch rerun of the 80 mV deck showed them still on steps of at
-most 1 ms, and none on steps of at most 50 us (RSTN at 0.000 mV through the first second), so they
-come from the bench's steps; the bench does not yet step finely through the start-up.
+that stops 30, 50 or 80 mV below the trip point and holds there (hold_under_trip), at every corner.
+After a 10 us ramp at ff_hot the taps reach their levels only over about 1 ms, and the trip point
+meanwhile lies up to about 37 mV low, inside the 50 mV that the start-up rows allow. Every bench that
+reads RSTN from a power-up steps on at most about 133 us through the first 0.3 s after it; on steps
+of 0.5 ms the simulator shows RSTN pulses during the start-up at ss_cold that shorter steps do not
+(doc/notes.md, Trip points were read before the tap chain settled).
 
 At tt and ff_hot the chain settles within the 1 ms ramp, and RSTN is released shortly after VDD
 passes the trip point. At ss_cold the chain slews on 1 to 23 pA, and the release waits for the
@@ -66,16 +65,18 @@ the 20 nA budget at tt, and RSTN stays low throughout it.
 | 1 ms ramp from 0 V to 1.98 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code chosen at 27 C | 7 | 9 | 4 |
-| trip point of that code at the corner's temperature | 1.6200 V | 1.5194 V | 1.5979 V |
-| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.882 ms | 61.7 ms | 0.816 ms |
+| trip point of that code at the corner's temperature | 1.6200 V | 1.5196 V | 1.5979 V |
+| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.882 ms | 57.7 ms | 0.816 ms |
 | VDD at release | 1.745 V | 1.980 V | 1.615 V |
 
-Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 971b83a. After the
-ramp the bench holds for a settling hold (60 s at ss_cold) on steps of a 5000th of the run, so at
-ss_cold it steps on up to 12 ms there, and the settled flag's slow timer depends on the step
-(doc/notes.md, Failures and fixes): on an earlier circuit, without the bias timer, the same bench
-read 48.7 ms on steps of at most 49 us and 60.5 ms on steps of at most 24 us. The reset time at
-ss_cold is therefore known only to about 12 ms.
+Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 201590e. After the
+ramp the bench holds for a settling hold (60 s at ss_cold) on steps of a 5000th of the run. At
+ss_cold its supply has corners 250 us apart through the first 0.3 s, on which ngspice steps on at
+most about 133 us, and the settled flag's slow timer depends on the step (doc/notes.md, Failures and
+fixes): the same bench read 57.7 ms on corners 100 us apart (clean-clone CI of cd305c1) and 61.7 ms on
+steps of up to 12 ms, and on an earlier circuit, without the bias timer, 48.7 ms on steps of at
+most 49 us and 60.5 ms on steps of at most 24 us. The reset time at ss_cold is therefore known only
+to a few milliseconds.
 
 ![start-up at tt](ramp_tt.png)
 ![start-up at ss_cold](ramp_ss_cold.png)
@@ -86,13 +87,13 @@ ss_cold is therefore known only to about 12 ms.
 When VDD falls through the trip point, the comparator pulls RSTN low (brownout_delay and
 sag_delay). The tap chain and the reference run from held rails, each charged from VDD and held by
 MIM capacitors, so a fast fall does not move the trip point while the comparator answers. At
-ss_cold the settled trip point, 1.5194 V at code 9, lies only 19 mV above the 1.5 V at which the
+ss_cold the settled trip point, 1.5196 V at code 9, lies only about 20 mV above the 1.5 V at which the
 brown-out row's fall ends, and RSTN falls 68.7 us after VDD crosses it, against 50 us
 (brownout_delay, not met at ss_cold; 14.6 us at tt and 7.7 us at ff_hot). On a slow fall the
 falling trip depends on the fall's rate and the level it starts from, which the row fall_trip
 judges. At tt and ff_hot RSTN falls within 8.1 mV above the trip or within the 50 us allowance
 below it. At ss_cold it falls 45 to 81 mV under the settled trip, past the allowance on three of
-the four falls (74.7 mV from 1.98 V at 0.1 mV/us, with RSTN falling at 1.4398 V). The plan's
+the four falls (74.9 mV from 1.98 V at 0.1 mV/us, with RSTN falling at 1.4398 V). The plan's
 review (CR4) ties such falls to the tap chain following its held rails down (vsel_slope); that
 reading is not yet checked on the settled chain.
 
@@ -104,7 +105,7 @@ the trip point (dropout_low). At ff_hot the detector alone does not pull its out
 from 1.8 V to 1.0 V (detector_block), and the comparator's path covers that case in the whole
 monitor (sag_delay).
 
-Runs of the plots: the fall bench at each corner in the clean-clone CI of 971b83a, VDD from 1.8 V
+Runs of the plots: the fall bench at each corner in the clean-clone CI of 201590e, VDD from 1.8 V
 to 1.5 V at 0.1 V/us.
 
 ![brown-out at tt](fall_tt.png)
@@ -142,7 +143,7 @@ before the tap chain settled, in doc/notes.md). The trip points below were measu
 | 14 | 67 | 0.8072 | 1.8221 | 1.7364 | 1.9467 |
 | 15 | 68 | 0.8193 | 1.8512 | 1.7621 | 1.9795 |
 
-Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 971b83a. The steps
+Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 201590e. The steps
 run 28.51 to 29.00 mV at tt, 25.08 to 25.70 mV at ss and 32.51 to 32.94 mV at ff. The best code is
 0.02 mV low at tt, 11.0 mV low at ss and 0.4 mV low at ff. The rows monotonic, step and code_range
 judge the steps at the corners' own temperatures.
@@ -155,13 +156,13 @@ figures of the row drift.
 
 | corner and best code | trip at 0 C | trip at 27 C | trip at 70 C |
 |---|---|---|---|
-| tt, code 7 | 1.6283 V | 1.6200 V | 1.6070 V |
-| ss_cold, code 9 | 1.5194 V | 1.6090 V | 1.5709 V |
+| tt, code 7 | 1.6290 V | 1.6200 V | 1.6071 V |
+| ss_cold, code 9 | 1.5196 V | 1.6090 V | 1.5710 V |
 | ff_hot, code 4 | 1.6261 V | 1.6196 V | 1.5979 V |
 
-Runs: the drift bench at each corner in the clean-clone CI of 971b83a. Each run measures its own
+Runs: the drift bench at each corner in the clean-clone CI of 201590e. Each run measures its own
 trip points; the figures at 27 C equal the code table's within 0.1 mV. At ss_cold the settled tap
-chain puts the trip at 0 C 89.5 mV under that at 27 C, and the row drift is not met there.
+chain puts the trip at 0 C 89.3 mV under that at 27 C, and the row drift is not met there.
 
 ![trip against temperature](drift.png)
 
@@ -216,7 +217,7 @@ The source column says what was simulated.
 | schematic | the block alone, from its schematic |
 | model | the real-number model |
 
-The figures come from `bash .ci/run` on a clean clone of 971b83a. The best code is the one chosen
+The figures come from `bash .ci/run` on a clean clone of 201590e. The best code is the one chosen
 at 27 C at each corner, and every trip is read in windows centred on it (doc/notes.md, Trip
 measurement). Rows with one figure hold at tt alone.
 
@@ -230,10 +231,10 @@ measurement). Rows with one figure hold at tt alone.
 | monotonic | smallest step between adjacent codes | at least 0 mV | 28.5 mV | 25.8 mV | 32.5 mV | core extracted | met |
 | step | largest step between adjacent codes | at most 30 mV | 29.0 mV | 29.6 mV | 32.8 mV | core extracted | not met at ff_hot |
 | code_range | trip of code 15 less that of code 0 | at least 420 mV | 431.5 mV | 412.7 mV | 489.2 mV | core extracted | not met at ss_cold |
-| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 21.2 mV | 89.5 mV | 28.2 mV | core extracted | not met at ss_cold |
-| drift_stretch | stretch bound of drift | at most 25 mV | 21.2 mV | 89.5 mV | 28.2 mV | core extracted | stretch, missed at ss_cold and ff_hot |
+| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 21.9 mV | 89.3 mV | 28.2 mV | core extracted | not met at ss_cold |
+| drift_stretch | stretch bound of drift | at most 25 mV | 21.9 mV | 89.3 mV | 28.2 mV | core extracted | stretch, missed at ss_cold and ff_hot |
 | startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | core extracted | met |
-| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 125.3 mV | 460.6 mV | 16.9 mV | core extracted | not met at tt and ss_cold |
+| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 125.3 mV | 459.8 mV | 16.9 mV | core extracted | not met at tt and ss_cold |
 | brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 14.6 us | 68.7 us | 7.7 us | core extracted | not met at ss_cold |
 | bias_startup | VDD at which the bias current reaches half its settled value, 1 ms ramp | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | schematic | met |
 | bias_running | settled bias current | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | schematic | met |
@@ -243,11 +244,11 @@ measurement). Rows with one figure hold at tt alone.
 | sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.1 to 6.6 us | 5.9 to 14.1 us | 7.3 to 7.8 us | core extracted | met |
 | vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 1.39 / 1.47% | 1.26 / 1.32% | 1.65 / 1.53% | core extracted | met |
 | dropout_low | highest RSTN on the ramp back after a drop to 0 V / 0.5 V, until VDD is within 50 mV of the trip | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.001 mV | core extracted | met |
-| hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.51 / 0.49 mV | 0.57 / 1469.4 / 1439.4 mV | 0.45 / 0.45 / 0.44 mV | core extracted | not met at ss_cold |
+| hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.51 / 0.49 mV | 0.57 / 0.58 / 0.56 mV | 0.45 / 0.45 / 0.44 mV | core extracted | met |
 | fast_return_low | highest RSTN until VDD is within 50 mV of the trip, 10 us return to 1.98 V after a fall from 1.8 V to 0 V in 0.2 us and 10 us at 0 V | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | core extracted | met |
 | vsel_slope | move of vsel per volt of VDD between 1.62 V and 1.98 V, chain settled, code 8 | at most 10 mV/V | 8.52 mV/V | 7.54 mV/V | 12.05 mV/V | core extracted | not met at ff_hot |
-| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 8.1 mV | 74.7 mV | -2.1 mV | core extracted | not met at ss_cold |
-| trip_settled | move of the chosen code's trip when the settling hold before its window grows ten times, at 0 / 27 / 70 C | at most 1 mV | 0.31 / 0.14 / 0.03 mV | 0.38 / 0.22 / 0.03 mV | 0.06 / 0.04 / 0.00 mV | core extracted | met |
+| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 8.1 mV | 74.9 mV | -2.1 mV | core extracted | not met at ss_cold |
+| trip_settled | move of the chosen code's trip when the settling hold before its window grows ten times, at 0 / 27 / 70 C | at most 1 mV | 0.49 / 0.14 / 0.02 mV | 0.85 / 0.22 / 0.03 mV | 0.05 / 0.04 / 0.00 mV | core extracted | met |
 | code_change_pulses | RSTN pulses as the code steps from 0 to 15 with VDD held at 1.62 V | 0 | 0 | 0 | 0 | core extracted | met |
 | vref_fall_drop | drop of vref 50 us after a fall from 1.98 V to 1.5 V at 0.1 V/us | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | layout | met |
 | tap_start | largest tap error 100 us after the ladder's top is driven up, against its DC level | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | layout | not met |
@@ -278,14 +279,13 @@ its reason, and no release is cut while one does.
 | function, release_delay at ss_cold | The release waits for the settled flag, because every node of the tap chain slews on 1 to 23 pA and its own junctions inject ten times that while the rail rises. A hundredfold faster chain would draw far more than 20 nA at tt. Out of reach, with the attempts recorded in doc/notes.md. |
 | release_delay at tt | The comparator takes 17 us to answer on the 1 ms ramp, and vsel sits about 5 mV high while the rail rises. The divider's wide diodes add gate capacitance below vdiv that grows at low bias, so vdiv runs up to 5% under VDD/5 on the ramp below 1.6 V. Of four recorded attempts on the comparator, the faster ones pulse RSTN on the 10 us ramp at ff_hot. |
 | code_range at ss_cold | 7.3 mV short: on the settled tap chain the steps at ss and 0 C run 25.8 to 29.6 mV. The reading that held the row out of reach together with step at tt, and its three attempts, were made on trips read before the chain settled (370.3 mV then), and are not yet redone. |
-| drift at ss_cold | The settled taps at ss and 0 C lie lower than at 27 C: code 9 trips at 1.5194 V at 0 C against 1.6090 V at 27 C and 1.5709 V at 70 C. Not yet attempted. |
+| drift at ss_cold | The settled taps at ss and 0 C lie lower than at 27 C: code 9 trips at 1.5196 V at 0 C against 1.6090 V at 27 C and 1.5710 V at 70 C. Not yet attempted. |
 | brownout_delay at ss_cold | The settled trip at 0 C lies only 19 mV above the 1.5 V at which the row's fall ends, so the comparator answers on that overdrive. It follows from drift at ss_cold. Not yet attempted. |
 | step at ff_hot | Together with code_range it needs a trip ratio of ff_hot over tt of at most 1.071, and the reference gives 1.11 to 1.13. The divider's gain of 0.970 of 1/5 at ff adds 3%. Out of reach after three attempts, made on trips read before the tap chain settled. |
 | tap_start | The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, which moves every node by about 4.5 mV. At ss_cold the follower gates also lag. The best attempt, 2.10 mV at ff_hot with every pair doubled, was not kept because it slows vrefbuf at ss_cold. |
 | copy_supply | Columns of l = 0.5 um move 3.3 mV per volt of rail, and vrefbuf carries two of them. Longer units miss release_delay at tt. |
 | vsel_slope at ff_hot | The reference and the two copy columns give 12.6 mV/V at vrefbuf. Met in the chain's redesign, not yet attempted. At ss_cold the row holds with 7.54 mV/V. |
-| hold_under_trip at ss_cold | The bench's steps of up to 24 ms through the start-up part of its 120 s hold show RSTN pulses 50 and 80 mV under the settled trip; on steps of at most 50 us (scratch) RSTN stays low. The bench is not yet changed. |
-| fall_trip at ss_cold | On the fall from 1.98 V at 0.1 mV/us RSTN falls at 1.4398 V, 79.7 mV under the settled trip of 1.5194 V, and past the brown-out allowance on three of the four falls. The plan's review (CR4) ties this fall to the chain's slope against the held rails. Not yet attempted. |
+| fall_trip at ss_cold | On the fall from 1.98 V at 0.1 mV/us RSTN falls at 1.4398 V, 79.9 mV under the settled trip of 1.5196 V, and past the brown-out allowance on three of the four falls. The plan's review (CR4) ties this fall to the chain's slope against the held rails. Not yet attempted. |
 
 ## Supply current
 
@@ -335,7 +335,7 @@ ratios, delays and detector levels) are those of the corner's own temperature, s
 exact at that temperature and follows the temperature laws elsewhere. `model/dewtrip_tt.params` is
 the typical corner's file, taken from the model bench at tt (sim model at tt on 1440703, equal to
 the CI's tt run). The model's trip points agree with the whole circuit's within 1.83 mV at tt,
-1.24 mV at ss_cold and 1.06 mV at ff_hot (clean-clone CI of 971b83a).
+1.24 mV at ss_cold and 1.06 mV at ff_hot (clean-clone CI of 201590e).
 
 ## Layout
 
@@ -374,7 +374,7 @@ figure or a waveform that its plot needs. The plots here were drawn from these r
 
 | plot | run |
 |---|---|
-| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 971b83a (build/signoff/dewtrip) |
+| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 201590e (build/signoff/dewtrip) |
 | drift.png | drift at tt, ss_cold and ff_hot, the same run |
 | ramp_tt.png, ramp_ss_cold.png, ramp_ff_hot.png | ramp with ramp_us = 1000 at each corner, the same run |
 | fall_tt.png, fall_ss_cold.png, fall_ff_hot.png | fall at each corner, the same run |

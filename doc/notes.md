@@ -1334,6 +1334,22 @@ hold_under at ss_cold, 80 mV under, the tester at 0 C took 2 minutes, the first 
 1.5330 V) 22 s and the one centred on 1.5194 V 31 s: the search at 0 C took 3 minutes instead of
 19.
 
+The clean-clone CI of cd305c1, with this and start-up corners every 100 us (Trip points were read
+before the tap chain settled, above), took 6201 s. Its whole-circuit runs at ss_cold took 362 to
+1460 s each where they had taken 1288 to 1883 s (drift 464 s against 1399 s, fast_return 363 s against 1439 s, the
+four sag runs 2194 s together against 5501 s), while the model runs, which neither change touched,
+took 34 to 49% longer than in the CI of 971b83a (at tt 655 s against 473 s) and the 30 range
+samples 9% longer (5891 s against 5425 s), so the times also moved with the machine's load. signoff starts the benches in the order of the
+rows that read them; the own rows now come with the longest benches at ss_cold first (settle,
+hold_under, sag, dropout, fall_trip, fast_return), so that the short ones fill the end of the run.
+With that order and the start-up corners 250 us apart the clean-clone CI of 201590e took 5357 s;
+its longest runs were the hold at ss_cold (992 s), the trim at ss_cold and 0 C (750 s) and the
+hold_under runs at ss_cold (589 to 731 s). Its figures equal those of cd305c1 except release_delay
+at ss_cold (459.779 against 459.781 mV). In both, trip_settled at ss_cold and 0 C reads 0.85 mV
+(1.51965 V after 60 s, 1.51880 V after 600 s), where the windows of 971b83a read 0.38 mV: the trip
+is now taken in the window that the tester's first window leads to, and the step's share of the
+figure at ss and 0 C is about 2 mV (Trip points were read before the tap chain settled, above).
+
 ### Open: the trip point falls on a slow supply fall
 
 On the 1 mV/us fall after the 1 ms ramp at tt, RSTN fell at 1.522 V on the first circuit of
