@@ -530,12 +530,11 @@ proc search::centre_shift {} {
 
 # the first window's centre: the line through the trips known at this temperature (the process's
 # typical step from a lone one), else at 27 C the code's trip or first reading there, else the
-# tester's reads at this temperature with the typical step. Away from 27 C the tester at the run's
-# own temperature is run rather than the 27 C trip taken: at ss and 0 C the settled trip lies up to
-# 90 mV under the 27 C one, so the first window missed and the second's foot came to lie 13 mV over
-# the trip, which then fell through the foot 18 s into the minute's hold; the comparator crossing
-# at the slow pace of the chain took 17 of a search's 19 minutes (sim settle at ss_cold and 0 C).
-# The tester's reads put the window within about half a step of the trip
+# tester's reads at this temperature with the typical step. Away from 27 C the tester runs at the
+# run's own temperature rather than the 27 C trip being taken: at ss and 0 C the settled trip lies
+# up to 90 mV under the 27 C one, and a window whose foot the trip falls through during the hold
+# holds the comparator near balance for many minutes (doc/notes.md, The searches away from 27 C
+# waited on a window's foot). The tester's reads put the window within about half a step
 
 proc search::centre {code temp} {
     variable trips
@@ -575,7 +574,7 @@ proc search::tester_centre {code temp} {
 
 # a taken trip read again after a hold a factor longer, in the window that it was taken in, so that
 # only the hold differs. A trip that the longer hold moves out of that window is searched afresh
-# under the longer hold
+# under the longer hold, starting about the taken trip; the plain hold's trip and readings are kept
 
 proc search::trip_after_longer_hold {code temp factor} {
     variable trips
@@ -585,7 +584,7 @@ proc search::trip_after_longer_hold {code temp factor} {
     if {![info exists trips($key)]} {
         error "search: code $code at $temp C has no trip taken yet to read again"
     }
-    lassign [lindex $readings_of($key) end] centre first low high
+    lassign [lindex $readings_of($key) end] centre taken low high
     set kept $hold_factor
     set hold_factor [expr {$kept * $factor}]
     try {
@@ -595,10 +594,13 @@ proc search::trip_after_longer_hold {code temp factor} {
         }
         puts "note: after the longer hold code $code at $temp C trips [dict get $found status]\
             [format "%.4f to %.4f V" $low $high], so it is searched afresh"
+        set plain [list $trips($key) $readings_of($key)]
         unset trips($key) readings_of($key)
-        set again [trip $code $temp $first]
-        unset trips($key) readings_of($key)
-        return $again
+        try {
+            return [trip $code $temp $taken]
+        } finally {
+            lassign $plain trips($key) readings_of($key)
+        }
     } finally {
         set hold_factor $kept
     }

@@ -614,14 +614,16 @@ test longer-hold-lower "a trip that a longer hold lowers reads lower, so the cha
     format %.4f [search::trip_after_longer_hold 7 27 10]
 } -result 1.6060
 
-test longer-hold-moved "a trip that the longer hold moves out of the window is searched afresh under that hold" -setup {
+test longer-hold-moved "a trip that the longer hold moves out of the window is searched afresh under that hold, and the plain trip is kept" -setup {
     fresh
     hold_sweep 1.6100 1.7000
 } -body {
     search::trip 7 27 1.62
+    set readings $search::readings_of(27,7)
     set long [search::trip_after_longer_hold 7 27 10]
-    list [format %.4f $long] [lmap window [lrange $::windows 2 end] {lindex $window 4}] [info exists search::trips(27,7)]
-} -match glob -output "*searched afresh*" -result {1.7000 {10.0 10.0 10.0} 0}
+    list [format %.4f $long] [lmap window [lrange $::windows 2 end] {lindex $window 4}] \
+        [format %.4f $search::trips(27,7)] [expr {$search::readings_of(27,7) eq $readings}] $search::hold_factor
+} -match glob -output "*searched afresh*" -result {1.7000 {10.0 10.0 10.0} 1.6100 1 1.0}
 
 test longer-hold-untaken "a code with no taken trip cannot be read again" -setup {
     fresh
