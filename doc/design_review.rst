@@ -7,7 +7,7 @@ A second reading of the plan found three more cases, SR1 to SR3. The first whole
 gave FL1 to FL9, and a reading of revision 3 of the plan gave RV1 to RV5. A review of the corners
 and the drawn core gave CR1 to CR7, a reading of revision 4 gave R4-1 to R4-4, a run of fast ramps
 that stop below the trip gave FR1, the trip window over the corners gave TW1, and the settling of
-the tap chain gave TS1 and TS2. The table keeps each case, the fix,
+the tap chain gave TS1 to TS3. The table keeps each case, the fix,
 and the test or run that covers it with its result so far. Results come from the schematic, or from the
 extracted layout where the reference, the ladder and the duplicator are drawn, and name their run: "sign-off" is ``signoff run signoff/dewtrip.toml``, a
 bench name alone is ``signoff sim signoff/dewtrip.toml BENCH``, and "scratch" marks a plain ngspice
@@ -307,3 +307,8 @@ run outside the repository that the design notes describe.
        more than 150 us; away from 27 C the first window comes from the tester at that temperature.
      - hold_under_trip at most 0.58 mV at every corner; .ci/run on a clean clone of 201590e: exit 0
        in 5357 s.
+   * - TS3
+     - major
+     - At ss and 0 C ladder units carried 47 fA; 1e-15 S a node pulled the taps 7% low.
+     - Units of 3 x 0.35 um, 30 times the current.
+     - brownout_delay at ss_cold: 68.7 us before, 19.6 us after (sim fall).

@@ -285,7 +285,9 @@ namespace eval layout::ladder {
 
     variable netlist [file normalize [file join [file dirname [info script]] .. spice dewtrip_ladder.spice]]
 
-    # unit row
+    # unit row; the unit's size is the schematic's (spice/ladder.tcl)
+    variable unit_w 3
+    variable unit_l 0.35
     variable units 83
     variable first_tap 53
     variable well_gap 1.27
@@ -313,10 +315,22 @@ proc layout::ladder::pairs {} {
     return $pairs
 }
 
+# offsets of a unit's drawn parts from its centre, as the kit's generator places them for gate length l:
+# the source and drain metal columns run from l/2 + 0.03 to l/2 + 0.26, the well's left edge lies at
+# l/2 + 0.47, and the n-tap beside the source ends the well at l/2 + 1.18
+proc layout::ladder::inner {} { variable unit_l; return [expr {$unit_l / 2 + 0.03}] }
+proc layout::ladder::outer {} { variable unit_l; return [expr {$unit_l / 2 + 0.26}] }
+proc layout::ladder::well_left {} { variable unit_l; return [expr {$unit_l / 2 + 0.47}] }
+proc layout::ladder::well_right {} { variable unit_l; return [expr {$unit_l / 2 + 1.18}] }
+
 # one lvt unit centred on x, gate and n-tap on its source (right side); a dummy has its drain there too
 proc layout::ladder::unit {name x dummy} {
-    origin [expr {$x - 0.72}] -1
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w 1 l 0.5 nf 1 guard 0
+    variable unit_w
+    variable unit_l
+    set inner [inner]
+    set outer [outer]
+    origin [expr {$x - [well_left]}] [expr {-($unit_w / 2.0 + 0.5)}]
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name w $unit_w l $unit_l nf 1 guard 0
     select cell $name
     set bounds [lmap value [box values] { expr {$value * 0.005} }]
     select clear
@@ -324,20 +338,25 @@ proc layout::ladder::unit {name x dummy} {
         error "ladder: unit $name is not centred on its place ($bounds)"
     }
 
-    # gate to source
-    rect m1 [expr {$x - 0.23}] 0.705 [expr {$x + 0.51}] 0.935
-    rect m1 [expr {$x + 0.28}] 0.5 [expr {$x + 0.51}] 0.935
+    # gate to source, from the gate contact's metal above the channel
+    set top [expr {$unit_w / 2.0}]
+    set gate [expr {$unit_l / 2 - 0.02}]
+    rect m1 [expr {$x - $gate}] [expr {$top + 0.205}] [expr {$x + $outer}] [expr {$top + 0.435}]
+    rect m1 [expr {$x + $inner}] $top [expr {$x + $outer}] [expr {$top + 0.435}]
     if {$dummy} {
-        rect m1 [expr {$x - 0.51}] 0.5 [expr {$x - 0.23}] 0.935
+        rect m1 [expr {$x - $outer}] $top [expr {$x - $gate}] [expr {$top + 0.435}]
     }
 
+    # the lower gate contact's metal, widened to the kit's least metal1 area when the gate is short
+    rect m1 [expr {$x - max($gate, 0.2)}] [expr {-$top - 0.435}] [expr {$x + max($gate, 0.2)}] [expr {-$top - 0.205}]
+
     # n-tap beside the source
-    rect nsd [expr {$x + 0.81}] -0.25 [expr {$x + 1.25}] 0.25
-    rect nsc [expr {$x + 0.945}] -0.085 [expr {$x + 1.115}] 0.085
-    rect li [expr {$x + 0.31}] -0.1 [expr {$x + 1.195}] 0.1
+    rect nsd [expr {$x + $outer + 0.3}] -0.25 [expr {$x + $outer + 0.74}] 0.25
+    rect nsc [expr {$x + $outer + 0.435}] -0.085 [expr {$x + $outer + 0.605}] 0.085
+    rect li [expr {$x + $inner + 0.03}] -0.1 [expr {$x + $outer + 0.685}] 0.1
 
     set well [list [lindex $bounds 0] [expr {min([lindex $bounds 1], -0.43)}] \
-        [expr {$x + 1.43}] [expr {max([lindex $bounds 3], 0.43)}]]
+        [expr {$x + [well_right]}] [expr {max([lindex $bounds 3], 0.43)}]]
     rect nwell {*}$well
     return $well
 }
@@ -387,7 +406,7 @@ proc layout::ladder::draw {} {
     }
 
     # two columns share the pitch of two units
-    set well_width 2.15
+    set well_width [expr {[well_left] + [well_right]}]
     set pitch [expr {ceil(max($well_width + $well_gap, ($widest + 1.86 + $column_gap) / 2) / 0.05) * 0.05}]
     set upper_base [expr {$lower_base + $lower_max + 2.45}]
     set top_bus [expr {$upper_base + $upper_max + 0.6}]
@@ -402,20 +421,20 @@ proc layout::ladder::draw {} {
         lassign $well x1 y1 x2 y2
         dict lappend wells $net [expr {($x2 - $x1) * ($y2 - $y1)}] [expr {2 * ($x2 - $x1 + $y2 - $y1)}]
         if {$j < $units} {
-            rect m1 [expr {$x + 0.28}] -$bar [expr {$x + $pitch - 0.28}] $bar
+            rect m1 [expr {$x + [inner]}] -$bar [expr {$x + $pitch - [inner]}] $bar
         }
     }
 
     # node j sits on the bar between units j-1 and j
     set node_x {}
     for {set j 0} {$j <= $units} {incr j} {
-        lappend node_x [expr {$j * $pitch + ($pitch + 1.43 - 0.72) / 2}]
+        lappend node_x [expr {$j * $pitch + ($pitch + [well_right] - [well_left]) / 2}]
     }
 
     # substrate tap on vss left of the low dummy
-    set x [expr {-0.72 - 1.2}]
+    set x [expr {-[well_left] - 1.2}]
     tap psub [expr {$x - 0.25}] -0.5 [expr {$x + 0.25}] 0.5 {0.165 0.415} {0.08 0.3} {0.05 0.3}
-    rect m1 [expr {$x - 0.2}] -$bar [expr {-0.28}] $bar
+    rect m1 [expr {$x - 0.2}] -$bar [expr {-[inner]}] $bar
 
     # capacitor columns
     dict for {node plates} $pairs {

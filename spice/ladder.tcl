@@ -13,16 +13,18 @@ if {![string is integer -strict $units] || ![string is integer -strict $first_ta
     exit 1
 }
 
-# leakage unit: one small lvt device in its own n-well, about 6.5 pA through the ladder at tt. its
-# well is small against the capacitor pairs, so that the pairs' ratios, which set the taps for tens
-# of ms at tt and for seconds at ss and 0 c, do not hang on the junction model
-set device_w 1
-set device_l 0.5
+# leakage unit: one lvt device in its own n-well. at ss and 0 c a unit of 1 x 0.5 um carried 36 fA,
+# and the 1e-15 S that the simulator puts across each node's well junction pulled tap 9 7% under its
+# ratio. 3 x 0.35 um carries about 30 times as much (1.5 pA at ss and 0 c, 0.13 nA at tt), which leaves
+# 0.2% there and at ss and 70 c, where the wells' own leakage pulled the taps 2% low. its well stays
+# small against the capacitor pairs, whose ratios set the taps until the ladder has settled
+set device_w 3
+set device_l 0.35
 
 # the drawn well of a unit with its n-tap, as layout/core.tcl prints it. the row ends in a dummy
 # unit on each rail, so vss has one well and vref two
-set well_area 4.3
-set well_perim 8.3
+set well_area 8.0
+set well_perim 12.0
 
 # capacitor pairs on every node: a node left to its well lags at start-up and pulls on the taps
 # through the units for as long as the ladder takes to settle

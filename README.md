@@ -77,7 +77,7 @@ estimated wire loads.
 | cell | size (um) | DRC (KLayout, Magic) | LVS | block row, extracted: tt / ss_cold / ff_hot |
 |---|---|---|---|---|
 | dewtrip_reference | 22.7 x 29.7 | 0, 0 | match | vref_fall_drop 0.72 / 0.05 / 2.52 mV, met |
-| dewtrip_ladder | 544.0 x 52.1 | 0, 0 | match | tap_start 1.08 / 3.70 / 4.51 mV, open |
+| dewtrip_ladder | 535.4 x 51.7 | 0, 0 | match | tap_start 6.77 / 4.10 / 1.03 mV, open |
 | dewtrip_duplicator | 124.1 x 33.5 | 0, 0 | match | copy_supply 1.92 / 1.76 / 2.68 mV, open |
 
 ![drawn core](doc/core.png)

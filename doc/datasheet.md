@@ -120,9 +120,8 @@ Tap k lies on node 53 + k of the 83-unit ladder, at (53 + k)/83 of vrefbuf, the 
 vref. The trip point of a code is the mean of the VDD levels at which RSTN crosses VDD/2 on a
 rising and a falling sweep at 0.1 mV/us, after power-up and a settling hold of twice the tap
 chain's settling time: 0.2 s at tt, 4 s at ss and 20 ms at ff at 27 C, and at 0 C 1.2 s, 60 s and
-0.1 s. The taps settle on leakage, so until then the trip point differs from its settled value:
-after a quarter of a second at ss and 0 C code 9 trips about 110 mV higher (Trip points were read
-before the tap chain settled, in doc/notes.md). The trip points below were measured at 27 C.
+0.1 s. The taps settle on leakage, so until then the trip point differs from its settled value; the row
+trip_settled bounds what the hold leaves. The trip points below were measured at 27 C.
 
 | code | tap node | tap ratio | trip at tt (V) | trip at ss_cold (V) | trip at ff_hot (V) |
 |---|---|---|---|---|---|
@@ -278,14 +277,12 @@ its reason, and no release is cut while one does.
 |---|---|
 | function, release_delay at ss_cold | The release waits for the settled flag, because every node of the tap chain slews on 1 to 23 pA and its own junctions inject ten times that while the rail rises. A hundredfold faster chain would draw far more than 20 nA at tt. Out of reach, with the attempts recorded in doc/notes.md. |
 | release_delay at tt | The comparator takes 17 us to answer on the 1 ms ramp, and vsel sits about 5 mV high while the rail rises. The divider's wide diodes add gate capacitance below vdiv that grows at low bias, so vdiv runs up to 5% under VDD/5 on the ramp below 1.6 V. Of four recorded attempts on the comparator, the faster ones pulse RSTN on the 10 us ramp at ff_hot. |
-| code_range at ss_cold | 7.3 mV short: on the settled tap chain the steps at ss and 0 C run 25.8 to 29.6 mV. The reading that held the row out of reach together with step at tt, and its three attempts, were made on trips read before the chain settled (370.3 mV then), and are not yet redone. |
-| drift at ss_cold | The settled taps at ss and 0 C lie lower than at 27 C: code 9 trips at 1.5196 V at 0 C against 1.6090 V at 27 C and 1.5710 V at 70 C. Not yet attempted. |
-| brownout_delay at ss_cold | The settled trip at 0 C lies only 19 mV above the 1.5 V at which the row's fall ends, so the comparator answers on that overdrive. It follows from drift at ss_cold. Not yet attempted. |
+| code_range at ss_cold | 39.8 mV short: the steps at ss and 0 C run 24.8 to 26.1 mV, about 0.86 of those at tt, because they follow the divider's gain. The reading that held the row out of reach together with step at tt, and its three attempts, were made on trips read before the chain settled (370.3 mV then), and are not yet redone. |
 | step at ff_hot | Together with code_range it needs a trip ratio of ff_hot over tt of at most 1.071, and the reference gives 1.11 to 1.13. The divider's gain of 0.970 of 1/5 at ff adds 3%. Out of reach after three attempts, made on trips read before the tap chain settled. |
-| tap_start | The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, which moves every node by about 4.5 mV. At ss_cold the follower gates also lag. The best attempt, 2.10 mV at ff_hot with every pair doubled, was not kept because it slows vrefbuf at ss_cold. |
+| tap_start | Nodes 76 to 82 have no capacitor pair and start low, and the units carry that to the taps within the row's 100 us at tt. The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, and at ss_cold the follower gates lag. Three attempts, made on the earlier and slower units, are recorded in doc/notes.md. |
 | copy_supply | Columns of l = 0.5 um move 3.3 mV per volt of rail, and vrefbuf carries two of them. Longer units miss release_delay at tt. |
 | vsel_slope at ff_hot | The reference and the two copy columns give 12.6 mV/V at vrefbuf. Met in the chain's redesign, not yet attempted. At ss_cold the row holds with 7.54 mV/V. |
-| fall_trip at ss_cold | On the fall from 1.98 V at 0.1 mV/us RSTN falls at 1.4398 V, 79.9 mV under the settled trip of 1.5196 V, and past the brown-out allowance on three of the four falls. The plan's review (CR4) ties this fall to the chain's slope against the held rails. Not yet attempted. |
+| fall_trip at ss_cold | On the fall from 1.98 V at 0.1 mV/us RSTN falls at 1.5533 V, 65.1 mV under the settled trip of 1.6184 V, past the brown-out allowance. The plan's review (CR4) ties this fall to the chain's slope against the held rails. Not yet attempted. |
 
 ## Supply current
 
@@ -349,7 +346,7 @@ yet.
 | cell | size (um) | DRC (KLayout, Magic) | LVS |
 |---|---|---|---|
 | dewtrip_reference | 22.7 x 29.7 | 0, 0 | match |
-| dewtrip_ladder | 544.0 x 52.1 | 0, 0 | match |
+| dewtrip_ladder | 535.4 x 51.7 | 0, 0 | match |
 | dewtrip_duplicator | 124.1 x 33.5 | 0, 0 | match |
 
 | cell | pins, in the order of the subcircuit | layers |

@@ -60,8 +60,10 @@ its output; the gain is the same for every tap, so the steps stay even.
 
 ### Ladder
 
-- 83 units of pfet_01v8_lvt 1 x 0.5 um, taps on nodes 53 to 68, every unit in its own n-well on its
-  upper node, every node with a MIM pair in its ratio. The first revision kept the units above the
+- 83 units of pfet_01v8_lvt 3 x 0.35 um, taps on nodes 53 to 68, every unit in its own n-well on its
+  upper node, every node with a MIM pair in its ratio. The units were 1 x 0.5 um until the taps were
+  found to fall under their ratio at ss and 0 C (The taps fell under their ratio at ss and 0 C,
+  below). The first revision kept the units above the
   taps in one well on vref, and their body bias put the taps' DC ratio 8% below the pairs' (tap 8
   at 0.672 against 0.728, scratch .op).
 - Nodes left to their wells between pairs lagged at start-up and pulled on the taps for the
@@ -924,11 +926,12 @@ ff 0.3455, 0.3468 and 0.3497 V (4.2 mV). The line sensitivity is about 13 mV/V a
 | ff_hot | 1.16 MOhm | 27.2 fF | 0.032 us | 0.020 ms |
 
 Run: scratch copies of `bench/ladder_unit.sp` on the first ladder (four pfet_01v8_lvt of
-w = 4 um, l = 0.5 um a unit, M = 79). The unit now used is one device of w = 1 um, l = 0.5 um, which
-raises Ru sixteen times and lowers Cu to its well of about 5 fF, so Ru Cu is about 2.6 times larger.
-The ladder bench has not been run on the present unit. Ru Cu moves by a factor of 140 from tt to
-ss_cold, so the ladder alone settles in milliseconds at tt and in a large fraction of a second at
-ss_cold, which is why every tap carries a MIM pair driven from vrefbuf.
+w = 4 um, l = 0.5 um a unit, M = 79). The present unit, one device of 3 x 0.35 um, gives Ru = 0.038,
+3.25 and 0.00071 GOhm and Cu = 14.5, 14.3 and 15.5 fF at tt, ss_cold and ff_hot (sim ladder_unit
+--schematic at each corner); the table after it is in The taps fell under their ratio at ss and
+0 C. Ru Cu moves by a factor of about 85 from tt to ss_cold, so the ladder alone settles in
+fractions of a millisecond at tt and in tens of milliseconds at ss_cold, and every tap carries a
+MIM pair driven from vrefbuf.
 
 ### Duplicator column
 
@@ -1349,6 +1352,102 @@ at ss_cold (459.779 against 459.781 mV). In both, trip_settled at ss_cold and 0 
 (1.51965 V after 60 s, 1.51880 V after 600 s), where the windows of 971b83a read 0.38 mV: the trip
 is now taken in the window that the tester's first window leads to, and the step's share of the
 figure at ss and 0 C is about 2 mV (Trip points were read before the tap chain settled, above).
+
+### The taps fell under their ratio at ss and 0 C
+
+With the settled chain, code 9 at ss_cold tripped at 1.5194 V at 0 C against 1.6090 V at 27 C, and
+the brown-out fall from 1.8 V to 1.5 V ended 19 mV under that trip, so brownout_delay read 68.7 us
+against 50 us (clean-clone CI of 971b83a; 68.73 us in sim fall at ss_cold on 65a9100). Scratch
+operating points of the whole circuit at ss, code 9, VDD = 1.52 V, schematic blocks, with the
+precharge released by node sets, located the fall in the ladder, not in the selector or the divider:
+
+| node | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| vrefbuf | 0.4239 V | 0.4188 V | 0.4108 V |
+| tap9 | 0.2944 V | 0.3105 V | 0.2996 V |
+| tap9 / vrefbuf (node 62 of 83: 0.7470) | 0.6946 | 0.7414 | 0.7293 |
+| vsel | 0.2810 V | 0.2950 V | 0.2833 V |
+| vdiv | 0.2789 V | 0.2761 V | 0.2708 V |
+
+vrefbuf rose 5 mV from 27 to 0 C while tap 9 fell 16 mV: the ladder's ratio fell 7%, and the
+column and the selector moved vsel by only 2 mV against the tap. The ladder alone on an ideal
+0.42 V (scratch .op, its wells included) gave the same ratios. It carried 47 fA at ss and 0 C, 0.43 pA
+at 27 C and 9.5 pA at 70 C. With gmin 1e-17 instead of the configuration's 1e-15, tap 9's ratio at
+ss and 0 C was 0.7465, at 27 C 0.7462 and at 70 C still 0.7298. The fall at 0 C is thus the
+simulator's 1e-15 S across each node's well junction, about 0.3 fA a node, against a unit that
+carries 47 fA, and the fall at 70 C is the wells' own junction leakage against 9.5 pA. Both pull
+every node towards vss, most near the middle of the ladder, by about G Ru N^2 / 8 of the top level
+for a conductance G on each of N nodes. A ladder that a femtoampere a node moves by several percent
+cannot hold its trips on silicon either, so the units carry more current rather than the simulator
+taking a smaller gmin.
+
+A ladder node as a leakage node, before sizing (unit current from the ladder alone at 0.42 V, Ru
+from sim ladder_unit, node capacitance Cn about 75 fF with its pair, unit and well):
+
+| unit | corner | unit current | Ru | Cn Ru | ladder settling N^2 Ru Cn / pi^2 | slew of a 5 mV start error at the unit current | droop G Ru N^2 / 8, G = 1e-15 S | junction injection from a rising rail |
+|---|---|---|---|---|---|---|---|---|
+| 1 x 0.5 um | tt | 7.5 pA | 0.675 GOhm | 51 us | 35 ms | 50 us | 0.06% | none |
+| 1 x 0.5 um | ss_cold | 0.047 pA | 110 GOhm | 8.3 ms | 5.8 s | 8 ms | 9.5% | none |
+| 1 x 0.5 um | ff_hot | 0.85 nA | 6.2 MOhm | 0.47 us | 0.32 ms | 0.44 us | 0% | none |
+| 3 x 0.35 um | tt | 133 pA | 0.038 GOhm | 2.9 us | 2.0 ms | 2.8 us | 0% | none |
+| 3 x 0.35 um | ss_cold | 1.46 pA | 3.25 GOhm | 0.24 ms | 0.17 s | 0.26 ms | 0.28% | none |
+| 3 x 0.35 um | ff_hot | 7.2 nA | 0.71 MOhm | 0.05 us | 37 us | 0.05 us | 0% | none |
+
+A unit at VDS = vrefbuf / 83, about 5 mV, is far below UT and works as a resistor, so its settling
+constant is Cn Ru rather than Cn n UT / I, and the ladder's slowest mode is N^2 / pi^2 times that. No
+junction of a ladder node lies on a rail: its well diode goes to vss, its units' junctions lie
+between neighbouring nodes, and its upper capacitor on vrefbuf is a MIM device counted in the pair.
+Units of 3 x 0.35 um were chosen from scratch operating points of the ladder alone at ss (ratio of
+tap 9 at 0, 27 and 70 C; unit current at 0 C):
+
+| unit | tap 9 ratio 0 / 27 / 70 C | current at 0 C |
+|---|---|---|
+| 1 x 0.5 um, as drawn before | 0.6954 / 0.7414 / 0.7296 | 47 fA |
+| 3 x 0.5 um | 0.7345 / 0.7453 / 0.7376 | 0.17 pA |
+| 10 x 0.5 um | 0.7130 / 0.7431 / 0.7226 | 70 fA |
+| 1.5 x 0.35 um | 0.7428 / 0.7464 / 0.7442 | 0.50 pA |
+| 2 x 0.35 um | 0.7445 / 0.7466 / 0.7448 | 0.81 pA |
+| 3 x 0.35 um, chosen | 0.7456 / 0.7468 / 0.7453 | 1.46 pA |
+
+The kit's models are binned in width, so a wider unit of l = 0.5 um does not carry proportionally
+more (10 x 0.5 um less than 3 x 0.5 um at 0 C). The whole circuit's operating points with 3 x 0.35 um
+units put code 9 at ss at about 1.626, 1.621 and 1.612 V at 0, 27 and 70 C (from vsel, vdiv and
+the divider's gain), against 1.530, 1.614 and 1.583 V with the old units, and move tt and ff by
+at most 3 mV. vrefbuf sits 1 to 2 mV lower at ss, because the buffer columns now feed 1.5 to 11 pA
+into the ladder. The ladder draws about 0.13 nA more at tt. The generator counts the larger well
+(8.0 um2 against 4.3 um2) in each pair; the drawn ladder is 535.4 x 51.7 um and the unit's
+lower gate contact is widened to the kit's least metal1 area (`signoff run
+signoff/dewtrip_ladder.toml`: DRC 0, LVS match).
+
+Runs on the drawn ladder, core extracted, against the clean-clone CI of 201590e:
+
+| row | corner | 1 x 0.5 um units | 3 x 0.35 um units | run |
+|---|---|---|---|---|
+| brownout_delay | ss_cold | 68.7 us | 19.6 us (trip 1.6184 V at 0 C) | sim fall at ss_cold |
+| drift | ss_cold | 89.3 mV | 17.3 mV (1.6184, 1.6155, 1.6011 V) | sim drift at ss_cold |
+| trip_settled | ss_cold | 0.85 mV | 0.33 mV | sim settle at ss_cold |
+| untrimmed_in_range | ss_cold, 0 / 70 C | 41.4 / 82.3 mV | 125.4 / 106.9 mV | sim range at ss_cold |
+| fall_trip | ss_cold | 74.9 mV | 60.1 mV | sim fall_trip at ss_cold |
+| code_range | ss_cold | 412.7 mV | 380.2 mV, steps 24.8 to 26.1 mV | sim trim at ss_cold |
+| hold_under_trip | tt / ff_hot | 0.52 / 0.45 mV | 0.52 / 0.45 mV | sim hold_under at tt and ff_hot |
+| tap_start | tt / ss_cold / ff_hot | 1.08 / 3.70 / 4.51 mV | 6.77 / 4.10 / 1.03 mV | signoff run signoff/dewtrip_ladder.toml |
+
+At the other corners, one run of each bench (sim ramp, hold and fast_return at tt, sim ramp and
+hold_under at ff_hot, sim ramp at ss_cold), with the CI of 201590e in brackets: code 7 trips at
+1.6171 V at tt and 27 C (1.6200 V) and code 4 at 1.5968 V at ff_hot and 70 C (1.5979 V);
+startup_glitch reads 0.64 / 0.30 mV at tt, 0.67 / 0.36 mV at ss_cold and 0.56 / 0.20 mV at ff_hot
+on the 10 us / 1 ms ramps (the same); release_delay 119.7 mV at tt (125.3 mV), 361.7 mV at
+ss_cold (459.8 mV) and 26.8 mV at ff_hot (16.9 mV); hold_low 0.42 mV and fast_return_low 0.013 mV
+at tt.
+
+fall_trip at ss_cold now reads 24.7 mV from 1.8 V at 0.1 mV/us (39.7 mV in the clean-clone CI of
+971b83a), 20.3 mV from 1.98 V
+at 1 mV/us and 2.0 mV from 1.8 V at 1 mV/us, and stays open on the fall from 1.98 V at 0.1 mV/us,
+where RSTN falls at 1.5533 V, 65.1 mV under the trip. code_range at ss_cold fell back towards
+the divider's gain, because the droop had widened the steps at 0 C; it stays open (Trip window over
+process and temperature, above). tap_start at tt grew because the faster units carry the start
+error of nodes 76 to 82, which have no pair, to the taps within the row's 100 us; at ff_hot the
+units now remove most of the MIM corner's error by then.
 
 ### Open: the trip point falls on a slow supply fall
 
