@@ -222,8 +222,8 @@ run outside the repository that the design notes describe.
        the trim window.
      - The trip's temperature law is designed in the chain's redesign, on the figures of this
        measurement.
-     - drift and untrimmed_in_range at every corner: drift 58.5, 94.6 and 30.1 mV at tt, ss_cold and
-       ff_hot (clean-clone CI), open; untrimmed_in_range met (R4-1).
+     - drift and untrimmed_in_range at every corner: drift 19.7, 16.6 and 23.9 mV at tt, ss_cold and
+       ff_hot (clean-clone CI of d5cf7c4), met; untrimmed_in_range met (R4-1).
    * - CR4
      - major
      - The tap chain's supply slope breaks rule 5, so the falling trip depends on the fall's rate.
@@ -297,7 +297,7 @@ run outside the repository that the design notes describe.
      - major
      - Trips were read after holds of 2 to 242 ms, while the taps settle for up to a minute.
      - Holds from settling times tabled per process at 0, 27 and 70 C.
-     - trip_settled: at most 0.85 mV (clean-clone CI of 201590e, 0.38 mV in that of 971b83a).
+     - trip_settled: at most 0.79 mV (clean-clone CI of d5cf7c4).
    * - TS2
      - major
      - On the settled holds the hold bench stepped on 24 ms through the start-up at ss_cold and showed
@@ -305,10 +305,10 @@ run outside the repository that the design notes describe.
        fell through during the hold; CI took 7822 s.
      - Start-up corners 250 us apart through the first 0.3 s after a power-up, where a run steps on
        more than 150 us; away from 27 C the first window comes from the tester at that temperature.
-     - hold_under_trip at most 0.58 mV at every corner; .ci/run on a clean clone of 201590e: exit 0
-       in 5357 s.
+     - hold_under_trip at most 0.61 mV at every corner; .ci/run on a clean clone of d5cf7c4: exit 0
+       in 5751 s.
    * - TS3
      - major
      - At ss and 0 C ladder units carried 47 fA; 1e-15 S a node pulled the taps 7% low.
-     - Units of 3 x 0.35 um, 30 times the current.
-     - brownout_delay at ss_cold: 68.7 us before, 19.6 us after (sim fall).
+     - 3 x 0.35 um units, 30 times the current.
+     - brownout_delay at ss_cold: 68.7 us before, 19.6 us after (CI of d5cf7c4).

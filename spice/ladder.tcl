@@ -13,7 +13,7 @@ if {![string is integer -strict $units] || ![string is integer -strict $first_ta
     exit 1
 }
 
-# leakage unit: one lvt device in its own n-well. at ss and 0 c a unit of 1 x 0.5 um carried 36 fA,
+# leakage unit: one lvt device in its own n-well. at ss and 0 c a unit of 1 x 0.5 um carried 47 fA,
 # and the 1e-15 S that the simulator puts across each node's well junction pulled tap 9 7% under its
 # ratio. 3 x 0.35 um carries about 30 times as much (1.5 pA at ss and 0 c, 0.13 nA at tt), which leaves
 # 0.2% there and at ss and 70 c, where the wells' own leakage pulled the taps 2% low. its well stays

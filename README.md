@@ -32,7 +32,7 @@ VDD -+-> HELD RAILS --vquiet, vcolumns (three cells), vlogic: each charged from 
 | rails | `spice/dewtrip_quiet.spice` | supply charged from VDD through an lvt device with its well on the rail, held by 1.6 pF through a fall |
 | reference | `spice/dewtrip_reference.spice` (from `spice/reference.tcl`), drawn | 24 units of two stacked pfet_01v8_lvt at zero VGS over a pfet_01v8 diode, vref near 0.52 V |
 | duplicator | `spice/dewtrip_duplicator.spice` (from `spice/duplicator.tcl`), drawn | zero-VGS stacked-source columns: vref to vrefcopy to vrefbuf, tap k to dup k |
-| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`), drawn | 83 lvt units on vrefbuf, taps on nodes 53 to 68, MIM pairs on nodes 4 to 75; every node is a port for its well diode |
+| ladder | `spice/dewtrip_ladder.spice` (from `spice/ladder.tcl`), drawn | 83 lvt units on vrefbuf, taps on nodes 53 to 68, MIM pairs on nodes 4 to 74; every node is a port for its well diode |
 | well diodes | `spice/dewtrip_*_wells.spice` (from the same scripts) | the n-well diodes of the three drawn cells at their drawn area and perimeter, which extraction does not give |
 | precharge | `spice/dewtrip_precharge.spice` | lifts vref and ties vsel to vrefbuf while gfok is low or one of two timers runs: a leakage timer, and a bias timer held empty while the bias starts up |
 | decoder | `spice/dewtrip_decoder.spice` | one-hot 4-to-16 decoder in sky130_fd_sc_hd cells, both polarities, enable from VDD |
@@ -76,15 +76,15 @@ estimated wire loads.
 
 | cell | size (um) | DRC (KLayout, Magic) | LVS | block row, extracted: tt / ss_cold / ff_hot |
 |---|---|---|---|---|
-| dewtrip_reference | 22.7 x 29.7 | 0, 0 | match | vref_fall_drop 0.72 / 0.05 / 2.52 mV, met |
+| dewtrip_reference | 22.7 x 29.7 | 0, 0 | match | vref_fall_drop 0.73 / 0.05 / 2.52 mV, met |
 | dewtrip_ladder | 535.4 x 51.7 | 0, 0 | match | tap_start 6.77 / 4.10 / 1.03 mV, open |
-| dewtrip_duplicator | 124.1 x 33.5 | 0, 0 | match | copy_supply 1.92 / 1.76 / 2.68 mV, open |
+| dewtrip_duplicator | 124.1 x 33.5 | 0, 0 | match | copy_supply 1.95 / 1.83 / 2.69 mV, open |
 
 ![drawn core](doc/core.png)
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of 201590e with an empty HOME (dewtrip,
+Figures from `bash .ci/run` on a clean clone of d5cf7c4 with an empty HOME (dewtrip,
 dewtrip_duplicator and dewtrip_ladder SIGNOFF OPEN, dewtrip_reference SIGNOFF PASS), with the
 reference, the ladder and the duplicator extracted from their layout and the other blocks from
 their schematics. Every trip is read in windows centred on it, and every bench chooses its code
@@ -93,46 +93,46 @@ itself (doc/notes.md, Trip measurement). Rows marked open stand in
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical | 1.30 to 1.95 V | 1.7700 V | - | - | met |
-| function | 1.30 to 1.95 V | 1.7700 V | 1.9789 V | 1.7457 V | open (ss_cold) |
-| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6200 V | 1.6090 V | 1.6196 V | met |
-| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 162.6 / 185.7 mV | 41.4 / 82.3 mV | 92.0 / 119.7 mV | met |
-| untrimmed_in_range_mismatch | at least 0 mV | 50.5 to 181.3 mV, 30 samples | - | - | met |
-| untrimmed_in_range on the schematic (0 C / 70 C) | at least 0 mV | 81.2 / 156.3 mV | 120.6 / 151.9 mV | 35.9 / 119.7 mV | met (sim range --schematic on the earlier holds, not run again) |
-| monotonic | at least 0 mV | 28.5 mV | 25.8 mV | 32.5 mV | met |
-| step | at most 30 mV | 29.0 mV | 29.6 mV | 32.8 mV | open (ff_hot) |
-| code_range | at least 420 mV | 431.5 mV | 412.7 mV | 489.2 mV | open (ss_cold) |
-| drift | at most 50 mV | 21.9 mV | 89.3 mV | 28.2 mV | open (ss_cold) |
+| function_typical | 1.30 to 1.95 V | 1.7609 V | - | - | met |
+| function | 1.30 to 1.95 V | 1.7609 V | 1.9789 V | 1.7522 V | open (ss_cold) |
+| trimmed_trip (27 C) | 1.595 to 1.645 V | 1.6170 V | 1.6153 V | 1.6165 V | met |
+| untrimmed_in_range (0 C / 70 C) | at least 0 mV | 162.6 / 183.9 mV | 125.3 / 106.9 mV | 97.1 / 120.8 mV | met |
+| untrimmed_in_range_mismatch | at least 0 mV | 44.9 to 206.5 mV, 30 samples | - | - | met |
+| untrimmed_in_range on the schematic (0 C / 70 C) | at least 0 mV | 162.0 / 183.9 mV | 125.3 / 107.1 mV | 97.1 / 120.8 mV | met (sim range --schematic at each corner on d5cf7c4) |
+| monotonic | at least 0 mV | 28.4 mV | 24.4 mV | 32.5 mV | met |
+| step | at most 30 mV | 28.9 mV | 25.9 mV | 32.8 mV | open (ff_hot) |
+| code_range | at least 420 mV | 430.4 mV | 380.7 mV | 488.8 mV | open (ss_cold) |
+| drift | at most 50 mV | 19.7 mV | 16.6 mV | 23.9 mV | met |
 | startup_glitch (10 us / 1 ms) | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | met |
-| release_delay | at most 100 mV | 125.3 mV | 459.8 mV | 16.9 mV | open |
-| brownout_delay | at most 50 us | 14.6 us | 68.7 us | 7.7 us | open (ss_cold) |
+| release_delay | at most 100 mV | 119.7 mV | 361.7 mV | 26.8 mV | open |
+| brownout_delay | at most 50 us | 14.7 us | 19.6 us | 7.7 us | met |
 | bias_startup | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | met |
 | bias_running | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | met |
 | supply_current | at most 20 nA | 16.96 nA | - | - | met |
 | supply_current_stretch | at most 5 nA | 16.96 nA | - | - | stretch, missed |
-| drift_stretch | at most 25 mV | 21.9 mV | 89.3 mV | 28.2 mV | stretch, missed (ss_cold, ff_hot) |
+| drift_stretch | at most 25 mV | 19.7 mV | 16.6 mV | 23.9 mV | stretch, met |
 | hold_low (own row) | at most 150 mV | 0.42 mV | 0.54 mV | 0.45 mV | met |
-| sag_delay (own row) | at most 50 us | 5.1 to 6.6 us | 5.9 to 14.1 us | 7.3 to 7.8 us | met |
-| vsel_coupling (own row) | at most 2% | 1.39 / 1.47% | 1.26 / 1.32% | 1.65 / 1.53% | met |
+| sag_delay (own row) | at most 50 us | 5.1 to 6.6 us | 6.9 to 15.1 us | 7.3 to 7.8 us | met |
+| vsel_coupling (own row) | at most 2% | 1.39 / 1.46% | 1.26 / 1.32% | 1.64 / 1.51% | met |
 | dropout_low (own row, 0 V / 0.5 V) | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.001 mV | met |
-| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.51 / 0.49 mV | 0.57 / 0.58 / 0.56 mV | 0.45 / 0.45 / 0.44 mV | met |
-| fast_return_low (own row) | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | met |
-| vsel_slope (own row, rule 5) | at most 10 mV/V | 8.52 mV/V | 7.54 mV/V | 12.05 mV/V | open (ff_hot) |
-| fall_trip (own row) | at most 25 mV | 8.1 mV | 74.9 mV | -2.1 mV | open (ss_cold) |
-| trip_settled (own row, 0 / 27 / 70 C) | at most 1 mV | 0.49 / 0.14 / 0.02 mV | 0.85 / 0.22 / 0.03 mV | 0.05 / 0.04 / 0.00 mV | met |
+| hold_under_trip (own row, 30 / 50 / 80 mV under) | at most 150 mV | 0.52 / 0.51 / 0.48 mV | 0.61 / 0.58 / 0.53 mV | 0.45 / 0.45 / 0.44 mV | met |
+| fast_return_low (own row) | at most 150 mV | 0.013 mV | 0.013 mV | 0.014 mV | met |
+| vsel_slope (own row, rule 5) | at most 10 mV/V | 8.56 mV/V | 8.07 mV/V | 12.07 mV/V | open (ff_hot) |
+| fall_trip (own row) | at most 25 mV | 8.0 mV | 59.5 mV | -2.1 mV | open (ss_cold) |
+| trip_settled (own row, 0 / 27 / 70 C) | at most 1 mV | 0.01 / 0.00 / 0.00 mV | 0.79 / 0.01 / 0.00 mV | 0.00 / 0.00 / 0.00 mV | met |
 | code_change_pulses (own row) | 0 | 0 | 0 | 0 | met |
-| vref_fall_drop (block, extracted) | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | met |
-| tap_start (block, extracted) | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | open |
-| copy_supply (block, extracted) | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | open |
-| model_agreement (model) | at most 10 mV | 1.83 mV | 1.24 mV | 1.06 mV | met |
+| vref_fall_drop (block, extracted) | at most 3 mV | 0.73 mV | 0.05 mV | 2.52 mV | met |
+| tap_start (block, extracted) | at most 1 mV | 6.77 mV | 4.10 mV | 1.03 mV | open |
+| copy_supply (block, extracted) | -1 to 1 mV | 1.95 mV | 1.83 mV | 2.69 mV | open |
+| model_agreement (model) | at most 10 mV | 1.83 mV | 2.96 mV | 1.11 mV | met |
 | logic_bench (model and decoder) | 0 | 0 | - | - | met |
 | logic_reset (model and decoder) | 0 | 0 | - | - | met |
 | flow_setup_slack (ss_n40C_1v60, routed) | at least 0 ns | 2.357 ns | - | - | met |
 | flow_hold_slack (ff_n40C_1v95, routed) | at least 0 ns | 0.252 ns | - | - | met |
 | flow_violations (router, antenna, KLayout) | 0 | 0 | - | - | met |
 
-At code 8 and 27 C the trip is 1.5834 V at ss, 1.6489 V at tt and 1.7504 V at ff (CI's trim
-runs at 27 C), a corner ratio of 1.105 ff over ss, where the reference alone gives about 1.25,
+At code 8 and 27 C the trip is 1.5904 V at ss, 1.6458 V at tt and 1.7471 V at ff (CI's trim
+runs at 27 C), a corner ratio of 1.099 ff over ss, where the reference alone gives about 1.25,
 because the divider's offset follows the reference. In that run the tester's code is the nearest
 of the sixteen trips at 27 C at every corner. Every planted fault was caught in that run:
 divider_wide_diode_thrice and comparator_short_input by spec:function_typical, decoder_no_enable by
@@ -158,16 +158,16 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
 | `make window-check` | runs range and drift at ss_cold as in the sign-off and with every window 20 mV higher, outside CI |
 | `.ci/run` | installs what is missing, runs `make tt` and `make test`, then the whole `signoff run` on every configuration in `signoff/`, as many benches at once as the machine has cores |
 
-`.ci/run` took 5357 s (89 minutes) on a clean clone of 201590e with an empty HOME on the eight-core
+`.ci/run` took 5751 s (96 minutes) on a clean clone of d5cf7c4 with an empty HOME on the eight-core
 design machine, with eight benches at once, above the 30 minutes aimed at. Every bench chooses its
 code itself with the tester's search, so each whole-circuit bench repeats a power-up and hold at 27 C
 and two to four sweeps before its own run, and each sweep first holds the tap chain until it has
 settled: 0.2 s at tt and 27 C, 60 s at ss and 0 C. A bench away from 27 C runs the tester again at
 its own temperature and places its first window from those reads (doc/notes.md, The searches away
 from 27 C waited on a window's foot). signoff starts the benches in the order of the rows that read
-them, and the own rows put the longest benches first. The longest runs were the hold at ss_cold
-(16.5 minutes), the trim at ss_cold and 0 C (12.5 minutes) and the hold_under runs at ss_cold (9.8
-to 12.2 minutes). The whole-circuit command benches allow 90 minutes a run (minutes = 90 in
+them, and the own rows put the longest benches first. The longest runs were the hold_under runs at
+ss_cold (15 to 18 minutes), the hold at ss_cold (15.4 minutes) and the trim at ss_cold and 0 C
+(14.8 minutes), each taken from the first and last file that it wrote. The whole-circuit command benches allow 90 minutes a run (minutes = 90 in
 signoff/dewtrip.toml) against signoff's default of 30.
 
 The generated netlists are rebuilt by `tclsh spice/reference.tcl`, `tclsh spice/ladder.tcl`,

@@ -65,11 +65,11 @@ the 20 nA budget at tt, and RSTN stays low throughout it.
 | 1 ms ramp from 0 V to 1.98 V | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | code chosen at 27 C | 7 | 9 | 4 |
-| trip point of that code at the corner's temperature | 1.6200 V | 1.5196 V | 1.5979 V |
-| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.882 ms | 57.7 ms | 0.816 ms |
-| VDD at release | 1.745 V | 1.980 V | 1.615 V |
+| trip point of that code at the corner's temperature | 1.6171 V | 1.6178 V | 1.5968 V |
+| power-up reset time, from the start of the ramp to RSTN at 90% of VDD | 0.877 ms | 57.7 ms | 0.820 ms |
+| VDD at release | 1.737 V | 1.980 V | 1.624 V |
 
-Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of 201590e. After the
+Runs: the ramp bench at each corner with ramp_us = 1000 in the clean-clone CI of d5cf7c4. After the
 ramp the bench holds for a settling hold (60 s at ss_cold) on steps of a 5000th of the run. At
 ss_cold its supply has corners 250 us apart through the first 0.3 s, on which ngspice steps on at
 most about 133 us, and the settled flag's slow timer depends on the step (doc/notes.md, Failures and
@@ -86,16 +86,15 @@ to a few milliseconds.
 
 When VDD falls through the trip point, the comparator pulls RSTN low (brownout_delay and
 sag_delay). The tap chain and the reference run from held rails, each charged from VDD and held by
-MIM capacitors, so a fast fall does not move the trip point while the comparator answers. At
-ss_cold the settled trip point, 1.5196 V at code 9, lies only about 20 mV above the 1.5 V at which the
-brown-out row's fall ends, and RSTN falls 68.7 us after VDD crosses it, against 50 us
-(brownout_delay, not met at ss_cold; 14.6 us at tt and 7.7 us at ff_hot). On a slow fall the
-falling trip depends on the fall's rate and the level it starts from, which the row fall_trip
-judges. At tt and ff_hot RSTN falls within 8.1 mV above the trip or within the 50 us allowance
-below it. At ss_cold it falls 45 to 81 mV under the settled trip, past the allowance on three of
-the four falls (74.9 mV from 1.98 V at 0.1 mV/us, with RSTN falling at 1.4398 V). The plan's
-review (CR4) ties such falls to the tap chain following its held rails down (vsel_slope); that
-reading is not yet checked on the settled chain.
+MIM capacitors, so a fast fall does not move the trip point while the comparator answers. RSTN
+falls 14.7 us at tt, 19.6 us at ss_cold and 7.7 us at ff_hot after VDD crosses the trip point on the
+fall from 1.8 V to 1.5 V at 0.1 V/us (brownout_delay). On a slow fall the falling trip depends on
+the fall's rate and the level it starts from, which the row fall_trip judges. At tt and ff_hot RSTN
+falls within 8.0 mV above the trip or within the 50 us allowance below it. At ss_cold it falls 29
+to 70 mV under the settled trip of 1.6178 V, past the allowance on every fall and by more than the
+row's 25 mV on one of them (59.5 mV from 1.98 V at 0.1 mV/us, with RSTN falling at 1.5532 V). The
+plan's review (CR4) ties such falls to the tap chain following its held rails down (vsel_slope);
+that reading is not yet checked on the settled chain.
 
 Two paths pull RSTN low when the supply collapses. The detector's sag path pulls its output low once
 VDD falls about 0.6 V below its last peak. An output clamp, fed from the last supply peak held on a
@@ -105,7 +104,7 @@ the trip point (dropout_low). At ff_hot the detector alone does not pull its out
 from 1.8 V to 1.0 V (detector_block), and the comparator's path covers that case in the whole
 monitor (sag_delay).
 
-Runs of the plots: the fall bench at each corner in the clean-clone CI of 201590e, VDD from 1.8 V
+Runs of the plots: the fall bench at each corner in the clean-clone CI of d5cf7c4, VDD from 1.8 V
 to 1.5 V at 0.1 V/us.
 
 ![brown-out at tt](fall_tt.png)
@@ -125,26 +124,26 @@ trip_settled bounds what the hold leaves. The trip points below were measured at
 
 | code | tap node | tap ratio | trip at tt (V) | trip at ss_cold (V) | trip at ff_hot (V) |
 |---|---|---|---|---|---|
-| 0 | 53 | 0.6386 | 1.4196 | 1.3812 | 1.4890 |
-| 1 | 54 | 0.6506 | 1.4481 | 1.4062 | 1.5216 |
-| 2 | 55 | 0.6627 | 1.4767 | 1.4315 | 1.5543 |
-| 3 | 56 | 0.6747 | 1.5053 | 1.4568 | 1.5869 |
-| 4 | 57 | 0.6867 | 1.5339 | 1.4820 | 1.6196 |
-| 5 | 58 | 0.6988 | 1.5626 | 1.5074 | 1.6523 |
-| 6 | 59 | 0.7108 | 1.5913 | 1.5326 | 1.6850 |
-| 7 | 60 | 0.7229 | 1.6200 | 1.5581 | 1.7177 |
-| 8 | 61 | 0.7349 | 1.6489 | 1.5834 | 1.7504 |
-| 9 | 62 | 0.7470 | 1.6776 | 1.6090 | 1.7831 |
-| 10 | 63 | 0.7590 | 1.7066 | 1.6342 | 1.8158 |
-| 11 | 64 | 0.7711 | 1.7353 | 1.6598 | 1.8488 |
-| 12 | 65 | 0.7831 | 1.7643 | 1.6853 | 1.8813 |
-| 13 | 66 | 0.7952 | 1.7933 | 1.7109 | 1.9141 |
-| 14 | 67 | 0.8072 | 1.8221 | 1.7364 | 1.9467 |
-| 15 | 68 | 0.8193 | 1.8512 | 1.7621 | 1.9795 |
+| 0 | 53 | 0.6386 | 1.4171 | 1.3898 | 1.4861 |
+| 1 | 54 | 0.6506 | 1.4455 | 1.4149 | 1.5187 |
+| 2 | 55 | 0.6627 | 1.4740 | 1.4400 | 1.5513 |
+| 3 | 56 | 0.6747 | 1.5026 | 1.4650 | 1.5839 |
+| 4 | 57 | 0.6867 | 1.5311 | 1.4900 | 1.6165 |
+| 5 | 58 | 0.6988 | 1.5597 | 1.5151 | 1.6491 |
+| 6 | 59 | 0.7108 | 1.5883 | 1.5401 | 1.6818 |
+| 7 | 60 | 0.7229 | 1.6170 | 1.5652 | 1.7144 |
+| 8 | 61 | 0.7349 | 1.6458 | 1.5904 | 1.7471 |
+| 9 | 62 | 0.7470 | 1.6744 | 1.6153 | 1.7798 |
+| 10 | 63 | 0.7590 | 1.7032 | 1.6405 | 1.8126 |
+| 11 | 64 | 0.7711 | 1.7320 | 1.6657 | 1.8451 |
+| 12 | 65 | 0.7831 | 1.7609 | 1.6908 | 1.8780 |
+| 13 | 66 | 0.7952 | 1.7897 | 1.7160 | 1.9107 |
+| 14 | 67 | 0.8072 | 1.8186 | 1.7411 | 1.9432 |
+| 15 | 68 | 0.8193 | 1.8475 | 1.7663 | 1.9759 |
 
-Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of 201590e. The steps
-run 28.51 to 29.00 mV at tt, 25.08 to 25.70 mV at ss and 32.51 to 32.94 mV at ff. The best code is
-0.02 mV low at tt, 11.0 mV low at ss and 0.4 mV low at ff. The rows monotonic, step and code_range
+Runs: the trim bench at tt, ss_cold and ff_hot at 27 C in the clean-clone CI of d5cf7c4. The steps
+run 28.45 to 28.90 mV at tt, 24.91 to 25.26 mV at ss and 32.49 to 32.86 mV at ff. The best code is
+3.0 mV low at tt, 4.7 mV low at ss and 3.5 mV low at ff. The rows monotonic, step and code_range
 judge the steps at the corners' own temperatures.
 
 ![trip against code](trim.png)
@@ -155,13 +154,12 @@ figures of the row drift.
 
 | corner and best code | trip at 0 C | trip at 27 C | trip at 70 C |
 |---|---|---|---|
-| tt, code 7 | 1.6290 V | 1.6200 V | 1.6071 V |
-| ss_cold, code 9 | 1.5196 V | 1.6090 V | 1.5710 V |
-| ff_hot, code 4 | 1.6261 V | 1.6196 V | 1.5979 V |
+| tt, code 7 | 1.6279 V | 1.6171 V | 1.6083 V |
+| ss_cold, code 9 | 1.6178 V | 1.6155 V | 1.6011 V |
+| ff_hot, code 4 | 1.6207 V | 1.6165 V | 1.5968 V |
 
-Runs: the drift bench at each corner in the clean-clone CI of 201590e. Each run measures its own
-trip points; the figures at 27 C equal the code table's within 0.1 mV. At ss_cold the settled tap
-chain puts the trip at 0 C 89.3 mV under that at 27 C, and the row drift is not met there.
+Runs: the drift bench at each corner in the clean-clone CI of d5cf7c4. Each run measures its own
+trip points; the figures at 27 C equal the code table's within 0.3 mV.
 
 ![trip against temperature](drift.png)
 
@@ -216,43 +214,43 @@ The source column says what was simulated.
 | schematic | the block alone, from its schematic |
 | model | the real-number model |
 
-The figures come from `bash .ci/run` on a clean clone of 201590e. The best code is the one chosen
+The figures come from `bash .ci/run` on a clean clone of d5cf7c4. The best code is the one chosen
 at 27 C at each corner, and every trip is read in windows centred on it (doc/notes.md, Trip
 measurement). Rows with one figure hold at tt alone.
 
 | row | description | limit | tt | ss_cold | ff_hot | source | state |
 |---|---|---|---|---|---|---|---|
-| function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7700 V | | | core extracted | met |
-| function | the same at every corner | 1.30 to 1.95 V | 1.7700 V | 1.9789 V | 1.7457 V | core extracted | not met at ss_cold |
-| trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6200 V | 1.6090 V | 1.6196 V | core extracted | met |
-| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 162.6 / 185.7 mV | 41.4 / 82.3 mV | 92.0 / 119.7 mV | core extracted | met |
-| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 50.5 to 181.3 mV | | | core extracted | met |
-| monotonic | smallest step between adjacent codes | at least 0 mV | 28.5 mV | 25.8 mV | 32.5 mV | core extracted | met |
-| step | largest step between adjacent codes | at most 30 mV | 29.0 mV | 29.6 mV | 32.8 mV | core extracted | not met at ff_hot |
-| code_range | trip of code 15 less that of code 0 | at least 420 mV | 431.5 mV | 412.7 mV | 489.2 mV | core extracted | not met at ss_cold |
-| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 21.9 mV | 89.3 mV | 28.2 mV | core extracted | not met at ss_cold |
-| drift_stretch | stretch bound of drift | at most 25 mV | 21.9 mV | 89.3 mV | 28.2 mV | core extracted | stretch, missed at ss_cold and ff_hot |
+| function_typical | RSTN release level, 1 ms ramp, mid code | 1.30 to 1.95 V | 1.7609 V | | | core extracted | met |
+| function | the same at every corner | 1.30 to 1.95 V | 1.7609 V | 1.9789 V | 1.7522 V | core extracted | not met at ss_cold |
+| trimmed_trip | trip at the best code, 27 C | 1.595 to 1.645 V | 1.6170 V | 1.6153 V | 1.6165 V | core extracted | met |
+| untrimmed_in_range | 1.62 V between the trips of codes 1 and 14, at 0 C / 70 C | at least 0 mV | 162.6 / 183.9 mV | 125.3 / 106.9 mV | 97.1 / 120.8 mV | core extracted | met |
+| untrimmed_in_range_mismatch | the same on 30 mismatch samples at tt | at least 0 mV | 44.9 to 206.5 mV | | | core extracted | met |
+| monotonic | smallest step between adjacent codes | at least 0 mV | 28.4 mV | 24.4 mV | 32.5 mV | core extracted | met |
+| step | largest step between adjacent codes | at most 30 mV | 28.9 mV | 25.9 mV | 32.8 mV | core extracted | not met at ff_hot |
+| code_range | trip of code 15 less that of code 0 | at least 420 mV | 430.4 mV | 380.7 mV | 488.8 mV | core extracted | not met at ss_cold |
+| drift | trip from 0 to 70 C at the best code, peak to peak | at most 50 mV | 19.7 mV | 16.6 mV | 23.9 mV | core extracted | met |
+| drift_stretch | stretch bound of drift | at most 25 mV | 19.7 mV | 16.6 mV | 23.9 mV | core extracted | stretch, met |
 | startup_glitch | highest RSTN until VDD is within 50 mV of the trip, 10 us / 1 ms ramps | at most 150 mV | 0.64 / 0.30 mV | 0.67 / 0.36 mV | 0.56 / 0.20 mV | core extracted | met |
-| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 125.3 mV | 459.8 mV | 16.9 mV | core extracted | not met at tt and ss_cold |
-| brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 14.6 us | 68.7 us | 7.7 us | core extracted | not met at ss_cold |
+| release_delay | VDD above the trip when RSTN passes 90% of VDD, 1 ms ramp | at most 100 mV | 119.7 mV | 361.7 mV | 26.8 mV | core extracted | not met at tt and ss_cold |
+| brownout_delay | VDD crossing the trip to RSTN below 10% of VDD, 1.8 V to 1.5 V at 0.1 V/us | at most 50 us | 14.7 us | 19.6 us | 7.7 us | core extracted | met |
 | bias_startup | VDD at which the bias current reaches half its settled value, 1 ms ramp | at most 1.3 V | 0.53 V | 0.62 V | 0.42 V | schematic | met |
 | bias_running | settled bias current | at least 0.1 nA | 0.46 nA | 0.36 nA | 0.79 nA | schematic | met |
 | supply_current | supply current at 1.8 V | at most 20 nA | 16.96 nA | | | core extracted | met |
 | supply_current_stretch | stretch bound of supply_current | at most 5 nA | 16.96 nA | | | core extracted | stretch, missed |
 | hold_low | highest RSTN on a 10 us ramp to 1.50 V held for two settling holds, at least 5 ms | at most 150 mV | 0.42 mV | 0.54 mV | 0.45 mV | core extracted | met |
-| sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.1 to 6.6 us | 5.9 to 14.1 us | 7.3 to 7.8 us | core extracted | met |
-| vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 1.39 / 1.47% | 1.26 / 1.32% | 1.65 / 1.53% | core extracted | met |
+| sag_delay | VDD crossing the trip to RSTN below 10% of VDD, from 1.8 or 1.98 V to 1.0 or 0.5 V at 0.1 V/us | at most 50 us | 5.1 to 6.6 us | 6.9 to 15.1 us | 7.3 to 7.8 us | core extracted | met |
+| vsel_coupling | move of vsel on a 0.3 V fall at 0.1 V/us from 1.8 / 1.98 V, in percent of the fall | at most 2% | 1.39 / 1.46% | 1.26 / 1.32% | 1.64 / 1.51% | core extracted | met |
 | dropout_low | highest RSTN on the ramp back after a drop to 0 V / 0.5 V, until VDD is within 50 mV of the trip | at most 150 mV | 0.006 / 0.002 mV | 0.005 / 0.006 mV | 0.036 / 0.001 mV | core extracted | met |
-| hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.51 / 0.49 mV | 0.57 / 0.58 / 0.56 mV | 0.45 / 0.45 / 0.44 mV | core extracted | met |
-| fast_return_low | highest RSTN until VDD is within 50 mV of the trip, 10 us return to 1.98 V after a fall from 1.8 V to 0 V in 0.2 us and 10 us at 0 V | at most 150 mV | 0.012 mV | 0.013 mV | 0.014 mV | core extracted | met |
-| vsel_slope | move of vsel per volt of VDD between 1.62 V and 1.98 V, chain settled, code 8 | at most 10 mV/V | 8.52 mV/V | 7.54 mV/V | 12.05 mV/V | core extracted | not met at ff_hot |
-| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 8.1 mV | 74.9 mV | -2.1 mV | core extracted | not met at ss_cold |
-| trip_settled | move of the chosen code's trip when the settling hold before its window grows ten times, at 0 / 27 / 70 C | at most 1 mV | 0.49 / 0.14 / 0.02 mV | 0.85 / 0.22 / 0.03 mV | 0.05 / 0.04 / 0.00 mV | core extracted | met |
+| hold_under_trip | highest RSTN until VDD is within 50 mV of the trip, 10 us ramp stopping 30 / 50 / 80 mV under the trip, then two settling holds | at most 150 mV | 0.52 / 0.51 / 0.48 mV | 0.61 / 0.58 / 0.53 mV | 0.45 / 0.45 / 0.44 mV | core extracted | met |
+| fast_return_low | highest RSTN until VDD is within 50 mV of the trip, 10 us return to 1.98 V after a fall from 1.8 V to 0 V in 0.2 us and 10 us at 0 V | at most 150 mV | 0.013 mV | 0.013 mV | 0.014 mV | core extracted | met |
+| vsel_slope | move of vsel per volt of VDD between 1.62 V and 1.98 V, chain settled, code 8 | at most 10 mV/V | 8.56 mV/V | 8.07 mV/V | 12.07 mV/V | core extracted | not met at ff_hot |
+| fall_trip | RSTN's falling level against the trip, falls from 1.8 / 1.98 V at 1 and 0.1 mV/us, past the brown-out allowance | at most 25 mV | 8.0 mV | 59.5 mV | -2.1 mV | core extracted | not met at ss_cold |
+| trip_settled | move of the chosen code's trip when the settling hold before its window grows ten times, at 0 / 27 / 70 C | at most 1 mV | 0.01 / 0.00 / 0.00 mV | 0.79 / 0.01 / 0.00 mV | 0.00 / 0.00 / 0.00 mV | core extracted | met |
 | code_change_pulses | RSTN pulses as the code steps from 0 to 15 with VDD held at 1.62 V | 0 | 0 | 0 | 0 | core extracted | met |
-| vref_fall_drop | drop of vref 50 us after a fall from 1.98 V to 1.5 V at 0.1 V/us | at most 3 mV | 0.72 mV | 0.05 mV | 2.52 mV | layout | met |
-| tap_start | largest tap error 100 us after the ladder's top is driven up, against its DC level | at most 1 mV | 1.08 mV | 3.70 mV | 4.51 mV | layout | not met |
-| copy_supply | largest change of a column's output between VDD = 1.62 V and 1.98 V | -1 to 1 mV | 1.92 mV | 1.75 mV | 2.68 mV | layout | not met |
-| model_agreement | largest difference of the model's trip from the whole circuit's at codes 1, 5, 10 and 14 | at most 10 mV | 1.83 mV | 1.24 mV | 1.06 mV | model against core extracted | met |
+| vref_fall_drop | drop of vref 50 us after a fall from 1.98 V to 1.5 V at 0.1 V/us | at most 3 mV | 0.73 mV | 0.05 mV | 2.52 mV | layout | met |
+| tap_start | largest tap error 100 us after the ladder's top is driven up, against its DC level | at most 1 mV | 6.77 mV | 4.10 mV | 1.03 mV | layout | not met |
+| copy_supply | largest change of a column's output between VDD = 1.62 V and 1.98 V | -1 to 1 mV | 1.95 mV | 1.83 mV | 2.69 mV | layout | not met |
+| model_agreement | largest difference of the model's trip from the whole circuit's at codes 1, 5, 10 and 14 | at most 10 mV | 1.83 mV | 2.96 mV | 1.11 mV | model against core extracted | met |
 | logic_bench | failed checks of the self-checking bench around the model and the decoder | 0 | 0 | | | model and decoder source | met |
 | logic_reset | unknown outputs in the Icarus power-up and reset test | 0 | 0 | | | model and decoder source | met |
 | flow_setup_slack | worst setup slack of the routed decoder at ss_n40C_1v60, 5% derate | at least 0 ns | 2.357 ns | | | routed decoder | met |
@@ -261,10 +259,8 @@ measurement). Rows with one figure hold at tt alone.
 
 The specification names schematic transistors for untrimmed_in_range. With the reference, the
 ladder and the duplicator from their schematics too (`signoff sim signoff/dewtrip.toml range
---schematic` at each corner and temperature, on the circuit of b57ad9f with the earlier, shorter
-holds, before the trips were read on a settled tap chain), the row read 81.2 / 156.3 mV at tt,
-120.6 / 151.9 mV at ss_cold and 35.9 / 119.7 mV at ff_hot, at 0 C / 70 C. It was not run again on
-the present holds.
+--schematic` at each corner, on d5cf7c4), the row reads 162.0 / 183.9 mV at tt, 125.3 / 107.1 mV
+at ss_cold and 97.1 / 120.8 mV at ff_hot, at 0 C / 70 C.
 
 The plots in this datasheet are drawn from the same CI run as the table.
 
@@ -277,12 +273,12 @@ its reason, and no release is cut while one does.
 |---|---|
 | function, release_delay at ss_cold | The release waits for the settled flag, because every node of the tap chain slews on 1 to 23 pA and its own junctions inject ten times that while the rail rises. A hundredfold faster chain would draw far more than 20 nA at tt. Out of reach, with the attempts recorded in doc/notes.md. |
 | release_delay at tt | The comparator takes 17 us to answer on the 1 ms ramp, and vsel sits about 5 mV high while the rail rises. The divider's wide diodes add gate capacitance below vdiv that grows at low bias, so vdiv runs up to 5% under VDD/5 on the ramp below 1.6 V. Of four recorded attempts on the comparator, the faster ones pulse RSTN on the 10 us ramp at ff_hot. |
-| code_range at ss_cold | 39.8 mV short: the steps at ss and 0 C run 24.8 to 26.1 mV, about 0.86 of those at tt, because they follow the divider's gain. The reading that held the row out of reach together with step at tt, and its three attempts, were made on trips read before the chain settled (370.3 mV then), and are not yet redone. |
+| code_range at ss_cold | 39.3 mV short: the steps at ss and 0 C run 24.4 to 25.9 mV, about 0.86 of those at tt, because they follow the divider's gain. The reading that held the row out of reach together with step at tt, and its three attempts, were made on trips read before the chain settled (370.3 mV then), and are not yet redone. |
 | step at ff_hot | Together with code_range it needs a trip ratio of ff_hot over tt of at most 1.071, and the reference gives 1.11 to 1.13. The divider's gain of 0.970 of 1/5 at ff adds 3%. Out of reach after three attempts, made on trips read before the tap chain settled. |
-| tap_start | Nodes 76 to 82 have no capacitor pair and start low, and the units carry that to the taps within the row's 100 us at tt. The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, and at ss_cold the follower gates lag. Three attempts, made on the earlier and slower units, are recorded in doc/notes.md. |
+| tap_start | Nodes 75 to 82 have no capacitor pair and start low, and the units carry that to the taps within the row's 100 us at tt. The MIM capacitance moves with the corner while a tap's wiring, well and gate capacitance do not, and at ss_cold the follower gates lag. Three attempts, made on the earlier and slower units, are recorded in doc/notes.md. |
 | copy_supply | Columns of l = 0.5 um move 3.3 mV per volt of rail, and vrefbuf carries two of them. Longer units miss release_delay at tt. |
 | vsel_slope at ff_hot | The reference and the two copy columns give 12.6 mV/V at vrefbuf. Met in the chain's redesign, not yet attempted. At ss_cold the row holds with 7.54 mV/V. |
-| fall_trip at ss_cold | On the fall from 1.98 V at 0.1 mV/us RSTN falls at 1.5533 V, 65.1 mV under the settled trip of 1.6184 V, past the brown-out allowance. The plan's review (CR4) ties this fall to the chain's slope against the held rails. Not yet attempted. |
+| fall_trip at ss_cold | On the fall from 1.98 V at 0.1 mV/us RSTN falls at 1.5532 V, 64.5 mV under the settled trip of 1.6178 V, past the brown-out allowance. The plan's review (CR4) ties this fall to the chain's slope against the held rails. Not yet attempted. |
 
 ## Supply current
 
@@ -330,9 +326,9 @@ settle_kelvin) after the detector, and falls with it.
 ramp, and the comparator with its bias and output stage. Figures without a temperature law (tap
 ratios, delays and detector levels) are those of the corner's own temperature, so the file is
 exact at that temperature and follows the temperature laws elsewhere. `model/dewtrip_tt.params` is
-the typical corner's file, taken from the model bench at tt (sim model at tt on 1440703, equal to
+the typical corner's file, taken from the model bench at tt (sim model at tt on d5cf7c4, equal to
 the CI's tt run). The model's trip points agree with the whole circuit's within 1.83 mV at tt,
-1.24 mV at ss_cold and 1.06 mV at ff_hot (clean-clone CI of 201590e).
+2.96 mV at ss_cold and 1.11 mV at ff_hot (clean-clone CI of d5cf7c4).
 
 ## Layout
 
@@ -371,7 +367,7 @@ figure or a waveform that its plot needs. The plots here were drawn from these r
 
 | plot | run |
 |---|---|
-| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of 201590e (build/signoff/dewtrip) |
+| trim.png | trim at tt, ss_cold and ff_hot at 27 C, clean-clone CI of d5cf7c4 (build/signoff/dewtrip) |
 | drift.png | drift at tt, ss_cold and ff_hot, the same run |
 | ramp_tt.png, ramp_ss_cold.png, ramp_ff_hot.png | ramp with ramp_us = 1000 at each corner, the same run |
 | fall_tt.png, fall_ss_cold.png, fall_ff_hot.png | fall at each corner, the same run |

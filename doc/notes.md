@@ -68,11 +68,12 @@ its output; the gain is the same for every tap, so the steps stay even.
   at 0.672 against 0.728, scratch .op).
 - Nodes left to their wells between pairs lagged at start-up and pulled on the taps for the
   ladder's whole settling time (tap 8 from +1.6% to -0.6% of its ratio over 20 ms at tt, scratch).
-  Every node now has a pair (60 fF, taps 150 fF, the last seven below vrefbuf none because their
-  lower capacitor would fall below the kit's minimum); the vrefbuf load is about 4 pF.
+  Every node now has a pair (60 fF, taps 150 fF, the last eight below vrefbuf none because their
+  lower capacitor would fall below the kit's minimum); the vrefbuf load is 3.62 pF.
 - A ten times wider unit (settling in about 6 ms at tt) made its well a fifth of the pair, and the
-  taps started 3% low. The small unit stays, with its 60 ms at tt and seconds at ss_cold, and the
-  pairs carry the taps meanwhile.
+  taps started 3% low. The 1 x 0.5 um unit was kept then. The present 3 x 0.35 um unit's well of
+  8 um2 is counted in each pair by the generator, and the ladder settles with a constant of about
+  2 ms at tt and 0.17 s at ss_cold, while the pairs carry the taps.
 - The follower gates were first counted as 5 fF to VSS in the pair ratios. Most of their charge
   sees the column output, which follows the tap, so the taps started 1 to 2% high. With 2 fF the
   taps sit within 0.3 mV of their DC at tt 12 ms after power-up, within 0.7 mV at ss_cold after
@@ -403,8 +404,9 @@ Results from `signoff run signoff/dewtrip_BLOCK.toml`:
   started 3.4 to 8.7 mV above their DC at tt and settled over about 40 ms (scratch whole circuit,
   taps saved at 2 to 160 ms).
 - The ladder's pair ratios count the drawn wells and a fit of Magic's wiring capacitance to each
-  node (worst difference from the extraction 0.34 fF). Nodes 76 to 82 then need more than 250 fF and
-  have no pair; 72 pairs load vrefbuf with 3.72 pF.
+  node (worst difference from the extraction 0.34 fF). Nodes 76 to 82 then needed more than 250 fF
+  and had no pair; 72 pairs loaded vrefbuf with 3.72 pF. With the wider wells of the 3 x 0.35 um
+  units node 75 has none either, and 71 pairs load vrefbuf with 3.62 pF.
 - The duplicator block's bench still set its tap inputs for the 88-unit ladder with its first tap
   on node 56. It now follows the ladder (83 units, node 53), and copy_supply reads 1.92 / 1.75 /
   2.68 mV, as before within 0.04 mV.
@@ -1414,7 +1416,8 @@ more (10 x 0.5 um less than 3 x 0.5 um at 0 C). The whole circuit's operating po
 units put code 9 at ss at about 1.626, 1.621 and 1.612 V at 0, 27 and 70 C (from vsel, vdiv and
 the divider's gain), against 1.530, 1.614 and 1.583 V with the old units, and move tt and ff by
 at most 3 mV. vrefbuf sits 1 to 2 mV lower at ss, because the buffer columns now feed 1.5 to 11 pA
-into the ladder. The ladder draws about 0.13 nA more at tt. The generator counts the larger well
+into the ladder. At tt the ladder's 0.13 nA comes out of the buffer columns' sources, whose current
+does not depend on the load, so the supply current does not move. The generator counts the larger well
 (8.0 um2 against 4.3 um2) in each pair; the drawn ladder is 535.4 x 51.7 um and the unit's
 lower gate contact is widened to the kit's least metal1 area (`signoff run
 signoff/dewtrip_ladder.toml`: DRC 0, LVS match).
@@ -1446,8 +1449,17 @@ at 1 mV/us and 2.0 mV from 1.8 V at 1 mV/us, and stays open on the fall from 1.9
 where RSTN falls at 1.5533 V, 65.1 mV under the trip. code_range at ss_cold fell back towards
 the divider's gain, because the droop had widened the steps at 0 C; it stays open (Trip window over
 process and temperature, above). tap_start at tt grew because the faster units carry the start
-error of nodes 76 to 82, which have no pair, to the taps within the row's 100 us; at ff_hot the
+error of nodes 75 to 82, which have no pair, to the taps within the row's 100 us; at ff_hot the
 units now remove most of the MIM corner's error by then.
+
+The clean-clone CI of d5cf7c4 (exit 0 in 5751 s) read brownout_delay 14.7, 19.6 and 7.7 us and
+drift 19.7, 16.6 and 23.9 mV at tt, ss_cold and ff_hot, so drift_stretch (25 mV) is met as well;
+untrimmed_in_range 162.6 / 183.9, 125.3 / 106.9 and 97.1 / 120.8 mV at 0 / 70 C, and 44.9 to
+206.5 mV on the 30 mismatch samples at tt; trip_settled at most 0.79 mV (ss_cold, 0 C); fall_trip
+59.5 mV and code_range 380.7 mV at ss_cold; supply_current 16.96 nA at tt, as before. Its longest
+runs were the hold_under runs at ss_cold, 15 to 18 minutes each against 10 to 12 in the CI of
+201590e. With every block from its schematic (sim range --schematic at each corner on d5cf7c4)
+untrimmed_in_range reads 162.0 / 183.9, 125.3 / 107.1 and 97.1 / 120.8 mV.
 
 ### Open: the trip point falls on a slow supply fall
 
