@@ -285,9 +285,9 @@ namespace eval layout::ladder {
 
     variable netlist [file normalize [file join [file dirname [info script]] .. spice dewtrip_ladder.spice]]
 
-    # unit row; the unit's size is the schematic's (spice/ladder.tcl)
-    variable unit_w 3
-    variable unit_l 0.35
+    # unit row; the unit's width and length are read from the schematic (unit_size)
+    variable unit_w
+    variable unit_l
     variable units 83
     variable first_tap 53
     variable well_gap 1.27
@@ -313,6 +313,24 @@ proc layout::ladder::pairs {} {
     }
     close $handle
     return $pairs
+}
+
+# the leakage units' width and length as the schematic gives them, the same for every unit
+proc layout::ladder::unit_size {} {
+    variable netlist
+    variable unit_w
+    variable unit_l
+    set sizes {}
+    set handle [open $netlist]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^xu\d+ .* sky130_fd_pr__pfet_01v8_lvt w=(\S+) l=(\S+)} $line -> w l]} {
+            lappend sizes [list $w $l]
+        }
+    }
+    close $handle
+    set sizes [lsort -unique $sizes]
+    if {[llength $sizes] != 1} { error "ladder: the schematic's units are not all of one size ($sizes)" }
+    lassign [lindex $sizes 0] unit_w unit_l
 }
 
 # offsets of a unit's drawn parts from its centre, as the kit's generator places them for gate length l:
@@ -393,6 +411,7 @@ proc layout::ladder::draw {} {
     variable lower_base
     variable bus_width
 
+    unit_size
     set pairs [pairs]
     set widest 0
     set lower_max 0
