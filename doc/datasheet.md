@@ -50,7 +50,9 @@ hold_low. Above that level the reference, its copies and the selected tap rise o
 currents, and the settled flag holds RSTN low until they have reached their levels and the
 comparator's bias has left its start-up. RSTN is then released when vdiv passes the selected tap's copy.
 A fast return after a short dropout leaves RSTN low (fast_return_low), and so does a fast ramp
-that stops 30, 50 or 80 mV below the trip point and holds there (hold_under_trip), at every corner.
+that stops 50 or 80 mV below the trip point and holds there (hold_under_trip), at every corner.
+A fast ramp that stops 30 mV below the trip point at ff_hot releases RSTN for a fraction of a
+millisecond.
 After a 10 us ramp at ff_hot the taps reach their levels only over about 1 ms, and the trip point
 meanwhile lies up to about 37 mV low, inside the 50 mV that the start-up rows allow. Every bench that
 reads RSTN from a power-up steps on at most about 133 us through the first 0.3 s after it; on steps
