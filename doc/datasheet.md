@@ -51,13 +51,17 @@ currents, and the settled flag holds RSTN low until they have reached their leve
 comparator's bias has left its start-up. RSTN is then released when vdiv passes the selected tap's copy.
 A fast return after a short dropout leaves RSTN low (fast_return_low), and so does a fast ramp
 that stops 50 or 80 mV below the trip point and holds there (hold_under_trip), at every corner.
-A fast ramp that stops 30 mV below the trip point at ff_hot releases RSTN for a fraction of a
-millisecond.
-After a 10 us ramp at ff_hot the taps reach their levels only over about 1 ms, and the trip point
-meanwhile lies up to about 37 mV low, inside the 50 mV that the start-up rows allow. Every bench that
-reads RSTN from a power-up steps on at most about 133 us through the first 0.3 s after it; on steps
-of 0.5 ms the simulator shows RSTN pulses during the start-up at ss_cold that shorter steps do not
-(doc/notes.md, Trip points were read before the tap chain settled).
+A hold 30 mV below the trip point is judged by that row only until VDD comes within 50 mV of the
+trip. Over the whole of that hold (400 ms at tt, 120 s at ss_cold, 12 ms at ff_hot), RSTN stayed
+below 0.7 mV in the hold_under runs of the clean-clone CI of 4e803b5 (core extracted). The margin
+at ff_hot is thin. When the precharge stops, about 22 us after a 10 us ramp, vsel falls 6 to 7 mV
+under its level, so the trip lies 28 to 32 mV low for a few microseconds, and vsel is back within
+0.1 mV about 200 us after VDD starts to rise. Meanwhile vsel lies up to 0.8 mV under vdiv for 5 us
+(code 4, 30 mV under) and 1.7 mV for 13 us (code 4, 25 mV under), and the comparator does not
+follow (scratch, ff_hot, core extracted). All of this lies inside the 50 mV that the start-up rows
+allow. Every bench that reads RSTN from a power-up steps on at most about 133 us through the first
+0.3 s after it; on steps of 0.5 ms the simulator shows RSTN pulses during the start-up at ss_cold
+that shorter steps do not (doc/notes.md, Trip points were read before the tap chain settled).
 
 At tt and ff_hot the chain settles within the 1 ms ramp, and RSTN is released shortly after VDD
 passes the trip point. At ss_cold the chain slews on 1 to 23 pA, and the release waits for the

@@ -1227,12 +1227,31 @@ the columns' rail sits within 0.13 V of VDD (scratch). hold_under_trip then read
 and fast_return_low at most 0.014 mV at the three corners (sim hold_under and fast_return at each
 corner).
 
-After a fast ramp at ff_hot the taps also start about 7.6 mV under their DC levels (tap 1 at
-328.3 mV 30 us after the ramp against 335.9 mV after 2 ms, scratch) and reach them over about 1 ms,
-so the trip sits up to about 37 mV low meanwhile. A hold 30 mV under the trip takes RSTN high from
-64 to 250 us after the ramp (scratch, the present circuit, code 1). That lies inside the 50 mV that the start-up row
-allows, and the row hold_under_trip judges RSTN only while VDD lies 50 mV or more under the trip.
-Its cause is the ladder's start against its DC (tap_start).
+On an earlier circuit (before the divider change, ladder units of 1 x 0.5 um), the taps started
+about 7.6 mV under their DC levels after a fast ramp at ff_hot (tap 1 at 328.3 mV 30 us after the
+ramp against 335.9 mV after 2 ms, scratch) and reached them over about 1 ms, so the trip sat up to
+about 37 mV low meanwhile. A hold 30 mV under the trip took RSTN high from 64 to 250 us after the
+ramp (scratch, code 1). That lies inside the 50 mV that the start-up row allows, and the row
+hold_under_trip judges RSTN only while VDD lies 50 mV or more under the trip. Its cause was the
+ladder's start against its DC (tap_start).
+
+With units of 3 x 0.35 um (The taps fell under their ratio at ss and 0 C, below), the taps sit
+above their levels while the precharge runs. When it stops, about 22 us after the ramp, vsel falls
+6 to 7 mV under its level for a few microseconds (tap 4 is still 5 mV under at 40 us), so the trip
+lies 28 to 32 mV under its settled level. vsel is back within 0.1 mV about 200 us after VDD starts
+to rise. These runs used the hold_under bench's deck at ff_hot from the clean-clone CI of 4e803b5
+(core extracted, 12 ms), with vsel, vdiv and tap 4 also saved (scratch):
+
+| code | hold | least vsel | vsel under vdiv | RSTN |
+|---|---|---|---|---|
+| 4 | 1.5668 V, 30 mV under | 5.94 mV under its level, 35.5 us | up to 0.76 mV, 34.1 to 38.9 us | at most 0.45 mV |
+| 4 | 1.572 V, 25 mV under | | up to 1.67 mV, 34.1 to 47.0 us | at most 0.45 mV |
+| 1 | 1.468 V, 31 mV under | 6.75 mV under its level, 32.2 us | up to 1.20 mV, 32.2 to 39.4 us | at most 0.45 mV |
+
+The comparator does not follow so short an overdrive, but the margin is thin. On the schematic
+ladder the same deck shows no dip: vsel settles from above and stays 6.4 mV over vdiv at 40 us.
+The dip comes as vrefbuf falls from about 0.66 V to its level when the precharge stops; which of
+the extracted ladder's capacitances carries it was not traced.
 
 ### Trip points were read before the tap chain settled
 
